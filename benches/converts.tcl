@@ -1,0 +1,222 @@
+# Whole modulator on transistors: trim search, full-scale trim, then 400 cycles of a
+# -6 dBFS tone at fs/4. Run by signoff as a command bench, from the project root.
+
+set root [pwd]
+source [file join $root scripts spice.tcl]
+source [file join $root scripts trim.tcl]
+source [file join $root scripts demod.tcl]
+
+foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_VDD} {
+    if {![info exists env($name)]} { error "converts: $name is not set" }
+}
+set vdd $env(SIGNOFF_VDD)
+set dir $env(SIGNOFF_DIR)
+
+# STIMULUS
+set fs 80e6
+set period [expr {1.0 / $fs}]
+set cycles 400
+set window 256
+set full_scale 0.5                      ;# V peak, differential
+set level_dbfs -6.0
+set tone [expr {$full_scale * pow(10.0, $level_dbfs / 20.0) / 2.0}]
+set tone_phase 35.0
+
+# DECK
+set deck [file join $dir converts.sp]
+set chan [open $deck w]
+puts $chan "gorq converts bench"
+puts $chan ".include $env(SIGNOFF_HEADER)"
+puts $chan ".include $env(SIGNOFF_NETLIST)"
+foreach level {gorq_resonator gorq_comparator gorq_core} {
+    puts $chan ".include [file join $root spice $level.sp]"
+}
+puts $chan "
+* SUPPLIES
+vdd vdd 0 {vdd}
+vss vss 0 0
+
+* INPUT
+* 50 Ohm per side at vdd/2, phase-locked to the clock
+vip ips 0 dc {vdd/2} ac 0.5 sin({vdd/2} $tone 20e6 0 0 $tone_phase)
+vin ins 0 dc {vdd/2} ac 0.5 180 sin({vdd/2} $tone 20e6 0 0 [expr {$tone_phase + 180.0}])
+rip ips inp 50
+rin ins inn 50
+
+* CLOCK
+* 100 ps edges through 50 Ohm, rising at 6.25 ns + k Ts
+vclk cks 0 pulse(0 {vdd} 6.25n 100p 100p 6.15n 12.5n)
+rclk cks clk 50
+"
+set controls {}
+foreach bit {5 4 3 2 1 0} { lappend controls qa$bit qb$bit }
+foreach bit {6 5 4 3 2 1 0} { lappend controls t$bit }
+foreach bit {3 2 1 0} { lappend controls f$bit }
+lappend controls quench kicka kickb
+puts $chan "* CONTROL PINS"
+foreach pin $controls {
+    puts $chan "v$pin ${pin}_s 0 dc 0"
+    puts $chan "r$pin ${pin}_s $pin 100"
+}
+puts $chan "
+* CALIBRATION MODE
+* cal rises after the last conversion cycle, to read the virtual grounds in calibration
+vcal cal_s 0 pwl(0 0 [expr {($cycles + 2) * $period}] 0 [expr {($cycles + 2) * $period + 1e-10}] {vdd})
+rcal cal_s cal 100
+
+* MODULATOR
+xcore vdd vss inp inn clk cal quench kicka kickb qa5 qa4 qa3 qa2 qa1 qa0 qb5 qb4 qb3 qb2 qb1 qb0
++ t6 t5 t4 t3 t2 t1 t0 f3 f2 f1 f0 out vcm gorq_core
+"
+puts $chan ".end"
+close $chan
+
+# FULL-SCALE REPLICA DECK
+# DAC1 held at d = 1 into two unit resistors a side, against the same vdd/2
+set replica [file join $dir converts_fs.sp]
+set chan [open $replica w]
+puts $chan "gorq converts bench, full-scale replica"
+puts $chan ".include $env(SIGNOFF_HEADER)"
+puts $chan ".include $env(SIGNOFF_NETLIST)"
+puts $chan "
+vddfs vddfs 0 {vdd}
+vss vss 0 0
+vfsmid fsmid 0 {vdd/2}
+xbiasfs vddfs vss fsibias fsvcm gorq_bias
+xdacfs vddfs vss fsd fsdb 0 0 0 fs3 fs2 fs1 fs0 fsibias fsp fsn fsmid fsmid fsmid fsmid fsmid fsmid gorq_dac
+vfsd fsd 0 {vdd}
+vfsdb fsdb 0 0
+xrfsp1 fsp fsp1 vss sky130_fd_pr__res_high_po w=3 l=17.22
+xrfsp2 fsp1 fsmid vss sky130_fd_pr__res_high_po w=3 l=17.22
+xrfsn1 fsn fsn1 vss sky130_fd_pr__res_high_po w=3 l=17.22
+xrfsn2 fsn1 fsmid vss sky130_fd_pr__res_high_po w=3 l=17.22
+"
+foreach bit {3 2 1 0} {
+    puts $chan "vfs$bit fs$bit 0 dc 0"
+}
+puts $chan ".end"
+close $chan
+
+trim::configure -vdd $vdd
+
+proc report {name value} {
+    puts [format "%s = %.6g" $name $value]
+    flush stdout
+}
+
+# FULL-SCALE TRIM
+# The fs/4 content of the NRZ pulse is sinc(1/4) = 0.900 of the bit, so full scale
+# needs I Rin = 0.25 V / 0.900 a side.
+set target [expr {$full_scale / 2.0 / 0.9003163}]
+spice::start $replica
+set best {}
+for {set code 0} {$code < 16} {incr code} {
+    trim::set_bits vfs $code 4
+    spice::cmd "op"
+    set drop [spice::value "v(fsp)-v(fsmid)"]
+    set error [expr {abs($drop - $target)}]
+    if {$best eq {} || $error < [lindex $best 1]} { set best [list $code $error $drop] }
+}
+spice::stop
+lassign $best full_scale_code - full_scale_drop
+report full_scale_code $full_scale_code
+report full_scale_error_db [expr {20.0 * log10($full_scale_drop / $target)}]
+
+# SEARCHES
+spice::start $deck
+trim::set_bits vf $full_scale_code 4
+
+set transfer_a "v(xcore.oap,xcore.oan)/v(inp,inn)"
+set transfer_b "v(xcore.obp,xcore.obn)/v(xcore.oap,xcore.oan)"
+set found [trim::search [list [list vqa $transfer_a] [list vqb $transfer_b]]]
+lassign [dict get $found codes] code_a code_b
+lassign [dict get $found thresholds] threshold_a threshold_b
+set trim_code [dict get $found trim]
+report trim_iterations [dict get $found iterations]
+if {![dict get $found converged]} {
+    error "converts: the trim search did not settle within its iteration count"
+}
+report code_a $code_a
+report code_b $code_b
+report threshold_a $threshold_a
+report threshold_b $threshold_b
+report trim $trim_code
+lassign [trim::resonance $transfer_a] q_a f0_a
+lassign [trim::resonance $transfer_b] q_b f0_b
+report q_a $q_a
+report q_b $q_b
+report f0_a_mhz [expr {$f0_a / 1e6}]
+report f0_b_mhz [expr {$f0_b / 1e6}]
+
+# CONVERSION
+set stop [expr {($cycles + 2) * $period}]
+set start [expr {($cycles + 2 - $window) * $period}]
+set settled [expr {$stop + 12 * $period}]
+set end [expr {$stop + 20 * $period}]
+spice::cmd "save v(out) v(inp) v(inn) i(vdd) v(xcore.oap) v(xcore.oan) v(xcore.obp) v(xcore.obn) v(xcore.vgap) v(xcore.vgan)"
+set cpu_before [clock milliseconds]
+spice::cmd "tran [expr {$period / 4}] $end 0 100p"
+report tran_wall_s [expr {([clock milliseconds] - $cpu_before) / 1000.0}]
+
+report power_mw [expr {-1000.0 * $vdd * [spice::meas tran supply "avg i(vdd) from=$start to=$stop"]}]
+spice::cmd "let vgcm_wave = (v(xcore.vgap)+v(xcore.vgan))/2"
+report vg_cm_conv_v [spice::meas tran vgcm "avg vgcm_wave from=$start to=$stop"]
+report vg_cm_cal_v [spice::meas tran vgcmcal "avg vgcm_wave from=$settled to=$end"]
+foreach {name node} {peak_a_p oap peak_a_n oan peak_b_p obp peak_b_n obn} {
+    set mean [spice::meas tran ${name}_mean "avg v(xcore.$node) from=$start to=$stop"]
+    set high [spice::meas tran ${name}_high "max v(xcore.$node) from=$start to=$stop"]
+    set low [spice::meas tran ${name}_low "min v(xcore.$node) from=$start to=$stop"]
+    report $name [expr {max($high - $mean, $mean - $low)}]
+}
+
+# BITS AND INPUT SAMPLES
+# Decision k is taken at the clock edge near 6.25 ns + k Ts and held at the
+# flop's output from the next edge, so it is read at (k + 2) Ts.
+spice::cmd "linearize v(out) v(inp) v(inn)"
+set table [file join $dir converts.txt]
+spice::cmd "wrdata $table v(out) v(inp) v(inn)"
+spice::stop
+
+set chan [open $table]
+set rows {}
+foreach line [split [read $chan] \n] {
+    if {[llength $line] == 0} continue
+    if {[llength $line] != 6} { error "converts: unreadable line in $table: $line" }
+    lappend rows $line
+}
+close $chan
+set step [expr {$period / 4}]
+proc sample {rows time step column} {
+    set index [expr {round($time / $step)}]
+    if {$index >= [llength $rows]} { error "converts: no sample at $time s" }
+    return [lindex $rows $index $column]
+}
+set bits {}
+set pins {}
+for {set k 0} {$k < $cycles} {incr k} {
+    set level [sample $rows [expr {($k + 2) * $period}] $step 1]
+    lappend bits [expr {$level > $vdd / 2.0 ? 1 : 0}]
+    set edge [expr {6.25e-9 + $k * $period}]
+    lappend pins [expr {[sample $rows $edge $step 3] - [sample $rows $edge $step 5]}]
+}
+set bitfile [file join $dir converts.bits]
+set chan [open $bitfile w]
+puts $chan "# gorq converts bench, [clock format [clock seconds] -gmt 1]"
+puts $chan "# bits $cycles"
+foreach bit $bits { puts $chan $bit }
+close $chan
+
+# DEMODULATION
+lassign [demod::tone [demod::read_bits $bitfile] $window] magnitude phase
+set inphase 0.0
+set quadrature 0.0
+for {set k [expr {$cycles - $window}]} {$k < $cycles} {incr k} {
+    set value [lindex $pins $k]
+    set inphase [expr {$inphase + $value * [lindex {1 0 -1 0} [expr {$k % 4}]]}]
+    set quadrature [expr {$quadrature + $value * [lindex {0 1 0 -1} [expr {$k % 4}]]}]
+}
+set pin_tone [expr {2.0 * hypot($inphase, $quadrature) / $window}]
+report input_dbfs [expr {20.0 * log10($pin_tone / $full_scale)}]
+report recovered_dbfs [expr {20.0 * log10($magnitude)}]
+report phase_deg $phase
+report amplitude_error_db [expr {20.0 * log10($magnitude * $full_scale / $pin_tone)}]

@@ -1,0 +1,131 @@
+source scripts/trim.tcl
+
+# DECK
+# Resonator A under test, loaded by resonator B's input resistors and by the sum
+# resistors. Bits are fed through 100 Ohm from sources named v<pin>.
+proc write_resonator_deck {path title header netlist} {
+    set bits {}
+    foreach pin {qa5 qa4 qa3 qa2 qa1 qa0 t6 t5 t4 t3 t2 t1 t0 parka quencha} {
+        append bits "v$pin ${pin}_s 0 dc 0\nr$pin ${pin}_s $pin 100\n"
+    }
+    set sum {}
+    foreach {from to} {outpa sump outna sumn outpb sump outnb sumn} {
+        set node $from
+        for {set i 1} {$i <= 4} {incr i} {
+            set next [expr {$i == 4 ? $to : "${from}_s$i"}]
+            append sum "xrs${from}$i $node $next 0 sky130_fd_pr__res_high_po w=3 l=17.22\n"
+            set node $next
+        }
+    }
+    set resonator [file join [pwd] spice gorq_resonator.sp]
+    set deck [open $path w]
+    puts $deck "$title
+.include $header
+.include $netlist
+.include $resonator
+
+* SUPPLY AND BIAS
+vsupply vdd 0 {vdd}
+xbias vdd 0 ibias vcm gorq_bias
+
+* INPUT
+* 50 Ohm source at vdd/2; the pulse is a half-cycle kick for the decay check
+vsp sp 0 dc {vdd/2} ac 0.5 pulse({vdd/2} {vdd/2+0.01} 10n 0.2n 0.2n 12.5n)
+vsn sn 0 dc {vdd/2} ac 0.5 180 pulse({vdd/2} {vdd/2-0.01} 10n 0.2n 0.2n 12.5n)
+rsp sp inp 50
+rsn sn inn 50
+
+* CONTROLS
+${bits}vqb qb_s 0 dc 0
+rqb qb_s qb 100
+vparkb parkb 0 dc 0
+vquenchb quenchb 0 dc 0
+
+* RESONATOR UNDER TEST AND ITS NEXT STAGE
+xa vdd 0 inp inn vgpa vgna outpa outna qa5 qa4 qa3 qa2 qa1 qa0 t6 t5 t4 t3 t2 t1 t0
++ parka quencha vcm ibias gorq_resonator
+xb vdd 0 outpa outna vgpb vgnb outpb outnb qb qb qb qb qb qb t6 t5 t4 t3 t2 t1 t0
++ parkb quenchb vcm ibias gorq_resonator
+
+* SUM RESISTORS, 8k A SIDE, AND THE SUMMING NODE
+${sum}csump sump 0 50f
+csumn sumn 0 50f
+
+.save v(inp) v(inn) v(outpa) v(outna) v(vgpa) v(vgna) v(vcm)
+.end"
+    close $deck
+}
+
+# The operating point must hold every mid-supply node near vcm; a failed one would
+# have been replaced by a transient run without notice.
+proc check_operating_point {vdd} {
+    spice::cmd "op"
+    foreach node {vcm outpa outna vgpa vgna} {
+        set value [spice::value "v($node)"]
+        if {abs($value - $vdd / 2.0) > 0.15} {
+            error "operating point: v($node) = $value, far from vdd/2"
+        }
+    }
+    spice::cmd "destroy all"
+}
+
+if {[file normalize [info script]] ne [file normalize $::argv0]} return
+
+proc fail {message} {
+    spice::stop
+    puts stderr "resonator: $message"
+    exit 1
+}
+
+foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_VDD} {
+    if {![info exists env($name)] || $env($name) eq {}} { fail "$name is not set" }
+}
+set vdd $env(SIGNOFF_VDD)
+set deck [file join $env(SIGNOFF_DIR) resonator.sp]
+write_resonator_deck $deck resonator $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST)
+
+# KICK WINDOWS
+# The kick ends at 22.5 ns; the first window is the second cycle after it.
+set period 50e-9
+set cycles 30
+set first_start 60e-9
+
+if {[catch {
+    spice::start $deck
+    check_operating_point $vdd
+
+    # TRIM SEARCH
+    trim::configure -vdd $vdd
+    set expression "v(outpa,outna)/v(inp,inn)"
+    set result [trim::search [list [list vqa $expression]]]
+    set trim [dict get $result trim]
+    set code [lindex [dict get $result codes] 0]
+    set before [lindex [dict get $result thresholds] 0]
+
+    # FINAL FIGURES
+    set threshold [trim::threshold vqa $expression [expr {$code + 2}]]
+    lassign [trim::q_at vqa $code $expression] q f0
+
+    spice::cmd "tran 0.25n [expr {$first_start + ($cycles + 1) * $period}]"
+    spice::cmd "let ring = abs(v(outpa,outna))"
+    set early [spice::meas tran ring_first "max ring from=$first_start to=[expr {$first_start + $period}]"]
+    set late_start [expr {$first_start + $cycles * $period}]
+    set late [spice::meas tran ring_last "max ring from=$late_start to=[expr {$late_start + $period}]"]
+    spice::cmd "destroy all"
+    if {$early <= 0} { error "no ring after the kick" }
+    set decay [expr {$late / $early}]
+    spice::stop
+} message]} {
+    fail $message
+}
+
+puts "q = [format %.2f $q]"
+puts "rhp_poles = [expr {$q < 0 ? 2 : 0}]"
+puts "f0_offset_khz = [format %.1f [expr {($f0 - 20e6) / 1e3}]]"
+puts "threshold_code = $threshold"
+puts "code = $code"
+puts "trim = $trim"
+puts "trim_iterations = [dict get $result iterations]"
+puts "threshold_before_last_trim = $before"
+puts "decay_ratio = [format %.4f $decay]"
+if {![dict get $result converged]} { fail "trim search did not converge" }

@@ -1,0 +1,103 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had no part in it.
+Each row is a fault they could show, with its failing case, the fix taken into
+the plan and the test or run that covers it. A second reading of the plan
+added rows S1 to S3. The status column says what has been run so far; a run
+named there is the one that made the figure.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 25 20 15
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - R1
+     - With Rin = R1, resonator A passes the 1-bit DAC's shaped noise at unity gain near DC and fs/2; at -6 dBFS A peaks near 0.9 V per side against a 0.25 V swing, and B at several times that.
+     - blocks
+     - State scaling Rin : R1 = 4 : 1 with the network at the R/2 level. B's input gets one more unit (3R) to bring its peak near A's.
+     - converts prints each resonator's peak output per side at every corner.
+     - STATUS_R1
+   * - R2
+     - The Q code was searched before the trim, so the threshold moved by up to 10 codes once the trim pulled f0 to 20 MHz, and an untrimmed ring fell outside a 5% detector window.
+     - blocks
+     - Trim pins are applied before the search, and every bench iterates trim and Q search until the trim moves by at most one LSB.
+     - resonator bench (threshold before and after the last trim, iteration count) and the trim search in converts.
+     - STATUS_R2
+   * - R3
+     - With both resonators in the sum during calibration, a kick on A drives B at its resonance and every code with Q above about 30 reads as oscillating.
+     - blocks
+     - cal parks both resonators' inputs at vcm; each resonator has its own code and is searched alone.
+     - Park switches are in gorq_resonator and driven by cal in gorq_core. The logic bench, the calibration row and the d_cosim run are not built yet.
+     - open (logic not built)
+   * - R4
+     - The envelope exponent was twice too large, a full DAC1 kick saturated A, and a long quench left the last trial's ring in place.
+     - blocks
+     - A small one-cycle kick branch with K near 1.3 set by unit ratios, a reset switch across each C1, N and the window chosen on the model.
+     - Kick branches are in gorq_dac and quench switches in gorq_resonator. The model's calibration sweep is not built yet.
+     - open (model not built)
+   * - R5
+     - The search never tried code 0, so "two below" wrapped to 63 or gave 62, both right-half-plane codes, and done rose anyway.
+     - blocks
+     - Saturate at 0, trial at code 0, fail when code 0 oscillates or code 63 does not, release with codes at 0.
+     - Logic bench cases with thresholds at 0, 1, 2, 63 and never; not built yet.
+     - open (logic not built)
+   * - R6
+     - The recovered magnitude reads +0.91 dB high from the NRZ pulse's fs/4 content, and full scale follows the constant-gm bias by -1.9 to +2.7 dB over corners.
+     - blocks
+     - DAC1 of 69.4 uA per side and a 4-bit full-scale trim set per corner from a DC run of DAC1 against Rin.
+     - converts and converts_typical at every corner.
+     - STATUS_R6
+   * - R7
+     - A one-polarity DAC1 moves the virtual-ground common mode by about 120 mV, and a dumped DAC in calibration moves GBW and the threshold.
+     - blocks
+     - DAC1 is complementary, and in calibration its current is split equally to both sides.
+     - converts prints the virtual-ground common mode in conversion and in calibration at every corner.
+     - STATUS_R7
+   * - R8
+     - One shared Q code leaves the resonator that did not oscillate first below Q = 100 in a third to a half of dies.
+     - blocks
+     - One 6-bit code per resonator (qa, qb), searched in turn; unit R about 3 um wide.
+     - converts searches and sets qa and qb separately. The core-level mismatch make target is not built yet.
+     - STATUS_R8
+   * - R9
+     - The trim range was off-centre and stopped at its end at the fast corner, 430 kHz high.
+     - blocks
+     - Fixed part 0.62 C, LSB 0.52% of C, range 0.62 C to 1.28 C.
+     - resonator_f0 at every corner.
+     - STATUS_R9
+   * - R10
+     - The noise budget left out R2 and the opamp's noise gain, so the thermal DR is 85.7 dB, not 94 dB.
+     - loses margin
+     - Budget rewritten with a 1.7 nV/rtHz opamp.
+     - Model DR row with .noise at every corner; not built yet.
+     - open (model not built)
+   * - R11
+     - With the scaled network 1/Q at code 0 is only 0.018 to 0.025, so three sigma of mismatch pushes the threshold to code 0.
+     - loses margin
+     - A fixed damping resistor Rd of about 25 R1 centres the threshold at codes 15 to 45.
+     - resonator bench prints the threshold code at every corner; yield row at the slow corner.
+     - STATUS_R11
+   * - S1
+     - At 1.62 V, slow, 0 C the opamp outputs can sit at 0 V after the supply rises, with both input pairs off, and a CMFB on the first-stage loads cannot recover; benches that start from a solved operating point would not see it.
+     - blocks
+     - STATUS_S1_FIX
+     - STATUS_S1_COVER
+     - STATUS_S1
+   * - S2
+     - A strongly oscillating trial saturates, its ring slows to about 17 MHz and gives fewer transitions than a 10% window around fs/4 accepts, so the search reads it as stable and fails.
+     - blocks
+     - The detector accepts sustained toggling down to about half the nominal rate, and the model's calibration bench includes the frequency drop at saturation.
+     - Calibration logic and model; not built yet, kept on the pending list.
+     - open (logic not built)
+   * - S3
+     - Comparator and opamp offsets add to V_det, so the detection ratio K is not set by units and the result can land several codes low.
+     - blocks
+     - V_det of several times the three-sigma total offset with the kick scaled to match, or each trial run with both signs of V_det; the model's calibration bench includes the offset.
+     - Calibration logic and model; not built yet, kept on the pending list. The comparator's offset sigma is measured now.
+     - open (logic not built)

@@ -1,0 +1,59 @@
+* gorq modulator core
+
+.subckt gorq_core vdd vss inp inn clk cal quench kicka kickb
++ qa5 qa4 qa3 qa2 qa1 qa0 qb5 qb4 qb3 qb2 qb1 qb0 t6 t5 t4 t3 t2 t1 t0 f3 f2 f1 f0 out vcm
+
+* BIAS
+xbias vdd vss ibias vcm gorq_bias
+
+* RESONATOR A
+* cal parks both inputs at vcm, so each resonator rings alone during the Q search
+xra vdd vss inp inn vgap vgan oap oan qa5 qa4 qa3 qa2 qa1 qa0 t6 t5 t4 t3 t2 t1 t0
++ cal quench vcm ibias gorq_resonator
+
+* RESONATOR B
+* One more unit in series makes B's input 3R, which keeps B's peak swing near A's
+xrbp oap bip vss sky130_fd_pr__res_high_po w=3 l=17.22
+xrbn oan bin vss sky130_fd_pr__res_high_po w=3 l=17.22
+xrb vdd vss bip bin vgbp vgbn obp obn qb5 qb4 qb3 qb2 qb1 qb0 t6 t5 t4 t3 t2 t1 t0
++ cal quench vcm ibias gorq_resonator
+
+* FEEDFORWARD SUM
+* A through 3 units, B crossed through 4 units: weights 1 and -0.75 of the loop design
+xsap1 oap sap1 vss sky130_fd_pr__res_high_po w=3 l=17.22
+xsap2 sap1 sap2 vss sky130_fd_pr__res_high_po w=3 l=17.22
+xsap3 sap2 sump vss sky130_fd_pr__res_high_po w=3 l=17.22
+xsan1 oan san1 vss sky130_fd_pr__res_high_po w=3 l=17.22
+xsan2 san1 san2 vss sky130_fd_pr__res_high_po w=3 l=17.22
+xsan3 san2 sumn vss sky130_fd_pr__res_high_po w=3 l=17.22
+xsbp1 obn sbp1 vss sky130_fd_pr__res_high_po w=3 l=17.22
+xsbp2 sbp1 sbp2 vss sky130_fd_pr__res_high_po w=3 l=17.22
+xsbp3 sbp2 sbp3 vss sky130_fd_pr__res_high_po w=3 l=17.22
+xsbp4 sbp3 sump vss sky130_fd_pr__res_high_po w=3 l=17.22
+xsbn1 obp sbn1 vss sky130_fd_pr__res_high_po w=3 l=17.22
+xsbn2 sbn1 sbn2 vss sky130_fd_pr__res_high_po w=3 l=17.22
+xsbn3 sbn2 sbn3 vss sky130_fd_pr__res_high_po w=3 l=17.22
+xsbn4 sbn3 sumn vss sky130_fd_pr__res_high_po w=3 l=17.22
+
+* QUANTIZER AND RETIMING
+xck1 clk vss vss vdd vdd clkb sky130_fd_sc_hd__inv_2
+xck2 clkb vss vss vdd vdd clkc sky130_fd_sc_hd__inv_4
+xcmp vdd vss clkc sump sumn cq cqb gorq_comparator
+xflop clkc cq vss vss vdd vdd out sky130_fd_sc_hd__dfxtp_1
+xdinv out vss vss vdd vdd outb sky130_fd_sc_hd__inv_2
+
+* FEEDBACK DAC
+* out = 1 pulls current from A's vgp side, so a positive input gives ones
+xdac vdd vss out outb cal kicka kickb f3 f2 f1 f0 ibias vgan vgap sumn sump
++ vgap vgan vgbp vgbn gorq_dac
+
+* WIRE LOADS
+cwsump sump vss 30f
+cwsumn sumn vss 30f
+cwoap oap vss 60f
+cwoan oan vss 60f
+cwobp obp vss 40f
+cwobn obn vss 40f
+cwclkc clkc vss 20f
+cwout out vss 10f
+.ends gorq_core
