@@ -4,7 +4,7 @@ XSCHEM_CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(XSCHEM_CELLS:%=build/xschem/%.spice)
 XSCHEM_HOME := $(CURDIR)/build/xschem-home
 
-.PHONY: all netlists sim check test clean
+.PHONY: all netlists sim check test clean comparator
 
 all: netlists
 
@@ -39,3 +39,7 @@ check: netlists
 	done
 
 test: check
+
+# BLOCK BENCHES
+comparator: netlists
+	signoff sim signoff/gorq.toml comparator --corner tt_1v80_27c,ss_1v62_0c,ff_1v98_85c

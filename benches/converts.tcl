@@ -38,8 +38,8 @@ vss vss 0 0
 
 * INPUT
 * 50 Ohm per side at vdd/2, phase-locked to the clock
-vip ips 0 dc {vdd/2} ac 0.5 sin({vdd/2} $tone 20e6 0 0 $tone_phase)
-vin ins 0 dc {vdd/2} ac 0.5 180 sin({vdd/2} $tone 20e6 0 0 [expr {$tone_phase + 180.0}])
+vip ips 0 dc {vdd/2} sin({vdd/2} $tone 20e6 0 0 $tone_phase)
+vin ins 0 dc {vdd/2} sin({vdd/2} $tone 20e6 0 0 [expr {$tone_phase + 180.0}])
 rip ips inp 50
 rin ins inn 50
 
@@ -60,9 +60,19 @@ foreach pin $controls {
 }
 puts $chan "
 * CALIBRATION MODE
-* cal rises after the last conversion cycle, to read the virtual grounds in calibration
-vcal cal_s 0 pwl(0 0 [expr {($cycles + 2) * $period}] 0 [expr {($cycles + 2) * $period + 1e-10}] {vdd})
+* The searches run in calibration (dc value), as the calibration logic sees each
+* resonator. In the transient cal rises after the last conversion cycle, to read
+* the virtual grounds in calibration.
+vcal cal_s 0 dc {vdd} pwl(0 0 [expr {($cycles + 2) * $period}] 0 [expr {($cycles + 2) * $period + 1e-10}] {vdd})
 rcal cal_s cal 100
+
+* AC INJECTION
+* A differential current into each resonator's virtual grounds; the search turns
+* on one pair at a time.
+iinjap 0 xcore.vgap dc 0 ac 1u
+iinjan 0 xcore.vgan dc 0 ac 1u 180
+iinjbp 0 xcore.vgbp dc 0 ac 1u
+iinjbn 0 xcore.vgbn dc 0 ac 1u 180
 
 * MODULATOR
 xcore vdd vss inp inn clk cal quench kicka kickb qa5 qa4 qa3 qa2 qa1 qa0 qb5 qb4 qb3 qb2 qb1 qb0
@@ -126,14 +136,53 @@ report full_scale_error_db [expr {20.0 * log10($full_scale_drop / $target)}]
 spice::start $deck
 trim::set_bits vf $full_scale_code 4
 
-set transfer_a "v(xcore.oap,xcore.oan)/v(inp,inn)"
-set transfer_b "v(xcore.obp,xcore.obn)/v(xcore.oap,xcore.oan)"
-set found [trim::search [list [list vqa $transfer_a] [list vqb $transfer_b]]]
-lassign [dict get $found codes] code_a code_b
-lassign [dict get $found thresholds] threshold_a threshold_b
-set trim_code [dict get $found trim]
-report trim_iterations [dict get $found iterations]
-if {![dict get $found converged]} {
+set transfer(a) "v(xcore.oap,xcore.oan)"
+set transfer(b) "v(xcore.obp,xcore.obn)"
+set prefix(a) vqa
+set prefix(b) vqb
+
+proc inject {which} {
+    foreach source {ap an bp bn} {
+        set magnitude [expr {[string index $source 0] eq $which ? 1e-6 : 0.0}]
+        spice::cmd "alter iinj$source acmag = $magnitude"
+    }
+}
+
+# Trim at an estimated code, then search A with B at code 0 and B with A at its
+# result, as the calibration does, set both two below, re-trim on A, and repeat
+# until the trim holds. The other resonator must be stable during a search,
+# because the sum network couples the two and a growing ring in one would read
+# as a right-half-plane pair in the other.
+set estimate 30
+trim::set_bits vqa $estimate 6
+trim::set_bits vqb 0 6
+inject a
+set trim_code [lindex [trim::retrim $transfer(a) 73] 0]
+set guess [dict create a $estimate b $estimate]
+set converged 0
+for {set iteration 1} {$iteration <= 6} {incr iteration} {
+    trim::set_bits vqb 0 6
+    foreach which {a b} {
+        inject $which
+        set threshold($which) [trim::threshold $prefix($which) $transfer($which) [dict get $guess $which]]
+        set chosen($which) [expr {max($threshold($which) - 2, 0)}]
+        trim::set_bits $prefix($which) [expr {min($chosen($which), 63)}] 6
+        dict set guess $which $threshold($which)
+    }
+    inject a
+    set previous $trim_code
+    set trim_code [lindex [trim::retrim $transfer(a) $trim_code] 0]
+    if {abs($trim_code - $previous) <= 1} {
+        set converged 1
+        break
+    }
+}
+set code_a $chosen(a)
+set code_b $chosen(b)
+set threshold_a $threshold(a)
+set threshold_b $threshold(b)
+report trim_iterations [expr {min($iteration, 6)}]
+if {!$converged} {
     error "converts: the trim search did not settle within its iteration count"
 }
 report code_a $code_a
@@ -141,8 +190,10 @@ report code_b $code_b
 report threshold_a $threshold_a
 report threshold_b $threshold_b
 report trim $trim_code
-lassign [trim::resonance $transfer_a] q_a f0_a
-lassign [trim::resonance $transfer_b] q_b f0_b
+inject a
+lassign [trim::resonance $transfer(a)] q_a f0_a
+inject b
+lassign [trim::resonance $transfer(b)] q_b f0_b
 report q_a $q_a
 report q_b $q_b
 report f0_a_mhz [expr {$f0_a / 1e6}]

@@ -2,7 +2,7 @@ gorq opamp loop gain in its resonator network, differential and common mode
 
 * RESONATOR NETWORK
 * A copy of gorq_resonator without its opamp, so that the loop can be broken at the
-* opamp pins. Element values and cells must stay equal to gorq_resonator.
+* opamp pins. Its body must stay equal to gorq_resonator.
 .subckt network vdd vss inp inn vgp vgn outp outn q5 q4 q3 q2 q1 q0 t6 t5 t4 t3 t2 t1 t0
 + park quench vcm
 
@@ -17,16 +17,18 @@ xquenchtp quench_t quench_b vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0
 xquenchtn quench_t quench_b vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * PARK SWITCHES
+* Parking opens the input and joins the outer ends of the input resistors, so the
+* differential network is unchanged and no current reaches vcm. Tying them to vcm
+* instead loaded the shared divider and could latch every output low.
 * Low-threshold devices, because regular ones at mid-supply reach kilohms at ss and 1.62 V.
-* 24/24 um gives about 340 Ohm at ss against the 4k input resistor.
+* 24/24 um input gates give about 340 Ohm at ss against the 4k input resistor.
 xparkpin rinp park_b inp vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=24 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74
 xparkpip rinp park_t inp vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=24 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74
-xparkpcn rinp park_t vcm vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=24 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74
-xparkpcp rinp park_b vcm vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=24 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74
 xparknin rinn park_b inn vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=24 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74
 xparknip rinn park_t inn vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=24 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74
-xparkncn rinn park_t vcm vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=24 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74
-xparkncp rinn park_b vcm vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=24 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74
+* 12/12 um across the pair, about 700 Ohm at ss in series with 8k
+xparkjn rinp park_t rinn vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=12 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
+xparkjp rinp park_b rinn vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=12 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
 
 * INPUT RESISTORS, 2R
 xrinp1 rinp rinpm vss sky130_fd_pr__res_high_po w=3 l=17.22
@@ -41,7 +43,8 @@ xr1n1 vgn outn vss sky130_fd_pr__res_high_po w=3 l=17.22
 xr1n2 vgn outn vss sky130_fd_pr__res_high_po w=3 l=17.22
 
 * DAMPING
-* Rd is 12 units (24k, 24 R1) and sets 1/Q near 0.04 above the opamp's own damping
+* Rd is 18 units in series (36 R1) and adds 0.028 to 1/Q, which puts the threshold
+* near code 31 at tt. The opamp, the trim switches and the ladder add the rest.
 xrdp1 vgp rdp1 vss sky130_fd_pr__res_high_po w=3 l=17.22
 xrdp2 rdp1 rdp2 vss sky130_fd_pr__res_high_po w=3 l=17.22
 xrdp3 rdp2 rdp3 vss sky130_fd_pr__res_high_po w=3 l=17.22
@@ -53,7 +56,13 @@ xrdp8 rdp7 rdp8 vss sky130_fd_pr__res_high_po w=3 l=17.22
 xrdp9 rdp8 rdp9 vss sky130_fd_pr__res_high_po w=3 l=17.22
 xrdp10 rdp9 rdp10 vss sky130_fd_pr__res_high_po w=3 l=17.22
 xrdp11 rdp10 rdp11 vss sky130_fd_pr__res_high_po w=3 l=17.22
-xrdp12 rdp11 outp vss sky130_fd_pr__res_high_po w=3 l=17.22
+xrdp12 rdp11 rdp12 vss sky130_fd_pr__res_high_po w=3 l=17.22
+xrdp13 rdp12 rdp13 vss sky130_fd_pr__res_high_po w=3 l=17.22
+xrdp14 rdp13 rdp14 vss sky130_fd_pr__res_high_po w=3 l=17.22
+xrdp15 rdp14 rdp15 vss sky130_fd_pr__res_high_po w=3 l=17.22
+xrdp16 rdp15 rdp16 vss sky130_fd_pr__res_high_po w=3 l=17.22
+xrdp17 rdp16 rdp17 vss sky130_fd_pr__res_high_po w=3 l=17.22
+xrdp18 rdp17 outp vss sky130_fd_pr__res_high_po w=3 l=17.22
 xrdn1 vgn rdn1 vss sky130_fd_pr__res_high_po w=3 l=17.22
 xrdn2 rdn1 rdn2 vss sky130_fd_pr__res_high_po w=3 l=17.22
 xrdn3 rdn2 rdn3 vss sky130_fd_pr__res_high_po w=3 l=17.22
@@ -65,7 +74,13 @@ xrdn8 rdn7 rdn8 vss sky130_fd_pr__res_high_po w=3 l=17.22
 xrdn9 rdn8 rdn9 vss sky130_fd_pr__res_high_po w=3 l=17.22
 xrdn10 rdn9 rdn10 vss sky130_fd_pr__res_high_po w=3 l=17.22
 xrdn11 rdn10 rdn11 vss sky130_fd_pr__res_high_po w=3 l=17.22
-xrdn12 rdn11 outn vss sky130_fd_pr__res_high_po w=3 l=17.22
+xrdn12 rdn11 rdn12 vss sky130_fd_pr__res_high_po w=3 l=17.22
+xrdn13 rdn12 rdn13 vss sky130_fd_pr__res_high_po w=3 l=17.22
+xrdn14 rdn13 rdn14 vss sky130_fd_pr__res_high_po w=3 l=17.22
+xrdn15 rdn14 rdn15 vss sky130_fd_pr__res_high_po w=3 l=17.22
+xrdn16 rdn15 rdn16 vss sky130_fd_pr__res_high_po w=3 l=17.22
+xrdn17 rdn16 rdn17 vss sky130_fd_pr__res_high_po w=3 l=17.22
+xrdn18 rdn17 outn vss sky130_fd_pr__res_high_po w=3 l=17.22
 
 * CAPACITORS AND Q BANK
 xctrim vdd vss vgp vgn outp outn t6 t5 t4 t3 t2 t1 t0 gorq_ctrim
@@ -84,7 +99,6 @@ cwoutp outp vss 40f
 cwoutn outn vss 40f
 cwrinp rinp vss 10f
 cwrinn rinn vss 10f
-
 .ends
 
 * NEXT-STAGE LOAD ON ONE OUTPUT
@@ -192,6 +206,12 @@ meas ac f3db when gain_db=corner_db
 let gbw_mhz = f3db * 10^(dc_gain_db / 20) / 1e6
 echo dc_gain_db = $&dc_gain_db
 echo gbw_mhz = $&gbw_mhz
+
+* Gain and phase at the resonance set the opamp's share of 1/Q and the f0 pull.
+let gain = -t / ac1.beta
+let gain_phase = 180 / pi * cph(gain)
+meas ac gain_20mhz_db find gain_db at=20e6
+meas ac phase_20mhz_deg find gain_phase at=20e6
 
 * COMMON MODE, VOLTAGE THEN CURRENT INJECTION
 alter @iprobep[acmag]=0

@@ -51,22 +51,25 @@ xb vdd 0 outpa outna vgpb vgnb outpb outnb qb qb qb qb qb qb t6 t5 t4 t3 t2 t1 t
 ${sum}csump sump 0 50f
 csumn sumn 0 50f
 
-.save v(inp) v(inn) v(outpa) v(outna) v(vgpa) v(vgna) v(vcm)
+.save v(inp) v(inn) v(outpa) v(outna) v(vgpa) v(vgna) v(vcm) v(outpb) v(outnb) v(vgpb) v(vgnb)
 .end"
     close $deck
 }
 
 # The operating point must hold every mid-supply node near vcm; a failed one would
-# have been replaced by a transient run without notice.
-proc check_operating_point {vdd} {
+# have been replaced by a transient run without notice. Returns the worst distance.
+proc check_operating_point {vdd {nodes {vcm outpa outna vgpa vgna}}} {
     spice::cmd "op"
-    foreach node {vcm outpa outna vgpa vgna} {
+    set worst 0.0
+    foreach node $nodes {
         set value [spice::value "v($node)"]
+        set worst [expr {max($worst, abs($value - $vdd / 2.0))}]
         if {abs($value - $vdd / 2.0) > 0.15} {
             error "operating point: v($node) = $value, far from vdd/2"
         }
     }
     spice::cmd "destroy all"
+    return $worst
 }
 
 if {[file normalize [info script]] ne [file normalize $::argv0]} return
@@ -98,6 +101,7 @@ if {[catch {
     trim::configure -vdd $vdd
     set expression "v(outpa,outna)/v(inp,inn)"
     set result [trim::search [list [list vqa $expression]]]
+    set search_sweeps $trim::sweeps
     set trim [dict get $result trim]
     set code [lindex [dict get $result codes] 0]
     set before [lindex [dict get $result thresholds] 0]
@@ -105,6 +109,17 @@ if {[catch {
     # FINAL FIGURES
     set threshold [trim::threshold vqa $expression [expr {$code + 2}]]
     lassign [trim::q_at vqa $code $expression] q f0
+
+    # CALIBRATION OPERATING POINT
+    # Both resonators parked, as during the Q search
+    spice::cmd "alter vparka dc = $vdd"
+    spice::cmd "alter vparkb dc = $vdd"
+    set parked [check_operating_point $vdd {vcm outpa outna vgpa vgna outpb outnb vgpb vgnb}]
+    spice::cmd "op"
+    set parked_vcm [spice::value "v(vcm)"]
+    spice::cmd "destroy all"
+    spice::cmd "alter vparka dc = 0"
+    spice::cmd "alter vparkb dc = 0"
 
     spice::cmd "tran 0.25n [expr {$first_start + ($cycles + 1) * $period}]"
     spice::cmd "let ring = abs(v(outpa,outna))"
@@ -128,4 +143,8 @@ puts "trim = $trim"
 puts "trim_iterations = [dict get $result iterations]"
 puts "threshold_before_last_trim = $before"
 puts "decay_ratio = [format %.4f $decay]"
+puts "cal_vcm_v = [format %.4f $parked_vcm]"
+puts "cal_worst_offset_v = [format %.4f $parked]"
+puts "search_sweeps = $search_sweeps"
 if {![dict get $result converged]} { fail "trim search did not converge" }
+if {$threshold < 1 || $threshold > 63} { fail "threshold code $threshold leaves no stable code below an oscillating one" }

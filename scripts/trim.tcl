@@ -3,12 +3,15 @@ source [file join [file dirname [file normalize [info script]]] spice.tcl]
 namespace eval trim {
     variable vdd 1.8
     variable count 0
+    variable sweeps 0
     variable target 20e6
     variable trim_bits 7
     variable trim_prefix vt
     variable fixed_part 0.62     ;# trimmed C over nominal at trim code 0
     variable trim_step 0.0052    ;# one trim LSB over nominal C
     variable code_bits 6
+    variable inverse_step 2.1e-3 ;# expected fall of 1/Q a code, only a first guess
+    variable points 11           ;# AC points a sweep
 }
 
 proc trim::configure {args} {
@@ -44,77 +47,175 @@ proc trim::set_trim {value} {
     set_bits $trim_prefix $value $trim_bits
 }
 
-# RESONANCE
-# One linear AC sweep; returns the signed Q at the steepest phase slope,
-# Q = -(f/2) dphi/df, that frequency, and whether it fell on the sweep's edge.
-# A right-half-plane pair turns the slope positive.
+# COMPLEX ARITHMETIC
+# A complex number is a list of its real and imaginary parts.
 
-proc trim::sweep_once {expression fstart fstop points} {
-    variable count
-    incr count
-    spice::cmd "ac lin $points $fstart $fstop"
-    spice::cmd "let trim_h = $expression"
-    spice::cmd "let trim_slope = deriv(cph(trim_h))"
-    spice::cmd "let trim_steep = abs(trim_slope)"
-    set f [spice::meas ac trim_f$count "max_at trim_steep"]
-    set grid [expr {($fstop - $fstart) / ($points - 1)}]
-    set edge [expr {$f < $fstart + 2.0 * $grid || $f > $fstop - 2.0 * $grid}]
-
-    # parabola through the steepest point and its neighbours
-    if {!$edge} {
-        set below [spice::meas ac trim_b$count "find trim_steep at=[expr {$f - $grid}]"]
-        set peak [spice::meas ac trim_p$count "find trim_steep at=$f"]
-        set above [spice::meas ac trim_a$count "find trim_steep at=[expr {$f + $grid}]"]
-        set curvature [expr {$below - 2.0 * $peak + $above}]
-        if {$curvature < 0} {
-            set f [expr {$f + 0.5 * $grid * ($below - $above) / $curvature}]
-        }
-    }
-    set slope [spice::meas ac trim_s$count "find trim_slope at=$f"]
-    spice::cmd "destroy all"
-    if {![string is double -strict $f] || ![string is double -strict $slope] || $slope == 0.0} {
-        error "resonance sweep over $fstart to $fstop Hz gave '$f' and '$slope'"
-    }
-    return [list [expr {-$f / 2.0 * $slope}] $f $edge]
+proc trim::csub {a b} {
+    list [expr {[lindex $a 0] - [lindex $b 0]}] [expr {[lindex $a 1] - [lindex $b 1]}]
 }
 
-# Signed Q and f0 of the pair near centre. A coarse sweep finds the resonance, and
-# falls back to a sweep from 0.4 to 2.5 times centre when the resonance lies outside it
-# (the steepest slope then sits on an edge, or on a tail with |Q| below 2). Each zoom
-# spans six bandwidths in 100 steps until the estimate settles.
-proc trim::resonance {expression {centre 20e6} {span 4e6}} {
-    set fstart [expr {max($centre - $span / 2.0, 1e5)}]
-    lassign [sweep_once $expression $fstart [expr {$fstart + $span}] 201] q f edge
-    set step [expr {$span / 200.0}]
-    if {$edge || abs($q) < 2.0} {
-        set fstart [expr {0.4 * $centre}]
-        set span [expr {2.1 * $centre}]
-        lassign [sweep_once $expression $fstart [expr {$fstart + $span}] 601] q f edge
-        set step [expr {$span / 600.0}]
-        if {$edge || abs($q) < 2.0} { error "no resonance between $fstart and [expr {$fstart + $span}] Hz" }
+proc trim::cmul {a b} {
+    lassign $a ar ai
+    lassign $b br bi
+    list [expr {$ar * $br - $ai * $bi}] [expr {$ar * $bi + $ai * $br}]
+}
+
+proc trim::cdiv {a b} {
+    lassign $a ar ai
+    lassign $b br bi
+    set norm [expr {$br * $br + $bi * $bi}]
+    if {$norm == 0.0} { error "complex division by zero" }
+    list [expr {($ar * $br + $ai * $bi) / $norm}] [expr {($ai * $br - $ar * $bi) / $norm}]
+}
+
+proc trim::cabs {a} {
+    expr {hypot([lindex $a 0], [lindex $a 1])}
+}
+
+# POLE FIT
+# The interpolating polynomial through samples y at real abscissas x, continued to
+# complex x, and its root nearest a start value by Newton steps.
+proc trim::poly_root {xs ys start} {
+    set n [llength $xs]
+    set coef $ys
+    for {set j 1} {$j < $n} {incr j} {
+        for {set i [expr {$n - 1}]} {$i >= $j} {incr i -1} {
+            set width [expr {[lindex $xs $i] - [lindex $xs [expr {$i - $j}]]}]
+            set difference [csub [lindex $coef $i] [lindex $coef [expr {$i - 1}]]]
+            lset coef $i [list [expr {[lindex $difference 0] / $width}] [expr {[lindex $difference 1] / $width}]]
+        }
     }
-    set settled 0
-    for {set zoom 0} {$zoom < 6 && !$settled} {incr zoom} {
-        set width [expr {min(max(6.0 * $f / max(abs($q), 1.0), 4.0 * $step, 200.0), 4e6)}]
-        lassign [sweep_once $expression [expr {$f - $width / 2.0}] [expr {$f + $width / 2.0}] 101] qnew fnew edge
-        set step [expr {$width / 100.0}]
-        set settled [expr {!$edge && abs($qnew - $q) < 0.01 * abs($qnew) && $step <= 0.1 * $fnew / max(abs($qnew), 1.0)}]
-        set agree [expr {!$edge && $qnew * $q > 0}]
-        set q $qnew
-        set f $fnew
+    set z $start
+    for {set step 0} {$step < 60} {incr step} {
+        set value [lindex $coef end]
+        set slope {0.0 0.0}
+        for {set i [expr {$n - 2}]} {$i >= 0} {incr i -1} {
+            set offset [csub $z [list [lindex $xs $i] 0.0]]
+            set slope [cmul $slope $offset]
+            lset slope 0 [expr {[lindex $slope 0] + [lindex $value 0]}]
+            lset slope 1 [expr {[lindex $slope 1] + [lindex $value 1]}]
+            set value [cmul $value $offset]
+            lset value 0 [expr {[lindex $value 0] + [lindex $coef $i 0]}]
+            lset value 1 [expr {[lindex $value 1] + [lindex $coef $i 1]}]
+        }
+        set move [cdiv $value $slope]
+        set z [csub $z $move]
+        if {[cabs $move] < 1e-13} { return $z }
+    }
+    error "pole fit did not converge"
+}
+
+# Signed Q and f0 from samples of 1/H. The pole pair's upper root sits at
+# f0 (sqrt(1 - 1/4Q^2) + j/2Q) in the complex frequency plane, so Q is |f|/(2 Im f),
+# negative for a right-half-plane pair. Five samples around the smallest |1/H| give
+# the root, and four of them give a second one whose distance bounds the error.
+proc trim::fit_pole {frequencies inverses} {
+    set n [llength $frequencies]
+    if {$n < 5 || [llength $inverses] != $n} { error "pole fit needs five or more samples" }
+    set nearest 0
+    for {set i 1} {$i < $n} {incr i} {
+        if {[cabs [lindex $inverses $i]] < [cabs [lindex $inverses $nearest]]} { set nearest $i }
+    }
+    set first [expr {min(max($nearest - 2, 0), $n - 5)}]
+    set centre [lindex $frequencies [expr {$first + 2}]]
+    set xs {}
+    foreach f [lrange $frequencies $first [expr {$first + 4}]] {
+        lappend xs [expr {($f - $centre) / $centre}]
+    }
+    set ys [lrange $inverses $first [expr {$first + 4}]]
+
+    # start from the chord through the nearest sample's neighbours
+    set low [expr {max($nearest - 1, 0)}]
+    set high [expr {min($nearest + 1, $n - 1)}]
+    set chord [cdiv [csub [lindex $inverses $high] [lindex $inverses $low]] \
+        [list [expr {([lindex $frequencies $high] - [lindex $frequencies $low]) / $centre}] 0.0]]
+    set here [list [expr {([lindex $frequencies $nearest] - $centre) / $centre}] 0.0]
+    set start [csub $here [cdiv [lindex $inverses $nearest] $chord]]
+
+    set root [poly_root $xs $ys $start]
+    set drop [expr {abs([lindex $root 0] - [lindex $xs 0]) > abs([lindex $root 0] - [lindex $xs 4]) ? 0 : 4}]
+    set check [poly_root [lreplace $xs $drop $drop] [lreplace $ys $drop $drop] $root]
+    set real [expr {$centre * (1.0 + [lindex $root 0])}]
+    set imaginary [expr {$centre * [lindex $root 1]}]
+    set error [expr {$centre * [cabs [csub $root $check]]}]
+    if {$imaginary == 0.0} { error "pole fit put the pair on the axis at $real Hz" }
+    set f0 [expr {hypot($real, $imaginary)}]
+    return [list [expr {$f0 / (2.0 * $imaginary)}] $f0 $imaginary $error]
+}
+
+# RESONANCE
+# One linear AC sweep of the transfer; returns its frequencies and 1/H samples.
+# Every AC run repeats the operating point, which costs far more than the points
+# on the whole modulator, so a measurement is one sweep whenever the centre is near.
+proc trim::sweep_once {expression fstart fstop points} {
+    variable sweeps
+    incr sweeps
+    spice::cmd "ac lin $points $fstart $fstop"
+    spice::cmd "let trim_inverse = 1/($expression)"
+    spice::cmd "set numdgt=12"
+    set lines [spice::cmd "print real(trim_inverse) imag(trim_inverse)"]
+    spice::cmd "unset numdgt"
+    spice::cmd "destroy all"
+    set frequencies {}
+    set inverses {}
+    foreach line $lines {
+        if {[regexp {^\s*\d+\s+(\S+)\s+(\S+)\s+(\S+)\s*$} $line -> f re im]
+            && [string is double -strict $f] && [string is double -strict $re] && [string is double -strict $im]} {
+            lappend frequencies $f
+            lappend inverses [list $re $im]
+        }
+    }
+    if {[llength $frequencies] != $points} {
+        error "AC sweep over $fstart to $fstop Hz gave [llength $frequencies] of $points points"
+    }
+    return [list $frequencies $inverses]
+}
+
+# Signed Q and f0 of the pair near centre. The sweep spans span around centre. It
+# moves onto the fitted root while the root lies outside, and narrows fourfold while
+# the fit is loose, which it is when the next resonator's pair sits within a few
+# bandwidths and bends 1/H.
+proc trim::resonance {expression {centre 20e6} {span 4e6}} {
+    variable count
+    variable points
+    incr count
+    for {set attempt 0} {$attempt < 6} {incr attempt} {
+        set fstart [expr {max($centre - $span / 2.0, 1e5)}]
+        set fstop [expr {$fstart + $span}]
+        lassign [sweep_once $expression $fstart $fstop $points] frequencies inverses
+        if {[catch {fit_pole $frequencies $inverses} fit]} {
+            set span [expr {min(2.0 * $span, $centre)}]
+            continue
+        }
+        lassign $fit q f0 imaginary error
+        if {$f0 <= $fstart || $f0 >= $fstop} {
+            set centre [expr {min(max($f0, 0.5 * $centre), 2.0 * $centre)}]
+        } elseif {$error > 0.02 * abs($imaginary) + 1e-7 * $f0} {
+            set centre $f0
+            set span [expr {max($span / 4.0, 2e4)}]
+            set loose [list $q $f0 $imaginary $error]
+        } else {
+            return [list $q $f0]
+        }
     }
 
-    # Very near the threshold |Q| may keep moving by more than 1%, but its sign holds.
-    if {!$settled && !$agree} { error "resonance near $f Hz did not settle" }
-    return [list $q $f]
+    # At low Q a pair of the next resonator can stay within the fit window. The loose
+    # result is still taken when its sign is beyond doubt.
+    if {[info exists loose]} {
+        lassign $loose q f0 imaginary error
+        if {$error < 0.3 * abs($imaginary)} { return [list $q $f0] }
+    }
+    error "no settled resonance near $centre Hz"
 }
 
 proc trim::q_at {prefix code expression {centre {}}} {
     variable code_bits
     variable target
-    if {$centre eq {}} { set centre $target }
     set_bits $prefix $code $code_bits
-    return [resonance $expression $centre]
+    if {$centre eq {}} {
+        return [resonance $expression $target]
+    }
+    return [resonance $expression $centre 1e6]
 }
 
 # Q per code: a list of code, Q and f0 triples.
@@ -125,7 +226,7 @@ proc trim::sweep {prefix expression {codes {}}} {
         for {set code 0} {$code < (1 << $code_bits)} {incr code} { lappend codes $code }
     }
     set result {}
-    set centre $target
+    set centre {}
     foreach code $codes {
         lassign [q_at $prefix $code $expression $centre] q f
         lappend result [list $code $q $f]
@@ -135,32 +236,47 @@ proc trim::sweep {prefix expression {codes {}}} {
 }
 
 # THRESHOLD
-# Lowest code with a right-half-plane pair. The sign of Q is monotone in the code, so
-# the search steps out from the guess in growing strides until the threshold is
-# bracketed, then bisects. Returns 1 << code_bits when no code oscillates.
+# Lowest code with a right-half-plane pair. 1/Q falls nearly linearly with the code,
+# so each probe goes where the line through the two results nearest zero crosses it.
+# After five probes the search falls back to bisection.
+# Returns 1 << code_bits when no code oscillates.
 proc trim::threshold {prefix expression {guess 32}} {
     variable code_bits
     variable target
+    variable inverse_step
     set top [expr {(1 << $code_bits) - 1}]
     set stable -1
     set unstable [expr {$top + 1}]
-    set centre $target
+    set centre {}
     set probe [expr {min(max($guess, 0), $top)}]
-    set stride 1
-    for {set count 0} {$count < 4 * $code_bits && $unstable - $stable > 1} {incr count} {
+    set known [dict create]
+    for {set count 0} {$count < 3 * $code_bits && $unstable - $stable > 1} {incr count} {
         lassign [q_at $prefix $probe $expression $centre] q f
         set centre $f
+        dict set known $probe [expr {1.0 / $q}]
         if {$q < 0} {
             set unstable $probe
-            set probe [expr {max($probe - $stride, $stable + 1)}]
         } else {
             set stable $probe
-            set probe [expr {min($probe + $stride, $unstable - 1)}]
         }
-        set stride [expr {2 * $stride}]
-        if {$stable >= 0 && $unstable <= $top} {
-            set probe [expr {($stable + $unstable) / 2}]
+        if {$unstable - $stable <= 1} break
+
+        # zero crossing of the line through the two results nearest zero
+        set near [lsort -real -index 1 [lmap code [dict keys $known] {
+            list $code [expr {abs([dict get $known $code])}]
+        }]]
+        set code [lindex $near 0 0]
+        set inverse [dict get $known $code]
+        set slope [expr {-$inverse_step}]
+        if {[llength $near] > 1} {
+            set other [lindex $near 1 0]
+            set candidate [expr {($inverse - [dict get $known $other]) / double($code - $other)}]
+            if {$candidate < 0} { set slope $candidate }
         }
+        set crossing [expr {$code - $inverse / $slope}]
+        set probe [expr {min(max(int(ceil($crossing)), $stable + 1), $unstable)}]
+        if {$probe == $unstable} { incr probe -1 }
+        if {$count >= 4} { set probe [expr {($stable + $unstable) / 2}] }
     }
     if {$unstable - $stable > 1} {
         error "threshold search did not close between $stable and $unstable"
@@ -169,8 +285,9 @@ proc trim::threshold {prefix expression {guess 32}} {
 }
 
 # CAPACITOR TRIM
-# f0 goes as 1/C, so the trim code is predicted from the measured f0 and refined on
-# its neighbours. Returns the trim code, its f0 and Q.
+# f0 goes as 1/C, so the trim code is predicted from the measured f0, and a neighbour
+# is measured only when the same law puts it within a fifth of a step of the best miss.
+# Returns the trim code, its f0 and Q.
 proc trim::retrim {expression start} {
     variable target
     variable trim_bits
@@ -179,22 +296,28 @@ proc trim::retrim {expression start} {
     set top [expr {(1 << $trim_bits) - 1}]
     set code $start
     set seen [dict create]
+    set centre $target
     for {set count 0} {$count < 8} {incr count} {
         if {![dict exists $seen $code]} {
             set_trim $code
-            dict set seen $code [resonance $expression $target]
+            dict set seen $code [resonance $expression $centre [expr {$count ? 1e6 : 4e6}]]
         }
         lassign [dict get $seen $code] q f
+        set centre $f
         set relative [expr {($fixed_part + $trim_step * $code) * $f / $target}]
         set next [expr {round(($relative - $fixed_part) / $trim_step)}]
         set next [expr {min(max($next, 0), $top)}]
         if {$next == $code} break
         set code $next
     }
+    lassign [dict get $seen $code] q f
+    set miss [expr {abs($f - $target)}]
     foreach neighbour [list [expr {$code - 1}] [expr {$code + 1}]] {
         if {$neighbour < 0 || $neighbour > $top || [dict exists $seen $neighbour]} continue
+        set predicted [expr {$f * ($fixed_part + $trim_step * $code) / ($fixed_part + $trim_step * $neighbour)}]
+        if {abs($predicted - $target) > $miss + 0.2 * abs($predicted - $f)} continue
         set_trim $neighbour
-        dict set seen $neighbour [resonance $expression $target]
+        dict set seen $neighbour [resonance $expression $f 1e6]
     }
     set best {}
     dict for {candidate measured} $seen {

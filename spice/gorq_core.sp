@@ -7,7 +7,8 @@
 xbias vdd vss ibias vcm gorq_bias
 
 * RESONATOR A
-* cal parks both inputs at vcm, so each resonator rings alone during the Q search
+* cal parks both inputs (opens them and joins each pair), so each resonator rings
+* alone during the Q search
 xra vdd vss inp inn vgap vgan oap oan qa5 qa4 qa3 qa2 qa1 qa0 t6 t5 t4 t3 t2 t1 t0
 + cal quench vcm ibias gorq_resonator
 

@@ -16,16 +16,18 @@ xquenchtp quench_t quench_b vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0
 xquenchtn quench_t quench_b vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * PARK SWITCHES
+* Parking opens the input and joins the outer ends of the input resistors, so the
+* differential network is unchanged and no current reaches vcm. Tied to vcm, the
+* four resonator sides loaded the shared divider enough to latch every output low.
 * Low-threshold devices, because regular ones at mid-supply reach kilohms at ss and 1.62 V.
-* 24/24 um gives about 340 Ohm at ss against the 4k input resistor.
+* 24/24 um input gates give about 340 Ohm at ss against the 4k input resistor.
 xparkpin rinp park_b inp vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=24 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74
 xparkpip rinp park_t inp vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=24 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74
-xparkpcn rinp park_t vcm vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=24 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74
-xparkpcp rinp park_b vcm vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=24 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74
 xparknin rinn park_b inn vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=24 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74
 xparknip rinn park_t inn vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=24 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74
-xparkncn rinn park_t vcm vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=24 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74
-xparkncp rinn park_b vcm vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=24 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74
+* 12/12 um across the pair, about 700 Ohm at ss in series with 8k
+xparkjn rinp park_t rinn vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=12 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
+xparkjp rinp park_b rinn vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=12 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
 
 * INPUT RESISTORS, 2R
 xrinp1 rinp rinpm vss sky130_fd_pr__res_high_po w=3 l=17.22
@@ -40,8 +42,9 @@ xr1n1 vgn outn vss sky130_fd_pr__res_high_po w=3 l=17.22
 xr1n2 vgn outn vss sky130_fd_pr__res_high_po w=3 l=17.22
 
 * DAMPING
-* Rd is 32 units in series (64 R1) and adds 0.016 to 1/Q. The trim switches, the
-* ladder's lag and the opamp add the rest, so Rd is kept this high.
+* Rd is 18 units in series (36 R1) and adds 0.028 to 1/Q, which puts the threshold
+* at codes 30 to 36 over the corners. The opamp, the trim switches, the ladder and
+* the next stage's input add the rest.
 xrdp1 vgp rdp1 vss sky130_fd_pr__res_high_po w=3 l=17.22
 xrdp2 rdp1 rdp2 vss sky130_fd_pr__res_high_po w=3 l=17.22
 xrdp3 rdp2 rdp3 vss sky130_fd_pr__res_high_po w=3 l=17.22
@@ -59,21 +62,7 @@ xrdp14 rdp13 rdp14 vss sky130_fd_pr__res_high_po w=3 l=17.22
 xrdp15 rdp14 rdp15 vss sky130_fd_pr__res_high_po w=3 l=17.22
 xrdp16 rdp15 rdp16 vss sky130_fd_pr__res_high_po w=3 l=17.22
 xrdp17 rdp16 rdp17 vss sky130_fd_pr__res_high_po w=3 l=17.22
-xrdp18 rdp17 rdp18 vss sky130_fd_pr__res_high_po w=3 l=17.22
-xrdp19 rdp18 rdp19 vss sky130_fd_pr__res_high_po w=3 l=17.22
-xrdp20 rdp19 rdp20 vss sky130_fd_pr__res_high_po w=3 l=17.22
-xrdp21 rdp20 rdp21 vss sky130_fd_pr__res_high_po w=3 l=17.22
-xrdp22 rdp21 rdp22 vss sky130_fd_pr__res_high_po w=3 l=17.22
-xrdp23 rdp22 rdp23 vss sky130_fd_pr__res_high_po w=3 l=17.22
-xrdp24 rdp23 rdp24 vss sky130_fd_pr__res_high_po w=3 l=17.22
-xrdp25 rdp24 rdp25 vss sky130_fd_pr__res_high_po w=3 l=17.22
-xrdp26 rdp25 rdp26 vss sky130_fd_pr__res_high_po w=3 l=17.22
-xrdp27 rdp26 rdp27 vss sky130_fd_pr__res_high_po w=3 l=17.22
-xrdp28 rdp27 rdp28 vss sky130_fd_pr__res_high_po w=3 l=17.22
-xrdp29 rdp28 rdp29 vss sky130_fd_pr__res_high_po w=3 l=17.22
-xrdp30 rdp29 rdp30 vss sky130_fd_pr__res_high_po w=3 l=17.22
-xrdp31 rdp30 rdp31 vss sky130_fd_pr__res_high_po w=3 l=17.22
-xrdp32 rdp31 outp vss sky130_fd_pr__res_high_po w=3 l=17.22
+xrdp18 rdp17 outp vss sky130_fd_pr__res_high_po w=3 l=17.22
 xrdn1 vgn rdn1 vss sky130_fd_pr__res_high_po w=3 l=17.22
 xrdn2 rdn1 rdn2 vss sky130_fd_pr__res_high_po w=3 l=17.22
 xrdn3 rdn2 rdn3 vss sky130_fd_pr__res_high_po w=3 l=17.22
@@ -91,21 +80,7 @@ xrdn14 rdn13 rdn14 vss sky130_fd_pr__res_high_po w=3 l=17.22
 xrdn15 rdn14 rdn15 vss sky130_fd_pr__res_high_po w=3 l=17.22
 xrdn16 rdn15 rdn16 vss sky130_fd_pr__res_high_po w=3 l=17.22
 xrdn17 rdn16 rdn17 vss sky130_fd_pr__res_high_po w=3 l=17.22
-xrdn18 rdn17 rdn18 vss sky130_fd_pr__res_high_po w=3 l=17.22
-xrdn19 rdn18 rdn19 vss sky130_fd_pr__res_high_po w=3 l=17.22
-xrdn20 rdn19 rdn20 vss sky130_fd_pr__res_high_po w=3 l=17.22
-xrdn21 rdn20 rdn21 vss sky130_fd_pr__res_high_po w=3 l=17.22
-xrdn22 rdn21 rdn22 vss sky130_fd_pr__res_high_po w=3 l=17.22
-xrdn23 rdn22 rdn23 vss sky130_fd_pr__res_high_po w=3 l=17.22
-xrdn24 rdn23 rdn24 vss sky130_fd_pr__res_high_po w=3 l=17.22
-xrdn25 rdn24 rdn25 vss sky130_fd_pr__res_high_po w=3 l=17.22
-xrdn26 rdn25 rdn26 vss sky130_fd_pr__res_high_po w=3 l=17.22
-xrdn27 rdn26 rdn27 vss sky130_fd_pr__res_high_po w=3 l=17.22
-xrdn28 rdn27 rdn28 vss sky130_fd_pr__res_high_po w=3 l=17.22
-xrdn29 rdn28 rdn29 vss sky130_fd_pr__res_high_po w=3 l=17.22
-xrdn30 rdn29 rdn30 vss sky130_fd_pr__res_high_po w=3 l=17.22
-xrdn31 rdn30 rdn31 vss sky130_fd_pr__res_high_po w=3 l=17.22
-xrdn32 rdn31 outn vss sky130_fd_pr__res_high_po w=3 l=17.22
+xrdn18 rdn17 outn vss sky130_fd_pr__res_high_po w=3 l=17.22
 
 * CAPACITORS AND Q BANK
 xctrim vdd vss vgp vgn outp outn t6 t5 t4 t3 t2 t1 t0 gorq_ctrim

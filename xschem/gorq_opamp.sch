@@ -15,9 +15,9 @@ C {devices/ipin.sym} -300 -420 0 0 {name=p7 lab=vcm}
 C {devices/ipin.sym} -300 -390 0 0 {name=p8 lab=ibias}
 T {FIRST STAGE} 120 -640 0 0 0.4 0.4 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 -512 0 0 {name=M1
-L=0.35
-W=96
-nf=16
+L=0.5
+W=140
+nf=20
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -32,11 +32,11 @@ C {devices/lab_pin.sym} 220 -542 0 1 {name=l1 sig_type=std_logic lab=xp}
 C {devices/lab_pin.sym} 180 -512 0 0 {name=l2 sig_type=std_logic lab=inp}
 C {devices/lab_pin.sym} 220 -482 0 1 {name=l3 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 220 -512 0 1 {name=l4 sig_type=std_logic lab=vss}
-T {input pair, 0.5 mA each, lvt to fit under 0.81 V cm} 290 -562 0 0 0.2 0.2 {}
+T {input pair, 0.5 mA each, lvt to fit under 0.81 V cm; L=0.5 for gain} 290 -562 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 620 -512 0 0 {name=M2
-L=0.35
-W=96
-nf=16
+L=0.5
+W=140
+nf=20
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -72,9 +72,9 @@ C {devices/lab_pin.sym} 1060 -482 0 1 {name=l11 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1060 -512 0 1 {name=l12 sig_type=std_logic lab=vss}
 T {tail, 1 mA = 50 x ibias} 1130 -562 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1460 -512 0 0 {name=M3
-L=0.5
-W=40
-nf=8
+L=1
+W=240
+nf=24
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -89,11 +89,11 @@ C {devices/lab_pin.sym} 1480 -542 0 1 {name=l13 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1440 -512 0 0 {name=l14 sig_type=std_logic lab=cmx}
 C {devices/lab_pin.sym} 1480 -482 0 1 {name=l15 sig_type=std_logic lab=xp}
 C {devices/lab_pin.sym} 1480 -512 0 1 {name=l16 sig_type=std_logic lab=vdd}
-T {load, lvt since the 1.8 V pfet needs about 1 V of Vsg} 1550 -562 0 0 0.2 0.2 {}
+T {load, lvt since the 1.8 V pfet needs about 1 V of Vsg; L=1 for gain} 1550 -562 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 -292 0 0 {name=M4
-L=0.5
-W=40
-nf=8
+L=1
+W=240
+nf=24
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -111,37 +111,37 @@ C {devices/lab_pin.sym} 220 -292 0 1 {name=l20 sig_type=std_logic lab=vdd}
 T {load} 290 -342 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 620 -292 0 0 {name=R1
 W=2.85
-L=174
+L=522
 model=res_high_po
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 620 -322 0 1 {name=l21 sig_type=std_logic lab=xp}
 C {devices/lab_pin.sym} 620 -262 0 1 {name=l22 sig_type=std_logic lab=cmx}
 C {devices/lab_pin.sym} 600 -292 0 0 {name=l23 sig_type=std_logic lab=vss}
-T {20 k, holds the first-stage cm and sets its dm gain} 710 -342 0 0 0.2 0.2 {}
+T {60 k, holds the first-stage cm and sets its dm gain} 710 -342 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1040 -292 0 0 {name=R2
 W=2.85
-L=174
+L=522
 model=res_high_po
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 1040 -322 0 1 {name=l24 sig_type=std_logic lab=xn}
 C {devices/lab_pin.sym} 1040 -262 0 1 {name=l25 sig_type=std_logic lab=cmx}
 C {devices/lab_pin.sym} 1020 -292 0 0 {name=l26 sig_type=std_logic lab=vss}
-T {20 k} 1130 -342 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1460 -292 0 0 {name=C1 model=cap_mim_m3_1 W=8 L=8 MF=1 spiceprefix=X}
+T {60 k} 1130 -342 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1460 -292 0 0 {name=C1 model=cap_mim_m3_1 W=16 L=16 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1460 -322 0 1 {name=l27 sig_type=std_logic lab=xp}
 C {devices/lab_pin.sym} 1460 -262 0 1 {name=l28 sig_type=std_logic lab=cmx}
-T {0.15 p, keeps the load gates fast in cm} 1550 -342 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 200 -72 0 0 {name=C2 model=cap_mim_m3_1 W=8 L=8 MF=1 spiceprefix=X}
+T {0.5 p, keeps the load gates fast in cm} 1550 -342 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 200 -72 0 0 {name=C2 model=cap_mim_m3_1 W=16 L=16 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 200 -102 0 1 {name=l29 sig_type=std_logic lab=xn}
 C {devices/lab_pin.sym} 200 -42 0 1 {name=l30 sig_type=std_logic lab=cmx}
-T {0.15 p} 290 -122 0 0 0.2 0.2 {}
+T {0.5 p} 290 -122 0 0 0.2 0.2 {}
 T {OUTPUT STAGE} 120 108 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 236 0 0 {name=M5
 L=0.5
-W=100
-nf=20
+W=230
+nf=46
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -156,11 +156,11 @@ C {devices/lab_pin.sym} 220 206 0 1 {name=l31 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 180 236 0 0 {name=l32 sig_type=std_logic lab=xp}
 C {devices/lab_pin.sym} 220 266 0 1 {name=l33 sig_type=std_logic lab=outp}
 C {devices/lab_pin.sym} 220 236 0 1 {name=l34 sig_type=std_logic lab=vdd}
-T {output, 2.5 x load, 1.25 mA} 290 186 0 0 0.2 0.2 {}
+T {output, 1.5 mA; wide for gm at low Vsg, since it sets the gain at 20 MHz} 290 186 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 620 236 0 0 {name=M6
 L=0.5
-W=100
-nf=20
+W=230
+nf=46
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -178,7 +178,7 @@ C {devices/lab_pin.sym} 640 236 0 1 {name=l38 sig_type=std_logic lab=vdd}
 T {output} 710 186 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1040 236 0 0 {name=M7
 L=0.35
-W=40
+W=56
 nf=8
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -197,7 +197,7 @@ C {devices/lab_pin.sym} 1060 236 0 1 {name=l42 sig_type=std_logic lab=vss}
 T {sink, all of it from the cmfb so it lets go at power-up} 1130 186 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1460 236 0 0 {name=M8
 L=0.35
-W=40
+W=56
 nf=8
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -214,6 +214,44 @@ C {devices/lab_pin.sym} 1440 236 0 0 {name=l44 sig_type=std_logic lab=cmg}
 C {devices/lab_pin.sym} 1480 266 0 1 {name=l45 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1480 236 0 1 {name=l46 sig_type=std_logic lab=vss}
 T {sink} 1550 186 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1880 236 0 0 {name=M16
+L=0.5
+W=8
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1900 206 0 1 {name=l112 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1860 236 0 0 {name=l113 sig_type=std_logic lab=pbias}
+C {devices/lab_pin.sym} 1900 266 0 1 {name=l114 sig_type=std_logic lab=outp}
+C {devices/lab_pin.sym} 1900 236 0 1 {name=l115 sig_type=std_logic lab=vdd}
+T {pull-up, 40 uA, lifts the outputs when the sinks and the input pair are off at power-up} 1970 186 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2300 236 0 0 {name=M17
+L=0.5
+W=8
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2320 206 0 1 {name=l116 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 2280 236 0 0 {name=l117 sig_type=std_logic lab=pbias}
+C {devices/lab_pin.sym} 2320 266 0 1 {name=l118 sig_type=std_logic lab=outn}
+C {devices/lab_pin.sym} 2320 236 0 1 {name=l119 sig_type=std_logic lab=vdd}
+T {pull-up} 2390 186 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 200 456 0 0 {name=C3 model=cap_mim_m3_1 W=16 L=16 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 200 426 0 1 {name=l47 sig_type=std_logic lab=outp}
 C {devices/lab_pin.sym} 200 486 0 1 {name=l48 sig_type=std_logic lab=zp}
@@ -355,7 +393,7 @@ C {devices/lab_pin.sym} 1480 984 0 1 {name=l83 sig_type=std_logic lab=vdd}
 T {0.7 x tail, so cmg drops to 0 while the outputs sit low} 1550 934 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 1203 0 0 {name=M13
 L=0.35
-W=2
+W=2.6
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -371,7 +409,7 @@ C {devices/lab_pin.sym} 220 1173 0 1 {name=l84 sig_type=std_logic lab=cmg}
 C {devices/lab_pin.sym} 180 1203 0 0 {name=l85 sig_type=std_logic lab=cmg}
 C {devices/lab_pin.sym} 220 1233 0 1 {name=l86 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 220 1203 0 1 {name=l87 sig_type=std_logic lab=vss}
-T {cmfb diode, 1:20 to the sinks} 290 1153 0 0 0.2 0.2 {}
+T {cmfb diode, 1:21.5 to the sinks, sized to centre the output cm on vcm} 290 1153 0 0 0.2 0.2 {}
 T {PMOS BIAS} 120 1383 0 0 0.4 0.4 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 1512 0 0 {name=M14
 L=1

@@ -26,9 +26,58 @@ name the bench and corner that showed them.
   escaped the break and showed a false 80 degrees. The loopgain bench now cancels the
   sense resistors with replicas and redraws them on the network side of the probe,
   and the capacitors were removed.
+- **Opamp damping in the network.** The first opamp added 0.06 to 0.08 to 1/Q at
+  Q code 0 and pulled f0 down 6 to 8%, so with the Q bank's range of about 0.12 no
+  code reached the oscillation threshold at any corner (resonator bench, all three
+  corners, threshold code 64). Its output devices ran at 0.39 V of overdrive (5.4 mS
+  at 1.25 mA) and gave only 29 dB at -69 degrees at 20 MHz. Wide, long first-stage
+  loads with 60 kOhm resistors, a wider output device (0.29 V of overdrive, 8.4 mS)
+  and a longer input pair give 31 dB at -90 degrees, and the opamp's share of 1/Q is
+  now 0.001 to 0.018. A smaller Miller capacitor raised GBW but also raised 1/Q,
+  because it removed lag at 20 MHz, so it stays at 0.55 pF.
+- **CM loop at ss.** The slower first-stage common-mode node (about 2.5 MHz) left
+  17 dB of CM loop gain at -180 degrees at ss_1v62_0c. The capacitors across the
+  first-stage resistors went from 0.15 to 0.5 pF.
+- **Dead state with joined inputs.** With the parked inputs joined, the virtual
+  grounds follow the outputs down, so both the input pair and the sinks driven by the
+  common-mode loop are off. A 40 uA PMOS pull-up on each output fixes it, and the
+  sinks absorb it in normal operation. The common-mode diode went from W = 2 to 2.6
+  to bring the outputs back within 10 mV of vcm.
 - **Gain figure.** The first DC gain was read from the voltage-injection run (51 dB),
   which is not the loaded gain. It is now the loop gain over the network's feedback
   factor, 39 to 42 dB.
+
+## Resonator
+
+- **Trim and park switches at slow corner.** Regular-threshold transmission gates at
+  mid-supply measured 660 Ohm at tt but 5.1 kOhm at ss_1v62_0c (W = 10/20), and in
+  series with the trim capacitors they pulled Q down to 5. Every mid-supply switch
+  now uses nfet_01v8_lvt and pfet_01v8_lvt, which give about 670 Ohm at ss for the
+  same widths.
+- **Damping from the trim switches.** The series resistance of a trim switch damps the
+  resonator by about 2 w0 tau times the switched share of C, 0.025 in 1/Q at ss at
+  mid-trim with tau = 0.5 ns. Switch width now follows the bit (tau near 0.2 ns at
+  ss), and the PMOS is 1/8 of the NMOS, which cut the load on vg from 1.9 to 1.1 pF.
+- **Q-bank steps at 20 MHz.** The bank's steps were uniform at DC, but the MSB step at
+  20 MHz was 4.2e-3 in 1/Q (1/240), because always-on transmission-gate dummies put
+  about 70 fF on each ladder node and delayed the low bits by up to 0.07 rad. A step
+  in that delay moves 1/Q as much as a step in conductance. The dummies are now NMOS
+  only, and 200, 100 and 50 fF on the three upper legs equalise the delays.
+- **Resonance on a sweep's tail.** When the resonance lay outside a narrow sweep, the
+  Q measurement returned a point on the tail (Q of -0.17). The search now fits the
+  pole of 1/H and widens the sweep when the fit falls outside it.
+- **Parked inputs latched every output low.** In calibration the input resistors were
+  first tied to vcm, a 15 kOhm divider shared by four resonator sides. The park paths
+  pulled vcm down to the virtual grounds, and a state with vcm at 0.07 V and every
+  opamp output near 0 V was stable: the startup bench at ss_1v62_0c (cal high from
+  power-up) ended with the outputs 70 mV from a collapsed vcm. Parking now opens the
+  inputs and joins the outer ends of each resonator's two input resistors, which
+  leaves the differential network unchanged and draws nothing from vcm. The same
+  bench then had every output within 20 mV of vcm 0.64 us after the ramp began.
+- **Coupled search.** The sum network couples the two resonators. A first converts
+  search ran A's threshold with B at an unstable code, and B's growing ring read as a
+  right-half-plane pair in A, so both codes landed at 12 with Q of -3400. The search
+  now runs A with B at code 0 and B with A at its result, as the calibration does.
 
 ## Comparator, DAC and bias
 
