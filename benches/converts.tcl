@@ -82,24 +82,21 @@ puts $chan ".end"
 close $chan
 
 # FULL-SCALE REPLICA DECK
-# DAC1 held at d = 1 into two unit resistors a side, against the same vdd/2
+# DAC1 held at d = 1 into a replica of the input leg (switch and Rin), against vdd/2
 set replica [file join $dir converts_fs.sp]
 set chan [open $replica w]
 puts $chan "gorq converts bench, full-scale replica"
 puts $chan ".include $env(SIGNOFF_HEADER)"
 puts $chan ".include $env(SIGNOFF_NETLIST)"
+puts $chan ".include [file join $root spice gorq_resonator.sp]"
 puts $chan "
-vddfs vddfs 0 {vdd}
+vdd vdd 0 {vdd}
 vss vss 0 0
 vfsmid fsmid 0 {vdd/2}
-xbiasfs vddfs vss fsibias fsvcm gorq_bias
-xdacfs vddfs vss fsd fsdb 0 0 0 fs3 fs2 fs1 fs0 fsibias fsp fsn fsmid fsmid fsmid fsmid fsmid fsmid gorq_dac
-vfsd fsd 0 {vdd}
-vfsdb fsdb 0 0
-xrfsp1 fsp fsp1 vss sky130_fd_pr__res_high_po w=3 l=17.22
-xrfsp2 fsp1 fsmid vss sky130_fd_pr__res_high_po w=3 l=17.22
-xrfsn1 fsn fsn1 vss sky130_fd_pr__res_high_po w=3 l=17.22
-xrfsn2 fsn1 fsmid vss sky130_fd_pr__res_high_po w=3 l=17.22
+xbiasfs vdd vss fsibias fsvcm gorq_bias
+xdacfs vdd vss vdd vss vss vss vss fs3 fs2 fs1 fs0 fsibias fsp fsn fsmid fsmid fsmid fsmid fsmid fsmid gorq_dac
+xlegp vdd vss fsmid fsrinp fsp vdd vss gorq_input
+xlegn vdd vss fsmid fsrinn fsn vdd vss gorq_input
 "
 foreach bit {3 2 1 0} {
     puts $chan "vfs$bit fs$bit 0 dc 0"
@@ -116,14 +113,14 @@ proc report {name value} {
 
 # FULL-SCALE TRIM
 # The fs/4 content of the NRZ pulse is sinc(1/4) = 0.900 of the bit, so full scale
-# needs I Rin = 0.25 V / 0.900 a side.
+# needs I_DAC times the input leg = 0.25 V / 0.900 a side.
 set target [expr {$full_scale / 2.0 / 0.9003163}]
 spice::start $replica
 set best {}
 for {set code 0} {$code < 16} {incr code} {
     trim::set_bits vfs $code 4
     spice::cmd "op"
-    set drop [spice::value "v(fsp)-v(fsmid)"]
+    set drop [spice::value "(v(fsp)-v(fsn))/2"]
     set error [expr {abs($drop - $target)}]
     if {$best eq {} || $error < [lindex $best 1]} { set best [list $code $error $drop] }
 }
@@ -259,14 +256,7 @@ close $chan
 
 # DEMODULATION
 lassign [demod::tone [demod::read_bits $bitfile] $window] magnitude phase
-set inphase 0.0
-set quadrature 0.0
-for {set k [expr {$cycles - $window}]} {$k < $cycles} {incr k} {
-    set value [lindex $pins $k]
-    set inphase [expr {$inphase + $value * [lindex {1 0 -1 0} [expr {$k % 4}]]}]
-    set quadrature [expr {$quadrature + $value * [lindex {0 1 0 -1} [expr {$k % 4}]]}]
-}
-set pin_tone [expr {2.0 * hypot($inphase, $quadrature) / $window}]
+set pin_tone [lindex [demod::tone $pins $window] 0]
 report input_dbfs [expr {20.0 * log10($pin_tone / $full_scale)}]
 report recovered_dbfs [expr {20.0 * log10($magnitude)}]
 report phase_deg $phase

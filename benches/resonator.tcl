@@ -110,6 +110,34 @@ if {[catch {
     set threshold [trim::threshold vqa $expression [expr {$code + 2}]]
     lassign [trim::q_at vqa $code $expression] q f0
 
+    # Q BANK STEP
+    # 1/Q per code from 0 up to the first oscillating code, with B parked so its
+    # pair stays out of the fit.
+    spice::cmd "alter vparkb dc = $vdd"
+    set previous {}
+    set centre {}
+    set step_max {}
+    set monotonic 1
+    set step_codes 0
+    set first_inverse {}
+    for {set probe 0} {$probe < 64} {incr probe} {
+        lassign [trim::q_at vqa $probe $expression $centre] step_q centre
+        set inverse [expr {1.0 / $step_q}]
+        if {$previous ne {}} {
+            set step [expr {$previous - $inverse}]
+            if {$step_max eq {} || $step > $step_max} { set step_max $step }
+            if {$step <= 0} { set monotonic 0 }
+        }
+        if {$first_inverse eq {}} { set first_inverse $inverse }
+        set previous $inverse
+        incr step_codes
+        if {$step_q < 0} break
+    }
+    if {$step_max eq {}} { error "no Q bank step below the threshold" }
+    set step_mean [expr {($first_inverse - $previous) / ($step_codes - 1)}]
+    spice::cmd "alter vparkb dc = 0"
+    trim::set_bits vqa $code 6
+
     # CALIBRATION OPERATING POINT
     # Both resonators parked, as during the Q search
     spice::cmd "alter vparka dc = $vdd"
@@ -146,5 +174,9 @@ puts "decay_ratio = [format %.4f $decay]"
 puts "cal_vcm_v = [format %.4f $parked_vcm]"
 puts "cal_worst_offset_v = [format %.4f $parked]"
 puts "search_sweeps = $search_sweeps"
+puts "qbank_step_max = [format %.5f $step_max]"
+puts "qbank_step_mean = [format %.5f $step_mean]"
+puts "qbank_monotonic = $monotonic"
+puts "qbank_step_codes = $step_codes"
 if {![dict get $result converged]} { fail "trim search did not converge" }
 if {$threshold < 1 || $threshold > 63} { fail "threshold code $threshold leaves no stable code below an oscillating one" }

@@ -46,23 +46,24 @@ proc demod::read_bits {path} {
     return $bits
 }
 
-# Magnitude and phase (degrees) of the fs/4 component of the last $last bits.
-proc demod::tone {bits last} {
-    set total [llength $bits]
+# Magnitude and phase (degrees) of the fs/4 component of the last $last samples.
+# Samples are bits as +1 and -1, or any real values such as input voltages.
+proc demod::tone {samples last} {
+    set total [llength $samples]
     if {$last < 4 || $last % 4 != 0} {
-        error "window of $last bits is not a positive multiple of 4"
+        error "window of $last samples is not a positive multiple of 4"
     }
     if {$last > $total} {
-        error "window of $last bits is longer than the $total bits given"
+        error "window of $last samples is longer than the $total given"
     }
     set cosine {1 0 -1 0}
     set sine {0 1 0 -1}
-    set inphase 0
-    set quadrature 0
+    set inphase 0.0
+    set quadrature 0.0
     for {set k [expr {$total - $last}]} {$k < $total} {incr k} {
-        set y [lindex $bits $k]
-        incr inphase [expr {$y * [lindex $cosine [expr {$k % 4}]]}]
-        incr quadrature [expr {$y * [lindex $sine [expr {$k % 4}]]}]
+        set y [lindex $samples $k]
+        set inphase [expr {$inphase + $y * [lindex $cosine [expr {$k % 4}]]}]
+        set quadrature [expr {$quadrature + $y * [lindex $sine [expr {$k % 4}]]}]
     }
     set magnitude [expr {2.0 * hypot($inphase, $quadrature) / $last}]
     set phase [expr {atan2(-$quadrature, $inphase) * 180.0 / acos(-1)}]

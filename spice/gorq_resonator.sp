@@ -15,25 +15,15 @@ xquenchn quench_b quench vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29
 xquenchtp quench_t quench_b vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xquenchtn quench_t quench_b vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* PARK SWITCHES
+* INPUTS AND PARK SWITCHES
 * Parking opens the input and joins the outer ends of the input resistors, so the
 * differential network is unchanged and no current reaches vcm. Tied to vcm, the
 * four resonator sides loaded the shared divider enough to latch every output low.
-* Low-threshold devices, because regular ones at mid-supply reach kilohms at ss and 1.62 V.
-* 24/24 um input gates give about 340 Ohm at ss against the 4k input resistor.
-xparkpin rinp park_b inp vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=24 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74
-xparkpip rinp park_t inp vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=24 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74
-xparknin rinn park_b inn vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=24 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74
-xparknip rinn park_t inn vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=24 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74
+xinp vdd vss inp rinp vgp park_b park_t gorq_input
+xinn vdd vss inn rinn vgn park_b park_t gorq_input
 * 12/12 um across the pair, about 700 Ohm at ss in series with 8k
 xparkjn rinp park_t rinn vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=12 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
 xparkjp rinp park_b rinn vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=12 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
-
-* INPUT RESISTORS, 2R
-xrinp1 rinp rinpm vss sky130_fd_pr__res_high_po w=3 l=17.22
-xrinp2 rinpm vgp vss sky130_fd_pr__res_high_po w=3 l=17.22
-xrinn1 rinn rinnm vss sky130_fd_pr__res_high_po w=3 l=17.22
-xrinn2 rinnm vgn vss sky130_fd_pr__res_high_po w=3 l=17.22
 
 * R1, R/2
 xr1p1 vgp outp vss sky130_fd_pr__res_high_po w=3 l=17.22
@@ -43,7 +33,7 @@ xr1n2 vgn outn vss sky130_fd_pr__res_high_po w=3 l=17.22
 
 * DAMPING
 * Rd is 18 units in series (36 R1) and adds 0.028 to 1/Q, which puts the threshold
-* at codes 30 to 36 over the corners. The opamp, the trim switches, the ladder and
+* at codes 33 to 39 over the corners. The opamp, the trim switches, the ladder and
 * the next stage's input add the rest.
 xrdp1 vgp rdp1 vss sky130_fd_pr__res_high_po w=3 l=17.22
 xrdp2 rdp1 rdp2 vss sky130_fd_pr__res_high_po w=3 l=17.22
@@ -101,3 +91,15 @@ cwrinp rinp vss 10f
 cwrinn rinn vss 10f
 
 .ends gorq_resonator
+
+* INPUT LEG
+* Input switch and Rin = 2R. The full-scale trim replicates this leg, because the
+* switch adds 4 to 8% to Rin and full scale is I_DAC times the whole leg.
+.subckt gorq_input vdd vss in rin vg park_b park_t
+* Low-threshold devices, because regular ones at mid-supply reach kilohms at ss and 1.62 V.
+* 24/24 um give about 340 Ohm at ss against the 4k input resistor.
+xswn rin park_b in vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=24 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74
+xswp rin park_t in vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=24 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74
+xr1 rin rmid vss sky130_fd_pr__res_high_po w=3 l=17.22
+xr2 rmid vg vss sky130_fd_pr__res_high_po w=3 l=17.22
+.ends gorq_input

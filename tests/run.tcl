@@ -77,5 +77,59 @@ check missing.fails [expr {$status != 0}] $output
 lassign [demod tests/cases/tone_m6dbfs.bits -last 402] status output
 check window.fails [expr {$status != 0}] $output
 
+
+# REAL-VALUED SAMPLES
+# The converts bench demodulates the input pins' voltage the same way.
+source scripts/demod.tcl
+set volts {}
+for {set k 0} {$k < 400} {incr k} {
+    lappend volts [expr {0.9 + 0.1253 * cos(acos(-1) / 2.0 * $k - 0.6)}]
+}
+lassign [demod::tone $volts 256] magnitude phase
+check volts.magnitude [near $magnitude 0.1253 1e-6] "got $magnitude V"
+check volts.phase [near $phase [expr {-0.6 * 180.0 / acos(-1)}] 1e-3] "got $phase deg"
+
+# POLE FIT OF THE TRIM SEARCH
+# 1/H of a pole pair, w0^2 - w^2 + j w w0 / Q, times a zero at w0 as in the resonator.
+source scripts/trim.tcl
+
+proc inverse_samples {q f0 fstart fstop points} {
+    set frequencies {}
+    set inverses {}
+    for {set i 0} {$i < $points} {incr i} {
+        set f [expr {$fstart + ($fstop - $fstart) * $i / ($points - 1.0)}]
+        set x [expr {$f / $f0}]
+        set denominator [list [expr {1.0 - $x * $x}] [expr {$x / $q}]]
+        set zero [list 1.0 $x]
+        lappend frequencies $f
+        lappend inverses [trim::cdiv $denominator $zero]
+    }
+    return [list $frequencies $inverses]
+}
+
+foreach {case q f0 span} {
+    pole_q100 100.0 20.0e6 2e6
+    pole_q2000 2000.0 19.5e6 1e5
+    pole_rhp_q300 -300.0 20.3e6 4e5
+} {
+    lassign [inverse_samples $q $f0 [expr {$f0 - $span / 2}] [expr {$f0 + $span / 2}] 11] frequencies inverses
+    if {[catch {trim::fit_pole $frequencies $inverses} fit]} {
+        check $case.q 0 $fit
+        continue
+    }
+    lassign $fit fitted_q fitted_f0
+    check $case.q [expr {abs($fitted_q / $q - 1.0) < 0.01}] "got Q $fitted_q, expected $q"
+    check $case.f0 [expr {abs($fitted_f0 / $f0 - 1.0) < 1e-4}] "got $fitted_f0 Hz, expected $f0"
+}
+
+lassign [inverse_samples 250.0 20e6 19.8e6 20.2e6 11] frequencies inverses
+set stable [lindex [trim::fit_pole $frequencies $inverses] 0]
+lassign [inverse_samples -250.0 20e6 19.8e6 20.2e6 11] frequencies inverses
+set unstable [lindex [trim::fit_pole $frequencies $inverses] 0]
+check pole.sign [expr {$stable > 0 && $unstable < 0}] "Q of the mirrored pair: $stable and $unstable"
+
+check pole.too_few [catch {trim::fit_pole {1 2 3 4} {{1 0} {1 0} {1 0} {1 0}}}] "four samples were accepted"
+check pole.unequal [catch {trim::fit_pole {1 2 3 4 5 6} {{1 0} {1 0} {1 0}}}] "unequal lists were accepted"
+
 puts "$passed passed, $failed failed"
 exit [expr {$unlisted > 0}]

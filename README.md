@@ -29,6 +29,29 @@ every block.
 
 RESULTS_TABLE
 
+The converts bench calibrates the transistor circuit as the start-up calibration will:
+it trims the capacitors, searches each resonator's Q code (A with B at code 0, then B),
+sets each code two below its oscillation threshold, re-trims until the trim holds, sets
+the full-scale trim from a DC run of DAC1 through a replica input path, and then
+converts 400 cycles of a phase-locked -6 dBFS 20 MHz tone. The last 256 bits are
+demodulated by `scripts/demod.tcl`.
+
+## Ports
+
+| Port | Direction | Function |
+|---|---|---|
+| vdd, vss | supply | 1.62 to 1.98 V |
+| inp, inn | input | differential input, common mode vdd/2, 1 Vpp differential full scale |
+| clk | input | 80 MHz sampling clock |
+| out | output | bitstream, retimed by one clock, 1 for a positive input |
+| cal | input | calibration: parks both resonators' inputs, splits DAC1 equally to both sides |
+| quench | input | resets both resonators (switch across each C1) |
+| kicka, kickb | input | one-cycle kick into resonator A or B during calibration |
+| qa[5:0], qb[5:0] | input | Q codes of resonators A and B |
+| t[6:0] | input | capacitor trim, shared by both resonators |
+| f[3:0] | input | full-scale trim, 70% to 120% of the nominal DAC current |
+| vcm | output | vdd/2 reference |
+
 ## Use
 
 Two commands do everything on a fresh machine with the tools below:
