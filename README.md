@@ -72,7 +72,7 @@ scripts' tests (`tests/run.tcl`) and then `signoff run` on each configuration in
   line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on
   the pending list `signoff/pending`.
 - ngspice (45), xschem, and the sky130A PDK under `$PDK_ROOT`.
-- tclsh 8.6 with tcllib, and GNU make.
+- tclsh 8.6 and GNU make (Debian packages tcl and make, which `.ci/run` installs).
 
 ## Layout of the tree
 

@@ -63,6 +63,18 @@ name the bench and corner that showed them.
   about 70 fF on each ladder node and delayed the low bits by up to 0.07 rad. A step
   in that delay moves 1/Q as much as a step in conductance. The dummies are now NMOS
   only, and 200, 100 and 50 fF on the three upper legs equalise the delays.
+- **Q-bank load on the opposite output.** Inside the resonator the bank's steps were
+  up to 3.4e-3 to 3.7e-3 in 1/Q (1/400 is the limit), bit 0 did almost nothing and
+  1/Q was not monotonic, although the bank alone was linear within 1%. Probes at the
+  bank's pins showed why: the transfer into vg was linear (2.15 uS a code), but the
+  R-2R ladder drew 0 to 350 uS from the opposite output depending on the code, and
+  every 100 uS there adds about 1.35e-3 to 1/Q at 20 MHz. A 4k ladder halves the load
+  swing, and dummy legs on bits 0 to 4, switched on while their bit is off, put back
+  the load that the low bits drop at each carry. The largest step is now 2.16e-3 to
+  2.19e-3 and 1/Q falls at every code (resonator bench, all three corners).
+- **Ladder delay against its impedance.** An 8k ladder cut the load fourfold, but its
+  RC spread the bit phases by 0.38 rad at 20 MHz and gave a 4.65e-3 step at code 15 to
+  16. The 4k ladder spreads them by 0.14 rad and needs no lag capacitors.
 - **Resonance on a sweep's tail.** When the resonance lay outside a narrow sweep, the
   Q measurement returned a point on the tail (Q of -0.17). The search now fits the
   pole of 1/H and widens the sweep when the fit falls outside it.
@@ -104,6 +116,15 @@ name the bench and corner that showed them.
   times the area (L = 2), for about 6%.
 
 ## Modulator
+
+- **Full scale read low by the input switch.** The first converts runs at all three
+  corners read -0.46 to -0.77 dB, because the input current is vin / (Rin + Rsw) while
+  the full-scale trim matched I_DAC Rin alone, and the park switch adds 4 to 8% to
+  Rin. The trim now measures DAC1 through a replica of the whole input leg, which is
+  its own subcircuit (gorq_input) for that reason. That lowers the needed DAC current
+  by the same 4 to 8%, and at ff_1v98_85c the 75% end of the plan's trim range was
+  already reached, so the trim now spans 70% to 120% of the nominal current (fixed part
+  42 of 60 units a half).
 
 - **Loop-delay branch.** DAC0 was first 20 uA a side. The loop design (feedforward
   weights 1 and -0.75 on A and B, loop delay 1.05 Ts) needs a direct weight of only
