@@ -22,13 +22,13 @@ named there is the one that made the figure.
      - blocks
      - State scaling Rin : R1 = 4 : 1 with the network at the R/2 level. B's input gets one more unit (3R) to bring its peak near A's.
      - converts prints each resonator's peak output per side at every corner.
-     - STATUS_R1
+     - partly: at -6 dBFS A peaks at 0.24 to 0.27 V per side, up to 20 mV over the 0.25 V budget, and B at 0.19 to 0.24 V; the amplitude rows still hold at every corner (signoff sim, commit edf1bb3, 2026-12-19)
    * - R2
      - The Q code was searched before the trim, so the threshold moved by up to 10 codes once the trim pulled f0 to 20 MHz, and an untrimmed ring fell outside a 5% detector window.
      - blocks
      - Trim pins are applied before the search, and every bench iterates trim and Q search until the trim moves by at most one LSB.
      - resonator bench (threshold before and after the last trim, iteration count) and the trim search in converts.
-     - STATUS_R2
+     - met: one iteration at every corner, threshold before and after the last trim equal; resonator_f0 -34 to +24 kHz (signoff sim, commit edf1bb3, 2026-12-19)
    * - R3
      - With both resonators in the sum during calibration, a kick on A drives B at its resonance and every code with Q above about 30 reads as oscillating.
      - blocks
@@ -52,25 +52,25 @@ named there is the one that made the figure.
      - blocks
      - DAC1 of 69.4 uA per side and a 4-bit full-scale trim set per corner from a DC run of DAC1 against Rin.
      - converts and converts_typical at every corner.
-     - STATUS_R6
+     - met: amplitude error -0.17 to -0.11 dB at the three corners, full-scale codes 8, 14 and 1 (signoff sim, commit edf1bb3, 2026-12-19)
    * - R7
      - A one-polarity DAC1 moves the virtual-ground common mode by about 120 mV, and a dumped DAC in calibration moves GBW and the threshold.
      - blocks
      - DAC1 is complementary, and in calibration its current is split equally to both sides.
      - converts prints the virtual-ground common mode in conversion and in calibration at every corner.
-     - STATUS_R7
+     - met: virtual-ground common mode within 15 mV of vdd/2 in conversion and in calibration at every corner (signoff sim, commit edf1bb3, 2026-12-19)
    * - R8
      - One shared Q code leaves the resonator that did not oscillate first below Q = 100 in a third to a half of dies.
      - blocks
      - One 6-bit code per resonator (qa, qb), searched in turn; unit R about 3 um wide.
      - converts searches and sets qa and qb separately. The core-level mismatch make target is not built yet.
-     - STATUS_R8
+     - partly: separate codes work (qa and qb 27 to 33 at the three corners, signoff sim, commit edf1bb3, 2026-12-19); the core-level mismatch target is not built
    * - R9
      - The trim range was off-centre and stopped at its end at the fast corner, 430 kHz high.
      - blocks
      - Fixed part 0.62 C, LSB 0.52% of C, range 0.62 C to 1.28 C.
      - resonator_f0 at every corner.
-     - STATUS_R9
+     - met: trim codes 17 to 110 of 127 over the corners, resonator_f0 within 35 kHz (signoff sim, commit edf1bb3, 2026-12-19)
    * - R10
      - The noise budget left out R2 and the opamp's noise gain, so the thermal DR is 85.7 dB, not 94 dB.
      - loses margin
@@ -82,13 +82,13 @@ named there is the one that made the figure.
      - loses margin
      - A fixed damping resistor Rd of about 25 R1 centres the threshold at codes 15 to 45.
      - resonator bench prints the threshold code at every corner; yield row at the slow corner.
-     - STATUS_R11
+     - met: threshold codes 33, 39 and 35 at tt, ss and ff; 36 to 42 over 40 mismatch samples at ss with found = 1 in all (signoff sim, commit edf1bb3, 2026-12-19)
    * - S1
      - At 1.62 V, slow, 0 C the opamp outputs can sit at 0 V after the supply rises, with both input pairs off, and a CMFB on the first-stage loads cannot recover; benches that start from a solved operating point would not see it.
      - blocks
-     - STATUS_S1_FIX
-     - STATUS_S1_COVER
-     - STATUS_S1
+     - Parking opens the inputs and joins each pair of input resistors, so vcm carries no park current; a 40 uA pull-up on each opamp output lifts the outputs when the input pair is off.
+     - startup bench: supply ramp from 0 V with the whole modulator in calibration; row startup_outputs (project row, at most 2 us).
+     - held, fixed: before the fix the outputs ended 70 mV from a collapsed vcm of 0.07 V at ss_1v62_0c; after it they settle in 0.43 to 0.55 us (signoff sim, commit edf1bb3, 2026-12-19)
    * - S2
      - A strongly oscillating trial saturates, its ring slows to about 17 MHz and gives fewer transitions than a 10% window around fs/4 accepts, so the search reads it as stable and fails.
      - blocks

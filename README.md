@@ -27,7 +27,41 @@ every block.
 
 ## Results
 
-RESULTS_TABLE
+The table is the specification table of `signoff run signoff/gorq.toml`, made by
+`bash .ci/run` in a clean clone of commit 7d1307e on 2026-12-20 (21 minutes on 8 cores;
+the converts bench took 17.6, 21.0 and 17.7 minutes at tt, ss and ff). Its verdict was
+SIGNOFF FAIL only because of a stale pending row (dr_stretch), removed since; every
+other open item is on `signoff/pending`. No block is drawn yet, so rows that name an
+extracted netlist were met on the schematic. The model, the calibration logic and its
+flow are not built, so their rows are not measured. The last four rows are the
+project's own.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Recovered -6 dBFS tone magnitude, transistors, typical corner | at least -1, at most 1 | -0.12485 | dB | tt_1v80_27c | -0.12485 | -0.12485 | met on the schematic |
+| Recovered -6 dBFS tone magnitude, transistors, every corner | at least -1, at most 1 | -0.16669 | dB | ss_1v62_0c | -0.16669 | -0.10982 | met on the schematic |
+| Supply power while converting, schematic | at most 20 | 16.444 | mW | tt_1v80_27c | 16.444 | 16.444 | met on the schematic |
+| Model minus transistors, recovered tone magnitude, same stimulus | at least -0.5, at most 0.5 |  | dB |  |  |  | not measured |
+| Resonator Q after calibration, extracted | at least 100 | 396.48 |  | ff_1v98_85c | 396.48 | 703.62 | met on the schematic |
+| Right-half-plane poles after calibration, extracted | at most 0 | 0 |  | tt_1v80_27c | 0 | 0 | met on the schematic |
+| Centre frequency minus 20 MHz after trim, extracted | at least -100, at most 100 | -34.3 | kHz | tt_1v80_27c | -34.3 | 23.5 | met on the schematic |
+| Share of mismatch samples in which a code gives Q of 100 or more with no right-half-plane pole | at least 0.95 | 1 |  | ss_1v62_0c, mean of 40 samples | 1 | 1 | met on the schematic |
+| Opamp differential phase margin in its resonator network, Q bank off, extracted | at least 55 | 65.793 | deg | ss_1v62_0c | 65.793 | 75.82 | met on the schematic |
+| Common-mode feedback loop phase margin in the resonator network, Q bank off, extracted | at least 55 | 78.006 | deg | tt_1v80_27c | 78.006 | 100.38 | met on the schematic |
+| Bias start-up from a supply ramp, schematic | at most 2 | 0.60571 | us | ss_1v62_0c | 0.43029 | 0.60571 | met on the schematic |
+| Peak SNDR in 200 kHz, model | at least 60 |  | dB |  |  |  | not measured |
+| Dynamic range in 200 kHz, model, thermal noise estimated from .noise | at least 80 |  | dB |  |  |  | not measured |
+| Dynamic range in 200 kHz, model (stretch) | at least 85 |  | dB |  |  |  | not measured (stretch) |
+| Model calibration code minus the schematic Q-per-code sweep's threshold less two | at least -2, at most 2 |  | codes |  |  |  | not measured |
+| Self-checking calibration bench around the model, failures | at most 0 |  |  |  |  |  | not measured |
+| Outputs unknown after reset in Icarus | at most 0 |  |  |  |  |  | not measured |
+| Routing and DRC violations of the calibration logic in the stock flow | at most 0 |  |  |  |  |  | not measured |
+| Worst setup or hold slack at the slow library corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| Worst setup or hold slack at the fast library corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| Resonator outputs within 20 mV of the common mode after a supply ramp in calibration, schematic | at most 2 | 0.55144 | us | ss_1v62_0c | 0.434 | 0.55144 | met on the schematic |
+| Comparator and SR latch decision for a 1 mV input, from the clock edge, schematic | at most 3 | 1.6516 | ns | ss_1v62_0c | 0.90008 | 1.6516 | met on the schematic |
+| Largest change of 1/Q between adjacent Q codes up to the threshold, schematic | at most 0.0025 | 0.00219 |  | ff_1v98_85c | 0.00216 | 0.00219 | met on the schematic |
+| 1/Q falls at every Q-code step up to the threshold (1) or not (0), schematic | at least 1 | 1 |  | tt_1v80_27c | 1 | 1 | met on the schematic |
 
 The converts bench calibrates the transistor circuit as the start-up calibration will:
 it trims the capacitors, searches each resonator's Q code (A with B at code 0, then B),
@@ -35,22 +69,6 @@ sets each code two below its oscillation threshold, re-trims until the trim hold
 the full-scale trim from a DC run of DAC1 through a replica input path, and then
 converts 400 cycles of a phase-locked -6 dBFS 20 MHz tone. The last 256 bits are
 demodulated by `scripts/demod.tcl`.
-
-## Ports
-
-| Port | Direction | Function |
-|---|---|---|
-| vdd, vss | supply | 1.62 to 1.98 V |
-| inp, inn | input | differential input, common mode vdd/2, 1 Vpp differential full scale |
-| clk | input | 80 MHz sampling clock |
-| out | output | bitstream, retimed by one clock, 1 for a positive input |
-| cal | input | calibration: parks both resonators' inputs, splits DAC1 equally to both sides |
-| quench | input | resets both resonators (switch across each C1) |
-| kicka, kickb | input | one-cycle kick into resonator A or B during calibration |
-| qa[5:0], qb[5:0] | input | Q codes of resonators A and B |
-| t[6:0] | input | capacitor trim, shared by both resonators |
-| f[3:0] | input | full-scale trim, 70% to 120% of the nominal DAC current |
-| vcm | output | vdd/2 reference |
 
 ## Use
 
@@ -73,6 +91,22 @@ scripts' tests (`tests/run.tcl`) and then `signoff run` on each configuration in
   the pending list `signoff/pending`.
 - ngspice (45), xschem, and the sky130A PDK under `$PDK_ROOT`.
 - tclsh 8.6 and GNU make (Debian packages tcl and make, which `.ci/run` installs).
+
+## Ports
+
+| Port | Direction | Function |
+|---|---|---|
+| vdd, vss | supply | 1.62 to 1.98 V |
+| inp, inn | input | differential input, common mode vdd/2, 1 Vpp differential full scale |
+| clk | input | 80 MHz sampling clock |
+| out | output | bitstream, retimed by one clock, 1 for a positive input |
+| cal | input | calibration: parks both resonators' inputs, splits DAC1 equally to both sides |
+| quench | input | resets both resonators (switch across each C1) |
+| kicka, kickb | input | one-cycle kick into resonator A or B during calibration |
+| qa[5:0], qb[5:0] | input | Q codes of resonators A and B |
+| t[6:0] | input | capacitor trim, shared by both resonators |
+| f[3:0] | input | full-scale trim, 70% to 120% of the nominal DAC current |
+| vcm | output | vdd/2 reference |
 
 ## Layout of the tree
 
