@@ -28,13 +28,12 @@ every block.
 ## Results
 
 The table is the specification table of `signoff run signoff/gorq.toml`, made by
-`bash .ci/run` in a clean clone of commit 7d1307e on 2026-12-20 (21 minutes on 8 cores;
-the converts bench took 17.6, 21.0 and 17.7 minutes at tt, ss and ff). Its verdict was
-SIGNOFF FAIL only because of a stale pending row (dr_stretch), removed since; every
-other open item is on `signoff/pending`. No block is drawn yet, so rows that name an
-extracted netlist were met on the schematic. The model, the calibration logic and its
-flow are not built, so their rows are not measured. The last four rows are the
-project's own.
+`bash .ci/run` in a clean clone of commit 25434e8 on 2026-12-20 (22 minutes on 8 cores;
+the converts bench took 21.9, 21.6 and 19.8 minutes at tt, ss and ff). Its verdict was
+SIGNOFF OPEN: everything that failed is on `signoff/pending`. No block is drawn yet, so
+rows that name an extracted netlist were met on the schematic. The model, the
+calibration logic and its flow are not built, so their rows are not measured. The last
+four rows are the project's own.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|

@@ -106,6 +106,10 @@ name the bench and corner that showed them.
   because the PMOS cascode sat in triode. A wide, short LVT cascode (W = 16, L = 0.5)
   and a shorter cascode diode fixed it. The output impedance at 20 MHz is still
   150 to 640 kOhm, set by 12 to 53 fF of switch and cascode drain capacitance.
+- **DAC units share a mismatch draw.** The DAC's unit current sources are instances
+  with m, so each branch draws one mismatch sample and a mismatch run understates the
+  unit-to-unit spread. It is left so for the first cut, because the full-scale trim
+  takes up the branch error; the drawn DAC will need one instance per unit.
 - **Start-up device in a bad model bin.** The bias start-up pull-up (W = 0.42, L = 20)
   falls in a bin whose pclm is near zero, and ngspice warned that Pclm is not
   positive. It is now L = 10.
@@ -130,6 +134,12 @@ name the bench and corner that showed them.
   weights 1 and -0.75 on A and B, loop delay 1.05 Ts) needs a direct weight of only
   0.05, about 1.5 uA a side into the 6 kOhm and 8 kOhm sum. DAC0 is now 3 units
   (1.7 uA).
+- **Search method in converts.** The converts bench runs its search in calibration
+  mode, with a bench current injected into each resonator's virtual grounds, so each
+  resonator is measured alone and the DAC is balanced, as the calibration will see
+  it. The threshold is found by a predictive search on the signed Q (about ten AC
+  runs for both resonators) rather than a sweep of all 64 codes; the resonator bench
+  sweeps every code up to the threshold for the step rows.
 - **Bench speed.** The first converts run used reltol = 1e-4, a 20 ps step limit and a
   full-scale replica DAC in the same deck, and took 186 s for 40 cycles. With the
   default reltol, a 100 ps step limit and the replica in its own short session,
