@@ -4,7 +4,7 @@ XSCHEM_CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(XSCHEM_CELLS:%=build/xschem/%.spice)
 XSCHEM_HOME := $(CURDIR)/build/xschem-home
 
-.PHONY: all netlists sim check test clean comparator
+.PHONY: all netlists layout sim check test clean comparator crossed
 
 all: netlists
 
@@ -18,6 +18,23 @@ build/xschem/%.spice: xschem/%.sch xschem/xschemrc | build/xschem
 
 build/xschem:
 	mkdir -p $@
+
+# LVS NETLISTS
+# A drawn cell is compared without its estimated wire loads, which are the only
+# ideal capacitors (C lines) in the xschem netlists.
+build/lvs/%.spice: build/xschem/%.spice
+	@mkdir -p build/lvs
+	sed '/^C[^ ]* /d' $< > $@
+
+# LAYOUT
+# Each drawn cell is one Magic Tcl script that writes its .mag and .gds into build/layout.
+PDK_ROOT ?= /opt/pdk
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+build/layout/%.gds: layout/%.tcl layout/draw.tcl
+	@mkdir -p build/layout
+	cd build/layout && $(MAGIC) $(CURDIR)/$< > $*.log 2>&1 < /dev/null
+	@test -s $@ || { tail -20 build/layout/$*.log; exit 1; }
 
 clean:
 	rm -rf build
@@ -43,3 +60,13 @@ test: check
 # BLOCK BENCHES
 comparator: netlists
 	signoff sim signoff/gorq.toml comparator --corner tt_1v80_27c,ss_1v62_0c,ff_1v98_85c
+
+# CROSSED CORNERS
+# Every short bench once at each crossing of process, supply, temperature and passives.
+# The results are recorded in doc/design_notes.md.
+CROSSINGS := ss_1v98_0c_high,ff_1v62_85c_low,ss_1v62_0c_low,ff_1v98_85c_high,ff_1v62_0c_high,ss_1v98_85c_low
+
+crossed: netlists
+	signoff sim signoff/gorq_crossed.toml loopgain startup comparator resonator fullscale \
+	  --corner $(CROSSINGS) -j $$(nproc) --out build/crossed
+

@@ -5,6 +5,7 @@ set root [pwd]
 source [file join $root scripts spice.tcl]
 source [file join $root scripts trim.tcl]
 source [file join $root scripts demod.tcl]
+source [file join $root scripts fullscale.tcl]
 
 foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_VDD} {
     if {![info exists env($name)]} { error "converts: $name is not set" }
@@ -51,8 +52,8 @@ rclk cks clk 50
 set controls {}
 foreach bit {5 4 3 2 1 0} { lappend controls qa$bit qb$bit }
 foreach bit {6 5 4 3 2 1 0} { lappend controls t$bit }
-foreach bit {3 2 1 0} { lappend controls f$bit }
-lappend controls quench kicka kickb
+foreach bit {4 3 2 1 0} { lappend controls f$bit }
+lappend controls quencha quenchb kicka kickb
 puts $chan "* CONTROL PINS"
 foreach pin $controls {
     puts $chan "v$pin ${pin}_s 0 dc 0"
@@ -75,34 +76,15 @@ iinjbp 0 xcore.vgbp dc 0 ac 1u
 iinjbn 0 xcore.vgbn dc 0 ac 1u 180
 
 * MODULATOR
-xcore vdd vss inp inn clk cal quench kicka kickb qa5 qa4 qa3 qa2 qa1 qa0 qb5 qb4 qb3 qb2 qb1 qb0
-+ t6 t5 t4 t3 t2 t1 t0 f3 f2 f1 f0 out vcm gorq_core
+xcore vdd vss inp inn clk cal quencha quenchb kicka kickb qa5 qa4 qa3 qa2 qa1 qa0 qb5 qb4 qb3 qb2 qb1 qb0
++ t6 t5 t4 t3 t2 t1 t0 f4 f3 f2 f1 f0 out vcm gorq_core
 "
 puts $chan ".end"
 close $chan
 
 # FULL-SCALE REPLICA DECK
-# DAC1 held at d = 1 into a replica of the input leg (switch and Rin), against vdd/2
 set replica [file join $dir converts_fs.sp]
-set chan [open $replica w]
-puts $chan "gorq converts bench, full-scale replica"
-puts $chan ".include $env(SIGNOFF_HEADER)"
-puts $chan ".include $env(SIGNOFF_NETLIST)"
-puts $chan ".include [file join $root spice gorq_resonator.sp]"
-puts $chan "
-vdd vdd 0 {vdd}
-vss vss 0 0
-vfsmid fsmid 0 {vdd/2}
-xbiasfs vdd vss fsibias fsvcm gorq_bias
-xdacfs vdd vss vdd vss vss vss vss fs3 fs2 fs1 fs0 fsibias fsp fsn fsmid fsmid fsmid fsmid fsmid fsmid gorq_dac
-xlegp vdd vss fsmid fsrinp fsp vdd vss gorq_input
-xlegn vdd vss fsmid fsrinn fsn vdd vss gorq_input
-"
-foreach bit {3 2 1 0} {
-    puts $chan "vfs$bit fs$bit 0 dc 0"
-}
-puts $chan ".end"
-close $chan
+fullscale::write_deck $replica $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST) $root
 
 trim::configure -vdd $vdd
 
@@ -112,26 +94,14 @@ proc report {name value} {
 }
 
 # FULL-SCALE TRIM
-# The fs/4 content of the NRZ pulse is sinc(1/4) = 0.900 of the bit, so full scale
-# needs I_DAC times the input leg = 0.25 V / 0.900 a side.
-set target [expr {$full_scale / 2.0 / 0.9003163}]
-spice::start $replica
-set best {}
-for {set code 0} {$code < 16} {incr code} {
-    trim::set_bits vfs $code 4
-    spice::cmd "op"
-    set drop [spice::value "(v(fsp)-v(fsn))/2"]
-    set error [expr {abs($drop - $target)}]
-    if {$best eq {} || $error < [lindex $best 1]} { set best [list $code $error $drop] }
-}
-spice::stop
-lassign $best full_scale_code - full_scale_drop
+lassign [fullscale::search $replica $vdd] full_scale_code full_scale_error_db full_scale_margin
 report full_scale_code $full_scale_code
-report full_scale_error_db [expr {20.0 * log10($full_scale_drop / $target)}]
+report full_scale_error_db $full_scale_error_db
+report full_scale_margin $full_scale_margin
 
 # SEARCHES
 spice::start $deck
-trim::set_bits vf $full_scale_code 4
+trim::set_bits vf $full_scale_code 5
 
 set transfer(a) "v(xcore.oap,xcore.oan)"
 set transfer(b) "v(xcore.obp,xcore.obn)"
@@ -145,30 +115,50 @@ proc inject {which} {
     }
 }
 
-# Trim at an estimated code, then search A with B at code 0 and B with A at its
-# result, as the calibration does, set both two below, re-trim on A, and repeat
-# until the trim holds. The other resonator must be stable during a search,
-# because the sum network couples the two and a growing ring in one would read
-# as a right-half-plane pair in the other.
+# MODES
+# Calibration as the chip runs it: A's input parked, B quenched while A is searched,
+# and A quenched, at its result, while B is searched. Left to ring, A is a second
+# high-Q pair near 20 MHz coupled to B through the sum network, and B's pole fit
+# fails. The trim is a static pin set from a sweep in
+# conversion, where A is fitted with B at code 0, because two coupled pairs at one
+# frequency defeat the single-pole fit.
+proc calibration_mode {which} {
+    global vdd
+    spice::cmd "alter vcal dc = $vdd"
+    spice::cmd "alter vquenchb dc = [expr {$which eq "a" ? $vdd : 0}]"
+    spice::cmd "alter vquencha dc = [expr {$which eq "b" ? $vdd : 0}]"
+    inject $which
+}
+
+proc conversion_mode {} {
+    spice::cmd "alter vcal dc = 0"
+    spice::cmd "alter vquenchb dc = 0"
+    spice::cmd "alter vquencha dc = 0"
+    inject a
+}
+
+# Trim at an estimated code, then search A and B in turn, set both two below,
+# re-trim, and repeat until the trim holds.
 set estimate 30
 trim::set_bits vqa $estimate 6
 trim::set_bits vqb 0 6
-inject a
+conversion_mode
 set trim_code [lindex [trim::retrim $transfer(a) 73] 0]
 set guess [dict create a $estimate b $estimate]
 set converged 0
 for {set iteration 1} {$iteration <= 6} {incr iteration} {
-    trim::set_bits vqb 0 6
     foreach which {a b} {
-        inject $which
+        calibration_mode $which
         set threshold($which) [trim::threshold $prefix($which) $transfer($which) [dict get $guess $which]]
         set chosen($which) [expr {max($threshold($which) - 2, 0)}]
         trim::set_bits $prefix($which) [expr {min($chosen($which), 63)}] 6
         dict set guess $which $threshold($which)
     }
-    inject a
+    conversion_mode
+    trim::set_bits vqb 0 6
     set previous $trim_code
     set trim_code [lindex [trim::retrim $transfer(a) $trim_code] 0]
+    trim::set_bits vqb $chosen(b) 6
     if {abs($trim_code - $previous) <= 1} {
         set converged 1
         break
@@ -187,14 +177,23 @@ report code_b $code_b
 report threshold_a $threshold_a
 report threshold_b $threshold_b
 report trim $trim_code
-inject a
+
+# Q AND F0 AT THE CALIBRATION CODES
+# Each in calibration as it was searched, then A in conversion with B at code 0
+calibration_mode a
 lassign [trim::resonance $transfer(a)] q_a f0_a
-inject b
+calibration_mode b
 lassign [trim::resonance $transfer(b)] q_b f0_b
 report q_a $q_a
 report q_b $q_b
 report f0_a_mhz [expr {$f0_a / 1e6}]
 report f0_b_mhz [expr {$f0_b / 1e6}]
+conversion_mode
+trim::set_bits vqb 0 6
+lassign [trim::resonance $transfer(a)] q_a_conversion f0_a_conversion
+report q_a_conversion $q_a_conversion
+report f0_a_conversion_offset_khz [expr {($f0_a_conversion - 20e6) / 1e3}]
+trim::set_bits vqb $code_b 6
 
 # CONVERSION
 set stop [expr {($cycles + 2) * $period}]

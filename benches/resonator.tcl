@@ -13,7 +13,7 @@ proc write_resonator_deck {path title header netlist} {
         set node $from
         for {set i 1} {$i <= 4} {incr i} {
             set next [expr {$i == 4 ? $to : "${from}_s$i"}]
-            append sum "xrs${from}$i $node $next 0 sky130_fd_pr__res_high_po w=3 l=17.22\n"
+            append sum "xrs${from}$i $node $next 0 sky130_fd_pr__res_high_po w=2.85 l=16.3\n"
             set node $next
         }
     }
@@ -51,9 +51,64 @@ xb vdd 0 outpa outna vgpb vgnb outpb outnb qb qb qb qb qb qb t6 t5 t4 t3 t2 t1 t
 ${sum}csump sump 0 50f
 csumn sumn 0 50f
 
+* CALIBRATION INJECTION
+* With the input parked the resonator is driven by a differential current into its
+* virtual grounds, where DAC1 and the kick branch reach it in the modulator.
+iinjp 0 vgpa dc 0 ac 0
+iinjn 0 vgna dc 0 ac 0 180
+
 .save v(inp) v(inn) v(outpa) v(outna) v(vgpa) v(vgna) v(vcm) v(outpb) v(outnb) v(vgpb) v(vgnb)
 .end"
     close $deck
+}
+
+# MODES
+# In calibration A's input is parked and A rings alone from the injected current,
+# while B is quenched, so A's outputs carry B's input leg into a held virtual ground
+# as in conversion. In conversion A is driven from its input.
+set conversion "v(outpa,outna)/v(inp,inn)"
+set calibration "v(outpa,outna)"
+
+proc calibration_mode {vdd} {
+    spice::cmd "alter vparka dc = $vdd"
+    spice::cmd "alter vquenchb dc = $vdd"
+    spice::cmd "alter iinjp acmag = 1e-6"
+    spice::cmd "alter iinjn acmag = 1e-6"
+}
+
+proc conversion_mode {} {
+    spice::cmd "alter vparka dc = 0"
+    spice::cmd "alter vquenchb dc = 0"
+    spice::cmd "alter iinjp acmag = 0"
+    spice::cmd "alter iinjn acmag = 0"
+}
+
+# Trim in conversion at an estimated code, then search the threshold in calibration
+# as the chip does, set the code two below, re-trim, and repeat until the trim moves
+# by one LSB at most.
+proc calibrate {vdd {estimate 30} {limit 6}} {
+    global conversion calibration
+    trim::set_bits vqa $estimate 6
+    conversion_mode
+    set trim [lindex [trim::retrim $conversion 73] 0]
+    set guess $estimate
+    set converged 0
+    for {set iteration 1} {$iteration <= $limit} {incr iteration} {
+        calibration_mode $vdd
+        set threshold [trim::threshold vqa $calibration $guess]
+        set code [expr {min(max($threshold - 2, 0), 63)}]
+        trim::set_bits vqa $code 6
+        conversion_mode
+        set previous $trim
+        set trim [lindex [trim::retrim $conversion $trim] 0]
+        set guess $threshold
+        if {abs($trim - $previous) <= 1} {
+            set converged 1
+            break
+        }
+    }
+    return [dict create trim $trim code $code threshold $threshold \
+        iterations [expr {min($iteration, $limit)}] converged $converged]
 }
 
 # The operating point must hold every mid-supply node near vcm; a failed one would
@@ -97,18 +152,24 @@ if {[catch {
     spice::start $deck
     check_operating_point $vdd
 
-    # TRIM SEARCH
+    # CALIBRATION AND TRIM
     trim::configure -vdd $vdd
-    set expression "v(outpa,outna)/v(inp,inn)"
-    set result [trim::search [list [list vqa $expression]]]
+    set result [calibrate $vdd]
     set search_sweeps $trim::sweeps
     set trim [dict get $result trim]
-    set code [lindex [dict get $result codes] 0]
-    set before [lindex [dict get $result thresholds] 0]
+    set code [dict get $result code]
+    set before [dict get $result threshold]
 
     # FINAL FIGURES
-    set threshold [trim::threshold vqa $expression [expr {$code + 2}]]
-    lassign [trim::q_at vqa $code $expression] q f0
+    # The threshold is searched again in calibration at the final trim; Q and f0 are
+    # read in conversion at the code that calibration gives, and in calibration beside.
+    calibration_mode $vdd
+    set threshold [trim::threshold vqa $calibration [expr {$code + 2}]]
+    lassign [trim::q_at vqa $code $calibration] q_cal f0_cal
+    conversion_mode
+    set conversion_threshold [trim::threshold vqa $conversion [expr {$code + 2}]]
+    lassign [trim::q_at vqa $code $conversion] q f0
+    set expression $conversion
 
     # Q BANK STEP
     # 1/Q per code from 0 up to the first oscillating code, with B parked so its
@@ -166,6 +227,9 @@ puts "q = [format %.2f $q]"
 puts "rhp_poles = [expr {$q < 0 ? 2 : 0}]"
 puts "f0_offset_khz = [format %.1f [expr {($f0 - 20e6) / 1e3}]]"
 puts "threshold_code = $threshold"
+puts "conversion_threshold_code = $conversion_threshold"
+puts "q_cal = [format %.2f $q_cal]"
+puts "f0_cal_offset_khz = [format %.1f [expr {($f0_cal - 20e6) / 1e3}]]"
 puts "code = $code"
 puts "trim = $trim"
 puts "trim_iterations = [dict get $result iterations]"

@@ -24,11 +24,12 @@ cline ibias vss 200f
 
 * WHOLE MODULATOR
 * Start-up calibration is the first mode after power-up: cal follows the supply,
-* the clock is stopped, the Q codes are 0 and the trims near mid-scale.
+* the clock is stopped, neither resonator is quenched, the Q codes are 0 and the
+* trims near mid-scale.
 rcsupply supply cvdd 1
-xcore cvdd vss cvcm cvcm vss cvdd vss vss vss
+xcore cvdd vss cvcm cvcm vss cvdd vss vss vss vss
 + vss vss vss vss vss vss vss vss vss vss vss vss
-+ cvdd vss vss vss vss vss vss cvdd vss vss vss cout cvcm gorq_core
++ cvdd vss vss vss vss vss vss cvdd vss vss vss vss cout cvcm gorq_core
 
 .control
 set num_threads=1

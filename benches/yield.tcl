@@ -17,21 +17,20 @@ if {[catch {
     spice::start $deck
     check_operating_point $vdd
     trim::configure -vdd $vdd
-    set expression "v(outpa,outna)/v(inp,inn)"
 
-    # TRIM AT AN ESTIMATED CODE
+    # TRIM, THEN THE CALIBRATION THRESHOLD
     trim::set_bits vqa 30 6
-    set trim [lindex [trim::retrim $expression 73] 0]
+    conversion_mode
+    set trim [lindex [trim::retrim $conversion 73] 0]
+    calibration_mode $vdd
+    set threshold [trim::threshold vqa $calibration 30]
 
-    # HIGHEST STABLE CODE
-    set threshold [trim::threshold vqa $expression 30]
-    if {$threshold == 0} {
-        lassign [trim::q_at vqa 0 $expression] best f0
-        set found 0
-    } else {
-        lassign [trim::q_at vqa [expr {$threshold - 1}] $expression] best f0
-        set found [expr {$best >= 100 ? 1 : 0}]
-    }
+    # Q IN CONVERSION AT THE CALIBRATION CODE
+    # The code that the chip's search would set, two below the threshold, saturating at 0
+    set code [expr {min(max($threshold - 2, 0), 63)}]
+    conversion_mode
+    lassign [trim::q_at vqa $code $conversion] best f0
+    set found [expr {$threshold >= 1 && $threshold <= 63 && $best >= 100 ? 1 : 0}]
     spice::stop
 } message]} {
     fail $message
@@ -39,5 +38,6 @@ if {[catch {
 
 puts "found = $found"
 puts "threshold_code = $threshold"
+puts "code = $code"
 puts "q_best = [format %.2f $best]"
 puts "trim = $trim"

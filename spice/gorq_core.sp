@@ -1,40 +1,44 @@
 * gorq modulator core
 
-.subckt gorq_core vdd vss inp inn clk cal quench kicka kickb
-+ qa5 qa4 qa3 qa2 qa1 qa0 qb5 qb4 qb3 qb2 qb1 qb0 t6 t5 t4 t3 t2 t1 t0 f3 f2 f1 f0 out vcm
+.subckt gorq_core vdd vss inp inn clk cal quencha quenchb kicka kickb
++ qa5 qa4 qa3 qa2 qa1 qa0 qb5 qb4 qb3 qb2 qb1 qb0 t6 t5 t4 t3 t2 t1 t0 f4 f3 f2 f1 f0 out vcm
 
 * BIAS
 xbias vdd vss ibias vcm gorq_bias
 
 * RESONATOR A
-* cal parks both inputs (opens them and joins each pair), so each resonator rings
-* alone during the Q search
+* cal parks A's input (opens it and joins the pair), so A rings alone during the
+* Q search
 xra vdd vss inp inn vgap vgan oap oan qa5 qa4 qa3 qa2 qa1 qa0 t6 t5 t4 t3 t2 t1 t0
-+ cal quench vcm ibias gorq_resonator
++ cal quencha vcm ibias gorq_resonator
 
 * RESONATOR B
 * One more unit in series makes B's input 3R, which keeps B's peak swing near A's
-xrbp oap bip vss sky130_fd_pr__res_high_po w=3 l=17.22
-xrbn oan bin vss sky130_fd_pr__res_high_po w=3 l=17.22
+xrbp oap bip vss sky130_fd_pr__res_high_po w=2.85 l=16.3
+xrbn oan bin vss sky130_fd_pr__res_high_po w=2.85 l=16.3
+* B's input is never parked. While A is searched, B is quenched instead, which holds
+* its virtual grounds and leaves A loaded as in conversion. Parked, B unloaded A and
+* put A's calibration threshold 3 to 5 codes below its conversion threshold. A is
+* quenched in turn while B is searched.
 xrb vdd vss bip bin vgbp vgbn obp obn qb5 qb4 qb3 qb2 qb1 qb0 t6 t5 t4 t3 t2 t1 t0
-+ cal quench vcm ibias gorq_resonator
++ vss quenchb vcm ibias gorq_resonator
 
 * FEEDFORWARD SUM
 * A through 3 units, B crossed through 4 units: weights 1 and -0.75 of the loop design
-xsap1 oap sap1 vss sky130_fd_pr__res_high_po w=3 l=17.22
-xsap2 sap1 sap2 vss sky130_fd_pr__res_high_po w=3 l=17.22
-xsap3 sap2 sump vss sky130_fd_pr__res_high_po w=3 l=17.22
-xsan1 oan san1 vss sky130_fd_pr__res_high_po w=3 l=17.22
-xsan2 san1 san2 vss sky130_fd_pr__res_high_po w=3 l=17.22
-xsan3 san2 sumn vss sky130_fd_pr__res_high_po w=3 l=17.22
-xsbp1 obn sbp1 vss sky130_fd_pr__res_high_po w=3 l=17.22
-xsbp2 sbp1 sbp2 vss sky130_fd_pr__res_high_po w=3 l=17.22
-xsbp3 sbp2 sbp3 vss sky130_fd_pr__res_high_po w=3 l=17.22
-xsbp4 sbp3 sump vss sky130_fd_pr__res_high_po w=3 l=17.22
-xsbn1 obp sbn1 vss sky130_fd_pr__res_high_po w=3 l=17.22
-xsbn2 sbn1 sbn2 vss sky130_fd_pr__res_high_po w=3 l=17.22
-xsbn3 sbn2 sbn3 vss sky130_fd_pr__res_high_po w=3 l=17.22
-xsbn4 sbn3 sumn vss sky130_fd_pr__res_high_po w=3 l=17.22
+xsap1 oap sap1 vss sky130_fd_pr__res_high_po w=2.85 l=16.3
+xsap2 sap1 sap2 vss sky130_fd_pr__res_high_po w=2.85 l=16.3
+xsap3 sap2 sump vss sky130_fd_pr__res_high_po w=2.85 l=16.3
+xsan1 oan san1 vss sky130_fd_pr__res_high_po w=2.85 l=16.3
+xsan2 san1 san2 vss sky130_fd_pr__res_high_po w=2.85 l=16.3
+xsan3 san2 sumn vss sky130_fd_pr__res_high_po w=2.85 l=16.3
+xsbp1 obn sbp1 vss sky130_fd_pr__res_high_po w=2.85 l=16.3
+xsbp2 sbp1 sbp2 vss sky130_fd_pr__res_high_po w=2.85 l=16.3
+xsbp3 sbp2 sbp3 vss sky130_fd_pr__res_high_po w=2.85 l=16.3
+xsbp4 sbp3 sump vss sky130_fd_pr__res_high_po w=2.85 l=16.3
+xsbn1 obp sbn1 vss sky130_fd_pr__res_high_po w=2.85 l=16.3
+xsbn2 sbn1 sbn2 vss sky130_fd_pr__res_high_po w=2.85 l=16.3
+xsbn3 sbn2 sbn3 vss sky130_fd_pr__res_high_po w=2.85 l=16.3
+xsbn4 sbn3 sumn vss sky130_fd_pr__res_high_po w=2.85 l=16.3
 
 * QUANTIZER AND RETIMING
 xck1 clk vss vss vdd vdd clkb sky130_fd_sc_hd__inv_2
@@ -45,7 +49,7 @@ xdinv out vss vss vdd vdd outb sky130_fd_sc_hd__inv_2
 
 * FEEDBACK DAC
 * out = 1 pulls current from A's vgp side, so a positive input gives ones
-xdac vdd vss out outb cal kicka kickb f3 f2 f1 f0 ibias vgan vgap sumn sump
+xdac vdd vss out outb cal kicka kickb f4 f3 f2 f1 f0 ibias vgan vgap sumn sump
 + vgap vgan vgbp vgbn gorq_dac
 
 * WIRE LOADS

@@ -226,13 +226,31 @@ mult=1}
 C {devices/lab_pin.sym} 760 610 0 1 {name=l53 sig_type=std_logic lab=vb}
 C {devices/lab_pin.sym} 760 670 0 1 {name=l54 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 740 640 0 0 {name=l55 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1120 640 0 0 {name=CD1 model=cap_mim_m3_1 W=40 L=40 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1120 610 0 1 {name=l56 sig_type=std_logic lab=vcm}
-C {devices/lab_pin.sym} 1120 670 0 1 {name=l57 sig_type=std_logic lab=vss}
-T {decoupling, about 3 pF each} 1180 580 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1480 640 0 0 {name=CD2 model=cap_mim_m3_1 W=40 L=40 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1480 610 0 1 {name=l58 sig_type=std_logic lab=vcm}
-C {devices/lab_pin.sym} 1480 670 0 1 {name=l59 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1120 640 0 0 {name=CD1a model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1120 610 0 1 {name=l56a sig_type=std_logic lab=vcm}
+C {devices/lab_pin.sym} 1120 670 0 1 {name=l57a sig_type=std_logic lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1180 640 0 0 {name=CD1b model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1180 610 0 1 {name=l56b sig_type=std_logic lab=vcm}
+C {devices/lab_pin.sym} 1180 670 0 1 {name=l57b sig_type=std_logic lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1240 640 0 0 {name=CD1c model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1240 610 0 1 {name=l56c sig_type=std_logic lab=vcm}
+C {devices/lab_pin.sym} 1240 670 0 1 {name=l57c sig_type=std_logic lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1300 640 0 0 {name=CD1d model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1300 610 0 1 {name=l56d sig_type=std_logic lab=vcm}
+C {devices/lab_pin.sym} 1300 670 0 1 {name=l57d sig_type=std_logic lab=vss}
+T {decoupling, about 3 pF each, four 20 um plates} 1180 580 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1480 640 0 0 {name=CD2a model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1480 610 0 1 {name=l58a sig_type=std_logic lab=vcm}
+C {devices/lab_pin.sym} 1480 670 0 1 {name=l59a sig_type=std_logic lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1540 640 0 0 {name=CD2b model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1540 610 0 1 {name=l58b sig_type=std_logic lab=vcm}
+C {devices/lab_pin.sym} 1540 670 0 1 {name=l59b sig_type=std_logic lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 640 0 0 {name=CD2c model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1600 610 0 1 {name=l58c sig_type=std_logic lab=vcm}
+C {devices/lab_pin.sym} 1600 670 0 1 {name=l59c sig_type=std_logic lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1660 640 0 0 {name=CD2d model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1660 610 0 1 {name=l58d sig_type=std_logic lab=vcm}
+C {devices/lab_pin.sym} 1660 670 0 1 {name=l59d sig_type=std_logic lab=vss}
 C {devices/capa.sym} 1840 640 0 0 {name=CW1
 m=1
 value=20f

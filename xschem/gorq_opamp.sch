@@ -109,25 +109,7 @@ C {devices/lab_pin.sym} 180 -292 0 0 {name=l18 sig_type=std_logic lab=cmx}
 C {devices/lab_pin.sym} 220 -262 0 1 {name=l19 sig_type=std_logic lab=xn}
 C {devices/lab_pin.sym} 220 -292 0 1 {name=l20 sig_type=std_logic lab=vdd}
 T {load} 290 -342 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 620 -292 0 0 {name=R1
-W=2.85
-L=522
-model=res_high_po
-spiceprefix=X
-mult=1}
-C {devices/lab_pin.sym} 620 -322 0 1 {name=l21 sig_type=std_logic lab=xp}
-C {devices/lab_pin.sym} 620 -262 0 1 {name=l22 sig_type=std_logic lab=cmx}
-C {devices/lab_pin.sym} 600 -292 0 0 {name=l23 sig_type=std_logic lab=vss}
-T {60 k, holds the first-stage cm and sets its dm gain} 710 -342 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1040 -292 0 0 {name=R2
-W=2.85
-L=522
-model=res_high_po
-spiceprefix=X
-mult=1}
-C {devices/lab_pin.sym} 1040 -322 0 1 {name=l24 sig_type=std_logic lab=xn}
-C {devices/lab_pin.sym} 1040 -262 0 1 {name=l25 sig_type=std_logic lab=cmx}
-C {devices/lab_pin.sym} 1020 -292 0 0 {name=l26 sig_type=std_logic lab=vss}
+T {60 k, holds the first-stage cm and sets its dm gain; twelve units in series, below} 710 -342 0 0 0.2 0.2 {}
 T {60 k} 1130 -342 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1460 -292 0 0 {name=C1 model=cap_mim_m3_1 W=16 L=16 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1460 -322 0 1 {name=l27 sig_type=std_logic lab=xp}
@@ -253,26 +235,26 @@ C {devices/lab_pin.sym} 2320 266 0 1 {name=l118 sig_type=std_logic lab=outn}
 C {devices/lab_pin.sym} 2320 236 0 1 {name=l119 sig_type=std_logic lab=vdd}
 T {pull-up} 2390 186 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 200 456 0 0 {name=C3 model=cap_mim_m3_1 W=16 L=16 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 200 426 0 1 {name=l47 sig_type=std_logic lab=outp}
-C {devices/lab_pin.sym} 200 486 0 1 {name=l48 sig_type=std_logic lab=zp}
-T {miller, 0.55 p, sized for margin in the network} 290 406 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 200 426 0 1 {name=l47 sig_type=std_logic lab=zp}
+C {devices/lab_pin.sym} 200 486 0 1 {name=l48 sig_type=std_logic lab=outp}
+T {miller, 0.55 p, sized for margin in the network; bottom plate on the output} 290 406 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 620 456 0 0 {name=C4 model=cap_mim_m3_1 W=16 L=16 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 620 426 0 1 {name=l49 sig_type=std_logic lab=outn}
-C {devices/lab_pin.sym} 620 486 0 1 {name=l50 sig_type=std_logic lab=zn}
+C {devices/lab_pin.sym} 620 426 0 1 {name=l49 sig_type=std_logic lab=zn}
+C {devices/lab_pin.sym} 620 486 0 1 {name=l50 sig_type=std_logic lab=outn}
 T {miller} 710 406 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1040 456 0 0 {name=R3
 W=2.85
-L=0.5
+L=0.51
 model=res_high_po
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 1040 426 0 1 {name=l51 sig_type=std_logic lab=zp}
 C {devices/lab_pin.sym} 1040 486 0 1 {name=l52 sig_type=std_logic lab=xp}
 C {devices/lab_pin.sym} 1020 456 0 0 {name=l53 sig_type=std_logic lab=vss}
-T {nulling, 200 Ohm, above 1/gm of M5} 1130 406 0 0 0.2 0.2 {}
+T {nulling, 200 Ohm, above 1/gm of M5; L=0.51 because a 0.5 um body is under the poly resistor minimum} 1130 406 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1460 456 0 0 {name=R4
 W=2.85
-L=0.5
+L=0.51
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -311,10 +293,19 @@ C {devices/lab_pin.sym} 1040 734 0 1 {name=l63 sig_type=std_logic lab=sense}
 C {devices/lab_pin.sym} 1040 794 0 1 {name=l64 sig_type=std_logic lab=lag}
 C {devices/lab_pin.sym} 1020 764 0 0 {name=l65 sig_type=std_logic lab=vss}
 T {2.4 k lag network, cuts cm loop gain near crossover} 1130 714 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1460 764 0 0 {name=C5 model=cap_mim_m3_1 W=45 L=45 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1460 734 0 1 {name=l66 sig_type=std_logic lab=lag}
-C {devices/lab_pin.sym} 1460 794 0 1 {name=l67 sig_type=std_logic lab=vss}
-T {4 p lag network} 1550 714 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1460 764 0 0 {name=C5a model=cap_mim_m3_1 W=22.5 L=22.5 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1460 734 0 1 {name=l66a sig_type=std_logic lab=lag}
+C {devices/lab_pin.sym} 1460 794 0 1 {name=l67a sig_type=std_logic lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1520 764 0 0 {name=C5b model=cap_mim_m3_1 W=22.5 L=22.5 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1520 734 0 1 {name=l66b sig_type=std_logic lab=lag}
+C {devices/lab_pin.sym} 1520 794 0 1 {name=l67b sig_type=std_logic lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1580 764 0 0 {name=C5c model=cap_mim_m3_1 W=22.5 L=22.5 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1580 734 0 1 {name=l66c sig_type=std_logic lab=lag}
+C {devices/lab_pin.sym} 1580 794 0 1 {name=l67c sig_type=std_logic lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1640 764 0 0 {name=C5d model=cap_mim_m3_1 W=22.5 L=22.5 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1640 734 0 1 {name=l66d sig_type=std_logic lab=lag}
+C {devices/lab_pin.sym} 1640 794 0 1 {name=l67d sig_type=std_logic lab=vss}
+T {4 p lag network, four 22.5 um plates} 1550 714 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 984 0 0 {name=M9
 L=0.35
 W=40
@@ -514,3 +505,221 @@ device="wire load"}
 C {devices/lab_pin.sym} 1460 2010 0 1 {name=l110 sig_type=std_logic lab=ctail}
 C {devices/lab_pin.sym} 1460 2070 0 1 {name=l111 sig_type=std_logic lab=vss}
 T {wire load} 1550 1990 0 0 0.2 0.2 {}
+T {FIRST-STAGE LOAD RESISTORS} 120 2200 0 0 0.4 0.4 {}
+T {each 60 k load is twelve 43.5 um units in series, as drawn, so that the contact heads match the layout} 120 2240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 200 2340 0 0 {name=R1_1
+W=2.85
+L=43.5
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 200 2310 0 1 {name=lr1 sig_type=std_logic lab=xp}
+C {devices/lab_pin.sym} 200 2370 0 1 {name=lr2 sig_type=std_logic lab=r1_1}
+C {devices/lab_pin.sym} 180 2340 0 0 {name=lr3 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 300 2340 0 0 {name=R1_2
+W=2.85
+L=43.5
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 300 2310 0 1 {name=lr4 sig_type=std_logic lab=r1_1}
+C {devices/lab_pin.sym} 300 2370 0 1 {name=lr5 sig_type=std_logic lab=r1_2}
+C {devices/lab_pin.sym} 280 2340 0 0 {name=lr6 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 400 2340 0 0 {name=R1_3
+W=2.85
+L=43.5
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 400 2310 0 1 {name=lr7 sig_type=std_logic lab=r1_2}
+C {devices/lab_pin.sym} 400 2370 0 1 {name=lr8 sig_type=std_logic lab=r1_3}
+C {devices/lab_pin.sym} 380 2340 0 0 {name=lr9 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 500 2340 0 0 {name=R1_4
+W=2.85
+L=43.5
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 500 2310 0 1 {name=lr10 sig_type=std_logic lab=r1_3}
+C {devices/lab_pin.sym} 500 2370 0 1 {name=lr11 sig_type=std_logic lab=r1_4}
+C {devices/lab_pin.sym} 480 2340 0 0 {name=lr12 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 600 2340 0 0 {name=R1_5
+W=2.85
+L=43.5
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 600 2310 0 1 {name=lr13 sig_type=std_logic lab=r1_4}
+C {devices/lab_pin.sym} 600 2370 0 1 {name=lr14 sig_type=std_logic lab=r1_5}
+C {devices/lab_pin.sym} 580 2340 0 0 {name=lr15 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 700 2340 0 0 {name=R1_6
+W=2.85
+L=43.5
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 700 2310 0 1 {name=lr16 sig_type=std_logic lab=r1_5}
+C {devices/lab_pin.sym} 700 2370 0 1 {name=lr17 sig_type=std_logic lab=r1_6}
+C {devices/lab_pin.sym} 680 2340 0 0 {name=lr18 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 800 2340 0 0 {name=R1_7
+W=2.85
+L=43.5
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 800 2310 0 1 {name=lr19 sig_type=std_logic lab=r1_6}
+C {devices/lab_pin.sym} 800 2370 0 1 {name=lr20 sig_type=std_logic lab=r1_7}
+C {devices/lab_pin.sym} 780 2340 0 0 {name=lr21 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 900 2340 0 0 {name=R1_8
+W=2.85
+L=43.5
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 900 2310 0 1 {name=lr22 sig_type=std_logic lab=r1_7}
+C {devices/lab_pin.sym} 900 2370 0 1 {name=lr23 sig_type=std_logic lab=r1_8}
+C {devices/lab_pin.sym} 880 2340 0 0 {name=lr24 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 1000 2340 0 0 {name=R1_9
+W=2.85
+L=43.5
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 1000 2310 0 1 {name=lr25 sig_type=std_logic lab=r1_8}
+C {devices/lab_pin.sym} 1000 2370 0 1 {name=lr26 sig_type=std_logic lab=r1_9}
+C {devices/lab_pin.sym} 980 2340 0 0 {name=lr27 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 1100 2340 0 0 {name=R1_10
+W=2.85
+L=43.5
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 1100 2310 0 1 {name=lr28 sig_type=std_logic lab=r1_9}
+C {devices/lab_pin.sym} 1100 2370 0 1 {name=lr29 sig_type=std_logic lab=r1_10}
+C {devices/lab_pin.sym} 1080 2340 0 0 {name=lr30 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 1200 2340 0 0 {name=R1_11
+W=2.85
+L=43.5
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 1200 2310 0 1 {name=lr31 sig_type=std_logic lab=r1_10}
+C {devices/lab_pin.sym} 1200 2370 0 1 {name=lr32 sig_type=std_logic lab=r1_11}
+C {devices/lab_pin.sym} 1180 2340 0 0 {name=lr33 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 1300 2340 0 0 {name=R1_12
+W=2.85
+L=43.5
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 1300 2310 0 1 {name=lr34 sig_type=std_logic lab=r1_11}
+C {devices/lab_pin.sym} 1300 2370 0 1 {name=lr35 sig_type=std_logic lab=cmx}
+C {devices/lab_pin.sym} 1280 2340 0 0 {name=lr36 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 200 2460 0 0 {name=R2_1
+W=2.85
+L=43.5
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 200 2430 0 1 {name=lr37 sig_type=std_logic lab=xn}
+C {devices/lab_pin.sym} 200 2490 0 1 {name=lr38 sig_type=std_logic lab=r2_1}
+C {devices/lab_pin.sym} 180 2460 0 0 {name=lr39 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 300 2460 0 0 {name=R2_2
+W=2.85
+L=43.5
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 300 2430 0 1 {name=lr40 sig_type=std_logic lab=r2_1}
+C {devices/lab_pin.sym} 300 2490 0 1 {name=lr41 sig_type=std_logic lab=r2_2}
+C {devices/lab_pin.sym} 280 2460 0 0 {name=lr42 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 400 2460 0 0 {name=R2_3
+W=2.85
+L=43.5
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 400 2430 0 1 {name=lr43 sig_type=std_logic lab=r2_2}
+C {devices/lab_pin.sym} 400 2490 0 1 {name=lr44 sig_type=std_logic lab=r2_3}
+C {devices/lab_pin.sym} 380 2460 0 0 {name=lr45 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 500 2460 0 0 {name=R2_4
+W=2.85
+L=43.5
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 500 2430 0 1 {name=lr46 sig_type=std_logic lab=r2_3}
+C {devices/lab_pin.sym} 500 2490 0 1 {name=lr47 sig_type=std_logic lab=r2_4}
+C {devices/lab_pin.sym} 480 2460 0 0 {name=lr48 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 600 2460 0 0 {name=R2_5
+W=2.85
+L=43.5
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 600 2430 0 1 {name=lr49 sig_type=std_logic lab=r2_4}
+C {devices/lab_pin.sym} 600 2490 0 1 {name=lr50 sig_type=std_logic lab=r2_5}
+C {devices/lab_pin.sym} 580 2460 0 0 {name=lr51 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 700 2460 0 0 {name=R2_6
+W=2.85
+L=43.5
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 700 2430 0 1 {name=lr52 sig_type=std_logic lab=r2_5}
+C {devices/lab_pin.sym} 700 2490 0 1 {name=lr53 sig_type=std_logic lab=r2_6}
+C {devices/lab_pin.sym} 680 2460 0 0 {name=lr54 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 800 2460 0 0 {name=R2_7
+W=2.85
+L=43.5
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 800 2430 0 1 {name=lr55 sig_type=std_logic lab=r2_6}
+C {devices/lab_pin.sym} 800 2490 0 1 {name=lr56 sig_type=std_logic lab=r2_7}
+C {devices/lab_pin.sym} 780 2460 0 0 {name=lr57 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 900 2460 0 0 {name=R2_8
+W=2.85
+L=43.5
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 900 2430 0 1 {name=lr58 sig_type=std_logic lab=r2_7}
+C {devices/lab_pin.sym} 900 2490 0 1 {name=lr59 sig_type=std_logic lab=r2_8}
+C {devices/lab_pin.sym} 880 2460 0 0 {name=lr60 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 1000 2460 0 0 {name=R2_9
+W=2.85
+L=43.5
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 1000 2430 0 1 {name=lr61 sig_type=std_logic lab=r2_8}
+C {devices/lab_pin.sym} 1000 2490 0 1 {name=lr62 sig_type=std_logic lab=r2_9}
+C {devices/lab_pin.sym} 980 2460 0 0 {name=lr63 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 1100 2460 0 0 {name=R2_10
+W=2.85
+L=43.5
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 1100 2430 0 1 {name=lr64 sig_type=std_logic lab=r2_9}
+C {devices/lab_pin.sym} 1100 2490 0 1 {name=lr65 sig_type=std_logic lab=r2_10}
+C {devices/lab_pin.sym} 1080 2460 0 0 {name=lr66 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 1200 2460 0 0 {name=R2_11
+W=2.85
+L=43.5
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 1200 2430 0 1 {name=lr67 sig_type=std_logic lab=r2_10}
+C {devices/lab_pin.sym} 1200 2490 0 1 {name=lr68 sig_type=std_logic lab=r2_11}
+C {devices/lab_pin.sym} 1180 2460 0 0 {name=lr69 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 1300 2460 0 0 {name=R2_12
+W=2.85
+L=43.5
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 1300 2430 0 1 {name=lr70 sig_type=std_logic lab=r2_11}
+C {devices/lab_pin.sym} 1300 2490 0 1 {name=lr71 sig_type=std_logic lab=cmx}
+C {devices/lab_pin.sym} 1280 2460 0 0 {name=lr72 sig_type=std_logic lab=vss}

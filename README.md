@@ -99,12 +99,12 @@ scripts' tests (`tests/run.tcl`) and then `signoff run` on each configuration in
 | inp, inn | input | differential input, common mode vdd/2, 1 Vpp differential full scale |
 | clk | input | 80 MHz sampling clock |
 | out | output | bitstream, retimed by one clock, 1 for a positive input |
-| cal | input | calibration: parks both resonators' inputs, splits DAC1 equally to both sides |
-| quench | input | resets both resonators (switch across each C1) |
+| cal | input | calibration: parks resonator A's input, splits DAC1 equally to both sides |
+| quencha, quenchb | input | resets resonator A or B (switch across each C1); each is held quenched while the other is searched |
 | kicka, kickb | input | one-cycle kick into resonator A or B during calibration |
 | qa[5:0], qb[5:0] | input | Q codes of resonators A and B |
 | t[6:0] | input | capacitor trim, shared by both resonators |
-| f[3:0] | input | full-scale trim, 70% to 120% of the nominal DAC current |
+| f[4:0] | input | full-scale trim, 47% to 144% of the nominal DAC current in steps of 3.1% |
 | vcm | output | vdd/2 reference |
 
 ## Layout of the tree
