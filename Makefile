@@ -4,9 +4,9 @@ XSCHEM_CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(XSCHEM_CELLS:%=build/xschem/%.spice)
 XSCHEM_HOME := $(CURDIR)/build/xschem-home
 
-.PHONY: all netlists layout sim check test clean comparator crossed
+.PHONY: all netlists layout plot sim check test clean comparator crossed mismatch offset
 
-all: netlists
+all: netlists layout
 
 netlists: $(NETLISTS)
 
@@ -19,12 +19,28 @@ build/xschem/%.spice: xschem/%.sch xschem/xschemrc | build/xschem
 build/xschem:
 	mkdir -p $@
 
+layout: build/layout/gorq_resonator.gds build/lvs/gorq_resonator.spice
+
+# The committed layout plot, made from the GDS with the kit's layer colours.
+plot: build/layout/gorq_resonator.gds
+	klayout -zz -r layout/plot.py -rd gds=$< -rd png=doc/layout.png \
+	  -rd lyp=$(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp
+
 # LVS NETLISTS
 # A drawn cell is compared without its estimated wire loads, which are the only
 # ideal capacitors (C lines) in the xschem netlists.
 build/lvs/%.spice: build/xschem/%.spice
 	@mkdir -p build/lvs
 	sed '/^C[^ ]* /d' $< > $@
+
+# The resonator is SPICE above three drawn leaf cells.
+RESONATOR_CHILDREN := gorq_opamp gorq_ctrim gorq_qbank
+
+build/lvs/gorq_resonator.spice: spice/gorq_resonator.sp spice/gorq_input.sp $(RESONATOR_CHILDREN:%=build/lvs/%.spice)
+	sed '/^[cC][^ ]* /d' spice/gorq_resonator.sp spice/gorq_input.sp > $@
+	cat $(RESONATOR_CHILDREN:%=build/lvs/%.spice) >> $@
+
+build/layout/gorq_resonator.gds: $(RESONATOR_CHILDREN:%=build/layout/%.gds)
 
 # LAYOUT
 # Each drawn cell is one Magic Tcl script that writes its .mag and .gds into build/layout.
@@ -41,12 +57,12 @@ clean:
 
 # MAIN JOB
 # The converts bench at the typical corner prints the recovered magnitude.
-sim: netlists
+sim: netlists layout
 	signoff sim signoff/gorq.toml converts --corner tt_1v80_27c
 
 # TESTS
 # The measurement scripts' own tests, then signoff on every configuration.
-check: netlists
+check: netlists layout
 	tclsh tests/run.tcl
 	cat signoff/pending
 	@set -e; for config in signoff/*.toml; do \
@@ -66,7 +82,16 @@ comparator: netlists
 # The results are recorded in doc/design_notes.md.
 CROSSINGS := ss_1v98_0c_high,ff_1v62_85c_low,ss_1v62_0c_low,ff_1v98_85c_high,ff_1v62_0c_high,ss_1v98_85c_low
 
-crossed: netlists
+crossed: netlists layout
 	signoff sim signoff/gorq_crossed.toml loopgain startup comparator resonator fullscale \
 	  --corner $(CROSSINGS) -j $$(nproc) --out build/crossed
+
+# RECORDED RUNS
+# Both searches of the whole modulator over mismatch, and the comparator's offset over
+# mismatch; their results are recorded in doc/records.md.
+mismatch: netlists layout
+	signoff run records/gorq_mismatch.toml -j $$(nproc) --out build/records/mismatch
+
+offset: netlists
+	signoff run records/gorq_offset.toml -j $$(nproc) --out build/records/offset
 

@@ -29,7 +29,7 @@ set chan [open $deck w]
 puts $chan "gorq converts bench"
 puts $chan ".include $env(SIGNOFF_HEADER)"
 puts $chan ".include $env(SIGNOFF_NETLIST)"
-foreach level {gorq_resonator gorq_comparator gorq_core} {
+foreach level {gorq_comparator gorq_core} {
     puts $chan ".include [file join $root spice $level.sp]"
 }
 puts $chan "
@@ -74,6 +74,12 @@ iinjap 0 xcore.vgap dc 0 ac 1u
 iinjan 0 xcore.vgan dc 0 ac 1u 180
 iinjbp 0 xcore.vgbp dc 0 ac 1u
 iinjbn 0 xcore.vgbn dc 0 ac 1u 180
+
+* OPERATING POINT GUESS
+* Parked, resonator A also has a state with every output low, and from a cold start the
+* extracted netlist needed true gmin stepping, 20 s an operating point, to leave it.
+.nodeset v(xcore.oap)={vdd/2} v(xcore.oan)={vdd/2} v(xcore.vgap)={vdd/2} v(xcore.vgan)={vdd/2}
+.nodeset v(xcore.obp)={vdd/2} v(xcore.obn)={vdd/2} v(xcore.vgbp)={vdd/2} v(xcore.vgbn)={vdd/2} v(vcm)={vdd/2}
 
 * MODULATOR
 xcore vdd vss inp inn clk cal quencha quenchb kicka kickb qa5 qa4 qa3 qa2 qa1 qa0 qb5 qb4 qb3 qb2 qb1 qb0
@@ -179,7 +185,10 @@ report threshold_b $threshold_b
 report trim $trim_code
 
 # Q AND F0 AT THE CALIBRATION CODES
-# Each in calibration as it was searched, then A in conversion with B at code 0
+# Each in calibration, as it was searched. A's Q in conversion is not read here: with the
+# loop open at DC, DAC1 sits on one side, and the reading (Q of 13,000 at tt and of -9,700
+# at ss on the schematic) is not the switching DAC's. The resonator bench reads the loaded
+# resonator's Q in conversion without the DAC.
 calibration_mode a
 lassign [trim::resonance $transfer(a)] q_a f0_a
 calibration_mode b
@@ -189,11 +198,13 @@ report q_b $q_b
 report f0_a_mhz [expr {$f0_a / 1e6}]
 report f0_b_mhz [expr {$f0_b / 1e6}]
 conversion_mode
-trim::set_bits vqb 0 6
-lassign [trim::resonance $transfer(a)] q_a_conversion f0_a_conversion
-report q_a_conversion $q_a_conversion
-report f0_a_conversion_offset_khz [expr {($f0_a_conversion - 20e6) / 1e3}]
-trim::set_bits vqb $code_b 6
+
+# With the argument "search" the bench stops here, for the mismatch runs of both searches.
+if {[lindex $argv 0] eq "search"} {
+    spice::stop
+    report q_low [expr {min($q_a, $q_b)}]
+    exit 0
+}
 
 # CONVERSION
 set stop [expr {($cycles + 2) * $period}]

@@ -16,14 +16,9 @@ set dir $env(SIGNOFF_DIR)
 # the probes see the real network, the CM sense resistors included, and no copy of it.
 # A drawn resonator arrives flat in the netlist, with the opamp's nets under its
 # instance name.
-set text {}
-foreach path [list $env(SIGNOFF_NETLIST) [file join [pwd] spice gorq_resonator.sp]] {
-    set chan [open $path]
-    set body [read $chan]
-    close $chan
-    if {$path ne $env(SIGNOFF_NETLIST) && [regexp -nocase {\.subckt\s+gorq_resonator\s} $text]} continue
-    append text $body \n
-}
+set chan [open $env(SIGNOFF_NETLIST)]
+set text [read $chan]
+close $chan
 set inner {xp xn cmg pbias zp zn}
 set gates {}
 foreach net $inner { lappend gates $net xopamp_$net }

@@ -17,21 +17,19 @@ proc write_resonator_deck {path title header netlist} {
             set node $next
         }
     }
-    set resonator [file join [pwd] spice gorq_resonator.sp]
     set deck [open $path w]
     puts $deck "$title
 .include $header
 .include $netlist
-.include $resonator
 
 * SUPPLY AND BIAS
 vsupply vdd 0 {vdd}
 xbias vdd 0 ibias vcm gorq_bias
 
 * INPUT
-* 50 Ohm source at vdd/2; the pulse is a half-cycle kick for the decay check
-vsp sp 0 dc {vdd/2} ac 0.5 pulse({vdd/2} {vdd/2+0.01} 10n 0.2n 0.2n 12.5n)
-vsn sn 0 dc {vdd/2} ac 0.5 180 pulse({vdd/2} {vdd/2-0.01} 10n 0.2n 0.2n 12.5n)
+* 50 Ohm source at vdd/2
+vsp sp 0 dc {vdd/2} ac 0.5
+vsn sn 0 dc {vdd/2} ac 0.5 180
 rsp sp inp 50
 rsn sn inn 50
 
@@ -56,6 +54,12 @@ csumn sumn 0 50f
 * virtual grounds, where DAC1 and the kick branch reach it in the modulator.
 iinjp 0 vgpa dc 0 ac 0
 iinjn 0 vgna dc 0 ac 0 180
+
+* OPERATING POINT GUESS
+* Parked, the resonator also has a state with every output low, and from a cold start the
+* extracted netlist needed true gmin stepping, 20 s an operating point, to leave it.
+.nodeset v(outpa)={vdd/2} v(outna)={vdd/2} v(vgpa)={vdd/2} v(vgna)={vdd/2} v(vcm)={vdd/2}
+.nodeset v(outpb)={vdd/2} v(outnb)={vdd/2} v(vgpb)={vdd/2} v(vgnb)={vdd/2}
 
 .save v(inp) v(inn) v(outpa) v(outna) v(vgpa) v(vgna) v(vcm) v(outpb) v(outnb) v(vgpb) v(vgnb)
 .end"
@@ -142,12 +146,6 @@ set vdd $env(SIGNOFF_VDD)
 set deck [file join $env(SIGNOFF_DIR) resonator.sp]
 write_resonator_deck $deck resonator $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST)
 
-# KICK WINDOWS
-# The kick ends at 22.5 ns; the first window is the second cycle after it.
-set period 50e-9
-set cycles 30
-set first_start 60e-9
-
 if {[catch {
     spice::start $deck
     check_operating_point $vdd
@@ -172,9 +170,9 @@ if {[catch {
     set expression $conversion
 
     # Q BANK STEP
-    # 1/Q per code from 0 up to the first oscillating code, with B parked so its
-    # pair stays out of the fit.
-    spice::cmd "alter vparkb dc = $vdd"
+    # 1/Q per code from 0 up to the first oscillating code, in conversion with B
+    # quenched so its pair stays out of the fit.
+    spice::cmd "alter vquenchb dc = $vdd"
     set previous {}
     set centre {}
     set step_max {}
@@ -196,28 +194,18 @@ if {[catch {
     }
     if {$step_max eq {}} { error "no Q bank step below the threshold" }
     set step_mean [expr {($first_inverse - $previous) / ($step_codes - 1)}]
-    spice::cmd "alter vparkb dc = 0"
+    spice::cmd "alter vquenchb dc = 0"
     trim::set_bits vqa $code 6
 
     # CALIBRATION OPERATING POINT
-    # Both resonators parked, as during the Q search
-    spice::cmd "alter vparka dc = $vdd"
-    spice::cmd "alter vparkb dc = $vdd"
+    # A parked and B quenched, as during A's search
+    calibration_mode $vdd
     set parked [check_operating_point $vdd {vcm outpa outna vgpa vgna outpb outnb vgpb vgnb}]
     spice::cmd "op"
     set parked_vcm [spice::value "v(vcm)"]
     spice::cmd "destroy all"
-    spice::cmd "alter vparka dc = 0"
-    spice::cmd "alter vparkb dc = 0"
+    conversion_mode
 
-    spice::cmd "tran 0.25n [expr {$first_start + ($cycles + 1) * $period}]"
-    spice::cmd "let ring = abs(v(outpa,outna))"
-    set early [spice::meas tran ring_first "max ring from=$first_start to=[expr {$first_start + $period}]"]
-    set late_start [expr {$first_start + $cycles * $period}]
-    set late [spice::meas tran ring_last "max ring from=$late_start to=[expr {$late_start + $period}]"]
-    spice::cmd "destroy all"
-    if {$early <= 0} { error "no ring after the kick" }
-    set decay [expr {$late / $early}]
     spice::stop
 } message]} {
     fail $message
@@ -234,7 +222,6 @@ puts "code = $code"
 puts "trim = $trim"
 puts "trim_iterations = [dict get $result iterations]"
 puts "threshold_before_last_trim = $before"
-puts "decay_ratio = [format %.4f $decay]"
 puts "cal_vcm_v = [format %.4f $parked_vcm]"
 puts "cal_worst_offset_v = [format %.4f $parked]"
 puts "search_sweeps = $search_sweeps"

@@ -1,5 +1,4 @@
 * gorq bias and modulator start-up from a supply ramp
-.include spice/gorq_resonator.sp
 .include spice/gorq_comparator.sp
 .include spice/gorq_core.sp
 
@@ -47,7 +46,7 @@ echo "vcm_v = $&vcm_v"
 * SETTLING
 * A bias left at zero current must fail the row, so it prints a settling time past the run.
 if ifinal < 2u
-  echo "error: the bias stayed off (final current below 2 uA)"
+  echo "bias_off = 1"
   echo "settle_us = 999"
 else
   let error = abs(i(vsense) - ifinal) / ifinal

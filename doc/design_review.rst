@@ -4,8 +4,9 @@ Design review
 The plan was reviewed before design work by reviewers who had no part in it.
 Each row is a fault they could show, with its failing case, the fix taken into
 the plan and the test or run that covers it. A second reading of the plan
-added rows S1 to S3. The status column says what has been run so far; a run
-named there is the one that made the figure.
+added rows S1 to S3, and the review of the first landing rows V1 to V10. The
+status column says what has been run so far; a run named there is the one that
+made the figure.
 
 .. list-table::
    :header-rows: 1
@@ -82,7 +83,7 @@ named there is the one that made the figure.
      - loses margin
      - A fixed damping resistor Rd of about 25 R1 centres the threshold at codes 15 to 45.
      - resonator bench prints the threshold code at every corner; yield row at the slow corner.
-     - met: threshold codes 33, 39 and 35 at tt, ss and ff; 36 to 42 over 40 mismatch samples at ss with found = 1 in all (signoff sim, commit edf1bb3, 2026-12-19)
+     - met on the schematic with Rd: threshold codes 33, 39 and 35 at tt, ss and ff; 36 to 42 over 40 mismatch samples at ss with found = 1 in all (signoff sim, commit edf1bb3, 2026-12-19). On the extracted resonator the parasitics take Rd's place and Rd is removed; see V9 and the yield row.
    * - S1
      - At 1.62 V, slow, 0 C the opamp outputs can sit at 0 V after the supply rises, with both input pairs off, and a CMFB on the first-stage loads cannot recover; benches that start from a solved operating point would not see it.
      - blocks
@@ -101,3 +102,64 @@ named there is the one that made the figure.
      - V_det of several times the three-sigma total offset with the kick scaled to match, or each trial run with both signs of V_det; the model's calibration bench includes the offset.
      - Calibration logic and model; not built yet, kept on the pending list. The comparator's offset sigma is measured now.
      - open (logic not built)
+   * - V1
+     - 246 res_high_po units were 3 um wide, a width the kit cannot draw, so LVS would miss every one by 5%.
+     - blocks
+     - Every unit is 2.85 um wide and 16.3 um long (2.000 kOhm at tt, as before).
+     - Every row at the three corners; LVS of the drawn resonator.
+     - met: LVS of the drawn resonator matches (signoff run signoff/gorq_resonator.toml, 2026-12-20); resonator rows on the schematic met at the three corners (signoff sim resonator, 2026-12-20)
+   * - V2
+     - The upper trim bits, the opamp's CM lag and the vcm decoupling were single MIMs of 36 to 51 um, beyond the kit's 30 um generator.
+     - blocks
+     - Unit MIMs of at most 30 um, each its own instance: 12.72 um units in the capacitor array, 22.5 um plates for the CM lag, 20 um plates for the decoupling.
+     - DRC of the drawn resonator.
+     - met: zero DRC errors in KLayout and Magic (signoff run signoff/gorq_resonator.toml, 2026-12-20)
+   * - V3
+     - The loopgain bench biased the opamp from an ideal 20 uA, against 15.8 and 32.3 uA from gorq_bias at ss and ff.
+     - loses margin
+     - The opamp is biased from gorq_bias in the bench.
+     - opamp_pm and cmfb_pm at every corner.
+     - met: see V4
+   * - V4
+     - The loopgain bench kept its own copy of the network, so it could never measure the drawn resonator.
+     - blocks
+     - The bench moves the opamp's output devices and Miller capacitors onto probe nets in the resonator's own netlist, schematic or extracted, and keeps the CM sense resistors on the network side.
+     - opamp_pm and cmfb_pm on the extracted resonator.
+     - met on the extracted resonator: PM 58.4 to 62.0 deg, CM PM 66.7 to 76.0 deg at the three corners, 114 devices moved (signoff sim loopgain, 2026-12-20)
+   * - V5
+     - The full-scale trim had no code to spare at two crossings: 122% needed at ff 1.62 V 0 C with high passives, 70.5% at ss 1.98 V 85 C with low passives.
+     - loses margin
+     - A fifth trim bit: 47% to 144% in steps of 3.1%.
+     - Rows full_scale_margin_fast_cold and full_scale_margin_slow_hot of signoff/gorq_crossed.toml; project row full_scale_margin at the locked corners.
+     - met: codes 24 and 8 of 31 at the two crossings, 8 to 16 at the locked corners (make crossed and signoff sim fullscale, 2026-12-20)
+   * - V6
+     - At ss one trim step is about 145 kHz, so the best code could sit 72 kHz off before layout parasitics.
+     - loses margin
+     - Report the worst extracted f0 offset; a finer low-end step if its margin falls under 20 kHz.
+     - resonator_f0 on the extracted resonator.
+     - met on the extracted resonator: f0 offsets -31.8 to +3.8 kHz at the three corners, so 68 kHz of margin at worst and no finer step needed (signoff sim resonator, 2026-12-20)
+   * - V7
+     - DAC0 follows the flop in calibration too, so the comparator settles into 1,1,0,0, which reads as fs/4 toggling at every code.
+     - blocks
+     - DAC0 held static in calibration at a level the logic sets.
+     - A calibration transient at code 0 with no kick; the logic bench and the d_cosim run.
+     - open (calibration logic not built)
+   * - V8
+     - The chip searches in calibration but converts in conversion, and the rows read Q in conversion at a code found in conversion.
+     - loses margin
+     - Rows read as the chip works: code from calibration, Q and f0 in conversion. The measured gap had the other sign: parked, B unloaded A and A's calibration threshold sat 3 to 5 codes below its conversion threshold, with Q of 92 to 132 at the chosen code. B is now quenched, not parked, while A is searched, and A is quenched while B is searched (pins quencha and quenchb).
+     - resonator rows; the resonator bench prints both thresholds and Q in both modes.
+     - met on the extracted resonator: calibration thresholds 41, 51 and 37 against conversion thresholds 42, 53 and 39 at tt, ss and ff; Q in conversion at the calibration code 304, 197 and 138 (signoff sim resonator, 2026-12-20)
+   * - V9
+     - C2's bottom plates sat on the R2-C2 midpoint, where about 200 fF of extracted plate capacitance would add about 0.01 to 1/Q.
+     - loses margin
+     - C2 and its trim bits have their bottom plates on the virtual ground or the switch side, in the schematic and the layout.
+     - Threshold codes of the extracted resonator at each corner.
+     - done; the extracted thresholds were 53, 63 and 51 at tt, ss and ff, because the drawn resonator added about 0.04 to 1/Q in all, more than C2's plates alone. With the damping resistor Rd removed they are 41, 51 and 37 (signoff sim resonator, 2026-12-20)
+   * - V10
+     - The d_cosim calibration would run 2.5 to 2.7 hours on the schematic, twice that with both signs of V_det.
+     - loses margin
+     - Choose the detection scheme first, then one job per resonator and corner.
+     - The recorded d_cosim runs.
+     - open (calibration logic not built)
+

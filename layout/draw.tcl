@@ -155,6 +155,33 @@ proc pfet {name inst xc dir w nf pitch reach} {
 proc nfet_half {nf} { expr {0.55 + 0.24 * $nf} }
 proc pfet_half {nf pitch} { expr {$pitch > 0.5 ? 0.57 + 0.32 * $nf : 0.79} }
 
+# LINES AND INVERTERS
+# A net's wire positions are collected per table and drawn once at the end.
+proc attach {table net x} { upvar #0 $table t; dict lappend t $net $x }
+
+# One inverter standing on the vss rail and hanging from the vdd rail, its input on one gate
+# line and its output on each line of outputs. driverN, driverP and yline come from the cell.
+proc inverter {inst xc input outputs} {
+    global driverN driverP yVss yVdd
+    set reach 1.49
+    set xa [expr {$xc - $reach}]
+    set xb [expr {$xc + $reach}]
+    lassign [nfet $driverN ${inst}_n $xc 1 1 1 $reach] nya nyb nyg
+    lassign [pfet $driverP ${inst}_p $xc 1 2 1 0.44 $reach] pya pyb pyg
+    vrun m2 $xa [expr {$yVss - 0.6}] [expr {$nya + 0.16}]
+    via 1 $xa [expr {$yVss - 0.4}]
+    vrun m2 $xa [expr {$pya - 0.16}] [expr {$yVdd + 0.6}]
+    via 1 $xa [expr {$yVdd + 0.4}]
+    vrun m2 $xb [expr {$pyb - 0.16}] [expr {$nyb + 0.16}]
+    foreach output $outputs {
+        via 2 $xb [yline $output]
+        attach lineX $output $xb
+    }
+    vrun m2 $xc $pyg $nyg
+    via 2 $xc [yline $input]
+    attach lineX $input $xc
+}
+
 # PORTS
 # Labels go on last, in the subcircuit's port order.
 proc write_ports {portOrder} {

@@ -72,7 +72,6 @@ set xAxis $xHalf
 set busX [dict create]
 set lineX [dict create]
 set topX [dict create]
-proc attach {table net x} { upvar #0 $table t; dict lappend t $net $x }
 
 # UNIT CELLS
 # Codes: F1/F2 fixed C1/C2, T1.k/T2.k trim bit k, then the side. Left columns mirror the
@@ -370,24 +369,6 @@ foreach dir {-1 1} {
 set driverN [make_def nfet_01v8 driver_n w 1 l 0.15 nf 1 viagb 100]
 set driverP [make_def pfet_01v8 driver_p w 2 l 0.15 nf 1 topc 1 botc 0 viagt 100]
 
-proc inverter {inst xc input output} {
-    global driverN driverP yVss yVdd
-    set reach 1.49
-    set xa [expr {$xc - $reach}]
-    set xb [expr {$xc + $reach}]
-    lassign [nfet $driverN ${inst}_n $xc 1 1 1 $reach] nya nyb nyg
-    lassign [pfet $driverP ${inst}_p $xc 1 2 1 0.44 $reach] pya pyb pyg
-    vrun m2 $xa [expr {$yVss - 0.6}] [expr {$nya + 0.16}]
-    via 1 $xa [expr {$yVss - 0.4}]
-    vrun m2 $xa [expr {$pya - 0.16}] [expr {$yVdd + 0.6}]
-    via 1 $xa [expr {$yVdd + 0.4}]
-    vrun m2 $xb [expr {$pyb - 0.16}] [expr {$nyb + 0.16}]
-    via 2 $xb [yline $output]
-    vrun m2 $xc $pyg $nyg
-    via 2 $xc [yline $input]
-    attach lineX $output $xb
-    attach lineX $input $xc
-}
 
 for {set bit 6} {$bit >= 0} {incr bit -1} {
     set i [expr {2 * (6 - $bit)}]

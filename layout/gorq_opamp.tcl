@@ -414,10 +414,13 @@ tap XR5 top [track top 3]
 run [track top 3] [slot 1] [expr {-$xO}]
 tap XR6 top [track top 3]
 run [track top 3] [slot 26] $xO
-# Dummies are shorted across their bodies.
+# Dummies are shorted across their bodies and tied out to the guard ring, because a
+# node with no path to a supply stalls the operating point of the extracted netlist.
 foreach inst {XRD0 XRD1} {
     set x [lindex $::res($inst) 0]
     rect metal1 [expr {$x - 0.5}] [lindex [pad $inst bottom] 0] [expr {$x + 0.5}] [lindex [pad $inst top] 1]
+    set ring [expr {$x < 0 ? -54.5 : 54.5}]
+    rect metal1 [expr {min($x, $ring)}] [expr {$yR + 9.8}] [expr {max($x, $ring)}] [expr {$yR + 10.2}]
 }
 
 # CAPACITORS

@@ -8,7 +8,8 @@ namespace eval fullscale {
 
 # REPLICA DECK
 # DAC1 held at d = 1 into a replica of the input leg (switch and Rin) on each side,
-# against vdd/2. The resonator file is read only where the netlist lacks gorq_input.
+# against vdd/2. The leg's file is read only where the netlist lacks gorq_input, which a
+# schematic resonator brings and a drawn one does not.
 proc fullscale::write_deck {path header netlist root} {
     variable bits
     set chan [open $path w]
@@ -19,7 +20,7 @@ proc fullscale::write_deck {path header netlist root} {
     set text [read $source]
     close $source
     if {![regexp -nocase {\.subckt\s+gorq_input\s} $text]} {
-        puts $chan ".include [file join $root spice gorq_resonator.sp]"
+        puts $chan ".include [file join $root spice gorq_input.sp]"
     }
     set pins {}
     for {set bit [expr {$bits - 1}]} {$bit >= 0} {incr bit -1} { lappend pins fs$bit }

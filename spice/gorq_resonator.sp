@@ -32,45 +32,9 @@ xr1n1 vgn outn vss sky130_fd_pr__res_high_po w=2.85 l=16.3
 xr1n2 vgn outn vss sky130_fd_pr__res_high_po w=2.85 l=16.3
 
 * DAMPING
-* Rd is 18 units in series (36 R1) and adds 0.028 to 1/Q, which puts the threshold
-* at codes 33 to 39 over the corners. The opamp, the trim switches, the ladder and
-* the next stage's input add the rest.
-xrdp1 vgp rdp1 vss sky130_fd_pr__res_high_po w=2.85 l=16.3
-xrdp2 rdp1 rdp2 vss sky130_fd_pr__res_high_po w=2.85 l=16.3
-xrdp3 rdp2 rdp3 vss sky130_fd_pr__res_high_po w=2.85 l=16.3
-xrdp4 rdp3 rdp4 vss sky130_fd_pr__res_high_po w=2.85 l=16.3
-xrdp5 rdp4 rdp5 vss sky130_fd_pr__res_high_po w=2.85 l=16.3
-xrdp6 rdp5 rdp6 vss sky130_fd_pr__res_high_po w=2.85 l=16.3
-xrdp7 rdp6 rdp7 vss sky130_fd_pr__res_high_po w=2.85 l=16.3
-xrdp8 rdp7 rdp8 vss sky130_fd_pr__res_high_po w=2.85 l=16.3
-xrdp9 rdp8 rdp9 vss sky130_fd_pr__res_high_po w=2.85 l=16.3
-xrdp10 rdp9 rdp10 vss sky130_fd_pr__res_high_po w=2.85 l=16.3
-xrdp11 rdp10 rdp11 vss sky130_fd_pr__res_high_po w=2.85 l=16.3
-xrdp12 rdp11 rdp12 vss sky130_fd_pr__res_high_po w=2.85 l=16.3
-xrdp13 rdp12 rdp13 vss sky130_fd_pr__res_high_po w=2.85 l=16.3
-xrdp14 rdp13 rdp14 vss sky130_fd_pr__res_high_po w=2.85 l=16.3
-xrdp15 rdp14 rdp15 vss sky130_fd_pr__res_high_po w=2.85 l=16.3
-xrdp16 rdp15 rdp16 vss sky130_fd_pr__res_high_po w=2.85 l=16.3
-xrdp17 rdp16 rdp17 vss sky130_fd_pr__res_high_po w=2.85 l=16.3
-xrdp18 rdp17 outp vss sky130_fd_pr__res_high_po w=2.85 l=16.3
-xrdn1 vgn rdn1 vss sky130_fd_pr__res_high_po w=2.85 l=16.3
-xrdn2 rdn1 rdn2 vss sky130_fd_pr__res_high_po w=2.85 l=16.3
-xrdn3 rdn2 rdn3 vss sky130_fd_pr__res_high_po w=2.85 l=16.3
-xrdn4 rdn3 rdn4 vss sky130_fd_pr__res_high_po w=2.85 l=16.3
-xrdn5 rdn4 rdn5 vss sky130_fd_pr__res_high_po w=2.85 l=16.3
-xrdn6 rdn5 rdn6 vss sky130_fd_pr__res_high_po w=2.85 l=16.3
-xrdn7 rdn6 rdn7 vss sky130_fd_pr__res_high_po w=2.85 l=16.3
-xrdn8 rdn7 rdn8 vss sky130_fd_pr__res_high_po w=2.85 l=16.3
-xrdn9 rdn8 rdn9 vss sky130_fd_pr__res_high_po w=2.85 l=16.3
-xrdn10 rdn9 rdn10 vss sky130_fd_pr__res_high_po w=2.85 l=16.3
-xrdn11 rdn10 rdn11 vss sky130_fd_pr__res_high_po w=2.85 l=16.3
-xrdn12 rdn11 rdn12 vss sky130_fd_pr__res_high_po w=2.85 l=16.3
-xrdn13 rdn12 rdn13 vss sky130_fd_pr__res_high_po w=2.85 l=16.3
-xrdn14 rdn13 rdn14 vss sky130_fd_pr__res_high_po w=2.85 l=16.3
-xrdn15 rdn14 rdn15 vss sky130_fd_pr__res_high_po w=2.85 l=16.3
-xrdn16 rdn15 rdn16 vss sky130_fd_pr__res_high_po w=2.85 l=16.3
-xrdn17 rdn16 rdn17 vss sky130_fd_pr__res_high_po w=2.85 l=16.3
-xrdn18 rdn17 outn vss sky130_fd_pr__res_high_po w=2.85 l=16.3
+* No fixed damping resistor. The drawn resonator's parasitics add about 0.04 to 1/Q, which
+* put the threshold at codes 51 to 63 with the 36 R1 damping unit of the schematic design.
+* Without it the thresholds sit mid-range again.
 
 * CAPACITORS AND Q BANK
 xctrim vdd vss vgp vgn outp outn t6 t5 t4 t3 t2 t1 t0 gorq_ctrim
@@ -91,15 +55,3 @@ cwrinp rinp vss 10f
 cwrinn rinn vss 10f
 
 .ends gorq_resonator
-
-* INPUT LEG
-* Input switch and Rin = 2R. The full-scale trim replicates this leg, because the
-* switch adds 4 to 8% to Rin and full scale is I_DAC times the whole leg.
-.subckt gorq_input vdd vss in rin vg park_b park_t
-* Low-threshold devices, because regular ones at mid-supply reach kilohms at ss and 1.62 V.
-* 24/24 um give about 340 Ohm at ss against the 4k input resistor.
-xswn rin park_b in vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=24 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74
-xswp rin park_t in vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=24 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74
-xr1 rin rmid vss sky130_fd_pr__res_high_po w=2.85 l=16.3
-xr2 rmid vg vss sky130_fd_pr__res_high_po w=2.85 l=16.3
-.ends gorq_input

@@ -131,5 +131,37 @@ check pole.sign [expr {$stable > 0 && $unstable < 0}] "Q of the mirrored pair: $
 check pole.too_few [catch {trim::fit_pole {1 2 3 4} {{1 0} {1 0} {1 0} {1 0}}}] "four samples were accepted"
 check pole.unequal [catch {trim::fit_pole {1 2 3 4 5 6} {{1 0} {1 0} {1 0}}}] "unequal lists were accepted"
 
+# LOOP BREAK
+# The two output devices and the Miller capacitor move to the probe net, the sense
+# resistor, the wire load and the input device stay, and the probe is lifted to the top.
+source scripts/loopbreak.tcl
+set chan [open tests/cases/loopbreak.sp]
+set text [read $chan]
+close $chan
+set lines [loopbreak::lines $text]
+if {[catch {loopbreak::cut $lines {out op} {mid bias} {mid}} result]} {
+    check loopbreak.cut 0 $result
+} else {
+    lassign $result cut changed moved
+    check loopbreak.count [expr {$moved == 3}] "moved $moved devices, expected 3"
+    check loopbreak.cell [expr {$changed eq "amp"}] "changed $changed, expected amp"
+    set joined [join $cut \n]
+    check loopbreak.devices [expr {[regexp {xm1 op mid vdd} $joined] && [regexp {xm2 op bias vss} $joined]
+        && [regexp {xc1 mid op } $joined]}] "the output devices were not moved: $joined"
+    check loopbreak.kept [expr {[regexp {xr1 sense out } $joined] && [regexp {c1 out vss} $joined]
+        && [regexp {xm3 mid inn } $joined]}] "a device that must stay was moved: $joined"
+    if {[catch {loopbreak::lift $cut $changed {op} network} lifted]} {
+        check loopbreak.lift 0 $lifted
+    } else {
+        set joined [join $lifted \n]
+        check loopbreak.lift [expr {[regexp {\.subckt amp vdd vss inn out op} $joined]
+            && [regexp {xamp vdd vss vg out op amp} $joined]
+            && [regexp {\.subckt network vdd vss in out op} $joined]}] "ports not lifted: $joined"
+    }
+}
+check loopbreak.nothing [catch {loopbreak::cut $lines {out op} {nothere} {nothere}}] "a cut that moved nothing was accepted"
+check loopbreak.garbled [catch {loopbreak::lines "+ xm1 out mid vdd vdd"}] "a continuation with nothing before it was accepted"
+check loopbreak.no_top [catch {loopbreak::lift $lines {amp} {op} nosuchcell}] "a lift that never reached its top was accepted"
+
 puts "$passed passed, $failed failed"
 exit [expr {$unlisted > 0}]

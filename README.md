@@ -63,11 +63,24 @@ four rows are the project's own.
 | 1/Q falls at every Q-code step up to the threshold (1) or not (0), schematic | at least 1 | 1 |  | tt_1v80_27c | 1 | 1 | met on the schematic |
 
 The converts bench calibrates the transistor circuit as the start-up calibration will:
-it trims the capacitors, searches each resonator's Q code (A with B at code 0, then B),
-sets each code two below its oscillation threshold, re-trims until the trim holds, sets
-the full-scale trim from a DC run of DAC1 through a replica input path, and then
-converts 400 cycles of a phase-locked -6 dBFS 20 MHz tone. The last 256 bits are
-demodulated by `scripts/demod.tcl`.
+it sets the full-scale trim from a DC run of DAC1 through a replica input path, trims the
+capacitors in conversion, searches each resonator's Q code in calibration (A with B
+quenched, then B with A quenched at its result), sets each code two below its oscillation
+threshold, re-trims until the trim holds, and then converts 400 cycles of a phase-locked
+-6 dBFS 20 MHz tone. The last 256 bits are demodulated by `scripts/demod.tcl`.
+
+## Layout
+
+One resonator is drawn: `layout/gorq_resonator.tcl` places the drawn opamp
+(`layout/gorq_opamp.tcl`), the common-centroid capacitor array with its trim
+(`layout/gorq_ctrim.tcl`) and the Q bank (`layout/gorq_qbank.tcl`), and draws the
+network resistors, the input, park and quench switches and their drivers itself. Each
+script places devices from Magic's generators and wires them on fixed tracks. The
+resonator measures 457 x 938 um. Both resonators of the modulator are simulated from its
+extraction (capacitance only), and `signoff/gorq_resonator.toml` checks the drawn block
+alone: DRC in KLayout and Magic, LVS, and the reach of its capacitor trim.
+
+![Drawn resonator](doc/layout.png)
 
 ## Use
 
@@ -78,9 +91,12 @@ make sim       # builds the netlists and runs the converts bench at the typical 
 bash .ci/run   # installs what it uses, builds everything and runs the tests and signoff
 ```
 
-`make` alone builds the xschem netlists into `build/`. `make check` runs the measurement
-scripts' tests (`tests/run.tcl`) and then `signoff run` on each configuration in
-`signoff/`.
+`make` alone builds the xschem netlists, the layouts and the resonator's LVS netlist into
+`build/`. `make check` runs the measurement scripts' tests (`tests/run.tcl`) and then
+`signoff run` on each configuration in `signoff/`. `make crossed` runs every short bench at
+six crossings of process, supply, temperature and passives; `make mismatch` and
+`make offset` record both resonators' calibration and the comparator's offset over
+mismatch. These last three are outside CI, and their results are in `doc/`.
 
 ## Tools
 
@@ -88,7 +104,8 @@ scripts' tests (`tests/run.tcl`) and then `signoff run` on each configuration in
   fast corners and holds each figure to the specification's limits. Only a run whose last
   line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on
   the pending list `signoff/pending`.
-- ngspice (45), xschem, and the sky130A PDK under `$PDK_ROOT`.
+- ngspice (45), xschem, Magic (8.3) for the layout scripts, and the sky130A PDK under
+  `$PDK_ROOT`.
 - tclsh 8.6 and GNU make (Debian packages tcl and make, which `.ci/run` installs).
 
 ## Ports
@@ -112,9 +129,11 @@ scripts' tests (`tests/run.tcl`) and then `signoff run` on each configuration in
 | Folder | Contents |
 |---|---|
 | `xschem/` | leaf cells: opamp, Q bank, capacitor trim, StrongARM, SR latch, DAC, bias |
-| `spice/` | resonator, comparator and core, above the leaf cells |
+| `spice/` | resonator, input leg, comparator and core, above the leaf cells |
+| `layout/` | Magic Tcl scripts of the drawn resonator and its three leaf cells |
 | `benches/` | ngspice decks and Tcl command benches |
-| `scripts/` | Tcl: ngspice session driver, trim search, fs/4 demodulation |
-| `tests/` | tests of the Tcl measurements, inputs in `tests/cases/` |
-| `signoff/` | configuration, locked limits, pending list |
-| `doc/` | design review table and design notes |
+| `scripts/` | Tcl: ngspice session driver, trim search, full-scale sweep, loop break, fs/4 demodulation |
+| `tests/` | tests of the Tcl measurements, inputs in `tests/cases/`, planted faults in `tests/faults/` |
+| `signoff/` | configurations (modulator, drawn resonator, crossed corners), locked limits, pending list |
+| `records/` | configurations of the recorded mismatch runs outside CI |
+| `doc/` | design review table, design notes, records and the layout plot |

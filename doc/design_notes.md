@@ -91,8 +91,78 @@ name the bench and corner that showed them.
   right-half-plane pair in A, so both codes landed at 12 with Q of -3400. The search
   now runs A with B at code 0 and B with A at its result, as the calibration does.
 
+- **Calibration threshold below the conversion threshold.** With both resonators parked in
+  calibration, B's input no longer loaded A's outputs, and A's threshold in calibration sat
+  3 to 5 codes below its threshold in conversion (29 against 34 at tt, 34 against 38 at ss,
+  30 against 35 at ff). At the code two below it, A's Q in conversion was only 92 to 132.
+  B is now never parked. It is quenched while A is searched, which holds its virtual grounds
+  as its opamp would, and the gap fell to 1 to 3 codes, with Q of 166 to 228 at the chosen
+  code (resonator bench, schematic, three corners). quench became quencha and quenchb.
+- **Second pair in B's search.** With A live at its high-Q result while B was searched, A
+  rang as a second pair near 20 MHz coupled through the sum network, and B's pole fit found
+  no settled resonance at any corner. A is quenched while B is searched.
+- **Unit widths and plates.** Every res_high_po unit is now 2.85 um wide and 16.3 um long
+  (2.000 kOhm at tt in ngspice, as the old 3 um unit), and every capacitor is built from unit MIMs
+  of at most 30 um: the capacitor array from 12.72 um units (15 and 30 fixed units for C1 and
+  C2, 1 to 16 units for the upper trim bits), the opamp's CM lag from four 22.5 um plates and
+  the vcm decoupling from eight 20 um plates. C2 and its trim bits have their bottom plates
+  on the virtual ground or the switch side, and the Miller capacitors theirs on the outputs.
+- **Loop gain taken on a copy.** The loopgain deck carried its own copy of the network and an
+  ideal 20 uA bias. It now breaks the loop inside the resonator as simulated everywhere
+  else: a script moves the opamp's output devices and Miller capacitors from outp and outn
+  onto probe nets in the netlist (schematic or extracted) and leaves the CM sense resistors
+  on the network side. The opamp is biased from gorq_bias.
+
+## Layout
+
+- **Row overflow in the Q bank.** The first Q bank script packed 40 units into a row of 36,
+  so four units of the last leg sat on the dummy column and LVS showed sp5 and sn5 on vss.
+  The legs were repacked into five full rows of 36.
+- **Metal1 holes at the guard ties.** Ties from the rows' guard rings to the vss spine left
+  holes under 0.14 um2 where they met the ring (m1.7). The ties now cover the dummy's end.
+- **Floating dummies.** The opamp's two dummy resistors were shorted across their bodies but
+  tied to nothing, so the extracted netlist had two nodes with no DC path. Every operating
+  point then fell through gmin and source stepping to a transient one, 24 s each, and the
+  resonator bench did not finish in 10 minutes. The dummies are tied to the guard ring, and
+  an operating point takes 0.6 s.
+- **Damping after extraction.** The drawn resonator's parasitics add about 0.04 to 1/Q at
+  code 0, so with the fixed damping resistor Rd (36 R1, 0.028 in 1/Q) the extracted
+  thresholds sat at codes 53, 63 and 51 at tt, ss and ff, the slow one at the top of the
+  range (resonator bench on the extracted resonator, 2026-12-20). Rd is removed from the
+  schematic and its 36 columns in the network row are dummies, which keeps the row's
+  surroundings and room to add damping again. The thresholds are now 41, 51 and 37.
+- **Q-bank steps after extraction.** On the extracted resonator the largest step of 1/Q is
+  2.9e-3 to 3.1e-3 against the 1/400 limit, and 1/Q rises at one step, at every corner,
+  where the schematic gave 2.2e-3 and a monotonic fall. The ladder's nodes run through long
+  channel tracks and risers in the first Q-bank layout, and their capacitance delays the
+  lower bits at 20 MHz, which the schematic notes already showed to move 1/Q as much as a
+  conductance step. This is not mended yet (first attempt) and stands on the pending list.
+- **Operating point of the parked resonator.** From a cold start the extracted netlist in
+  calibration (A parked) needed true gmin stepping, 20 to 27 s an operating point, and every
+  AC run repeats it, so the resonator bench did not finish in 10 minutes. Nodesets at vdd/2
+  on the resonators' outputs and virtual grounds bring it to about 1 s.
+- **Nulling resistor length.** At L = 0.5 um the body of XR3 and XR4 is 0.34 um, under
+  Magic's poly resistor minimum. They are 0.51 um long.
+- **Contact heads of the load resistors.** The 60 kOhm first-stage loads are drawn as twelve
+  43.5 um units, which adds 22 contact heads and 3.6% to each. The schematic now has the same
+  twelve units, so the schematic and the extraction agree.
+- **Capacitor array.** Unused gate contacts of single-finger nfets were metal1 islands below
+  minimum area and got pads. Bottom plates count as wide metal3, so unrelated metal3 keeps
+  0.4 um from them. Magic does not let capm shield metal4 from metal3, so a full metal4 cover
+  added about 4% of false capacitance to every unit; the contact cover is 20%, which leaves
+  about 0.8%. Interleaved p and n channel tracks coupled xp to xn by 242 fF; packing each
+  side's tracks from opposite ends of a channel cut it to 15 fF or less.
+- **Opamp.** Tcl integer division put gate bars 0.5 um off and shorted outp to outn; via1
+  needs a metal1 landing wider than the generator's 0.23 um stripes; metal2 wider than 3 um
+  needs 0.28 um spacing; unrelated metal3 keeps 1.34 um from a MIM (Magic's capm.11).
+
 ## Comparator, DAC and bias
 
+- **Full-scale range at the crossed corners.** Fast, 1.62 V, 0 C with high passives needed
+  about 122% of the nominal DAC current and the top code was 0.13 dB short; slow, 1.98 V,
+  85 C with low passives needed about 70.5% and sat on code 0. The trim has a fifth bit and
+  spans 47% to 144% in steps of 3.1% (30 fixed units and 2 to 32 trim units of 64 a half),
+  and the two crossings land on codes 24 and 8 of 31.
 - **Trim weights.** The full-scale trim bits had half their weight, a range of 1.33
   instead of 1.67. The per-half bit units are now 2, 4, 8 and 16.
 - **PMOS headroom.** pfet_01v8 needs about 1.27 V of Vsg at 20 uA, so plain PMOS
@@ -144,3 +214,26 @@ name the bench and corner that showed them.
   full-scale replica DAC in the same deck, and took 186 s for 40 cycles. With the
   default reltol, a 100 ps step limit and the replica in its own short session,
   40 cycles take about 30 s.
+
+## Crossed corners
+
+Each short bench ran once at six crossings of process, supply, temperature and passives
+(`make crossed`, which is `signoff sim signoff/gorq_crossed.toml` over the six corners, on the
+schematic, 2026-12-20; the opamp's load resistors were then still single 522 um devices). The
+figures are the worst of each bench.
+
+| Crossing | loopgain PM, CM PM (deg) | startup bias, outputs (us) | comparator (ns) | resonator Q, f0 (kHz), monotonic | full-scale code of 31 |
+|---|---|---|---|---|---|
+| ss 1.98 V 0 C, passives high | 65.7, 70.9 | 0.55, 0.63 | 1.38 | 182, +12.9, yes | 20 |
+| ff 1.62 V 85 C, passives low | 70.1, 107.6 | 0.47, 0.47 | 1.04 | 149, -0.2, no | 10 |
+| ss 1.62 V 0 C, passives low | 71.1, 91.7 | 0.51, 0.48 | 1.65 | 209, +7.3, no | 16 |
+| ff 1.98 V 85 C, passives high | 66.2, 73.5 | 0.51, 0.72 | 0.90 | 197, -63.9, yes | 12 |
+| ff 1.62 V 0 C, passives high | 69.3, 79.4 | 0.59, 0.55 | 1.14 | 151, -54.8, yes | 24 |
+| ss 1.98 V 85 C, passives low | 64.7, 70.3 | 0.44, 0.42 | 1.24 | 247, -25.0, yes | 8 |
+
+- The full-scale trim was mended at the two crossings that had run it out of range (see the
+  DAC notes); both stand as rows of `signoff/gorq_crossed.toml`.
+- 1/Q did not fall at every Q-code step up to the threshold at the two low-supply crossings
+  with low passives (qbank_monotonic = 0), although the largest step stayed under 1/400
+  (2.37e-3 and 2.19e-3). This is not mended yet and is listed on `signoff/pending`.
+- Every other figure met its row's limit at every crossing.
