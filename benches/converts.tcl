@@ -29,6 +29,23 @@ set chan [open $deck w]
 puts $chan "gorq converts bench"
 puts $chan ".include $env(SIGNOFF_HEADER)"
 puts $chan ".include $env(SIGNOFF_NETLIST)"
+
+# Where the configuration does not hand the bench a resonator, it takes the resonator's
+# schematic with its estimated wire loads: the 400-cycle transient on both extracted
+# resonators runs longer than CI allows.
+set source [open $env(SIGNOFF_NETLIST)]
+set netlist [read $source]
+close $source
+if {![regexp -nocase {\.subckt\s+gorq_resonator\s} $netlist]} {
+    foreach cell {gorq_opamp gorq_ctrim gorq_qbank} {
+        set path [file join $root build xschem $cell.spice]
+        if {![file exists $path]} { error "converts: $path is missing, run make" }
+        puts $chan ".include $path"
+    }
+    foreach level {gorq_resonator gorq_input} {
+        puts $chan ".include [file join $root spice $level.sp]"
+    }
+}
 foreach level {gorq_comparator gorq_core} {
     puts $chan ".include [file join $root spice $level.sp]"
 }

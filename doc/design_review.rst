@@ -64,8 +64,8 @@ made the figure.
      - One shared Q code leaves the resonator that did not oscillate first below Q = 100 in a third to a half of dies.
      - blocks
      - One 6-bit code per resonator (qa, qb), searched in turn; unit R about 3 um wide.
-     - converts searches and sets qa and qb separately. The core-level mismatch make target is not built yet.
-     - partly: separate codes work (qa and qb 27 to 33 at the three corners, signoff sim, commit edf1bb3, 2026-12-19); the core-level mismatch target is not built
+     - converts searches and sets qa and qb separately; make mismatch calibrates both over mismatch.
+     - partly: separate codes work (qa and qb 27 to 33 at the three corners, signoff sim, commit edf1bb3, 2026-12-19); the core-level mismatch target (make mismatch) is built but has not been run
    * - R9
      - The trim range was off-centre and stopped at its end at the fast corner, 430 kHz high.
      - blocks
@@ -100,7 +100,7 @@ made the figure.
      - Comparator and opamp offsets add to V_det, so the detection ratio K is not set by units and the result can land several codes low.
      - blocks
      - V_det of several times the three-sigma total offset with the kick scaled to match, or each trial run with both signs of V_det; the model's calibration bench includes the offset.
-     - Calibration logic and model; not built yet, kept on the pending list. The comparator's offset sigma is measured now.
+     - Calibration logic and model; not built yet, kept on the pending list. The comparator's offset is recorded over 40 samples at tt and ss: 3.1 mV sigma, 9.5 mV at three sigma (make offset, 2026-12-20).
      - open (logic not built)
    * - V1
      - 246 res_high_po units were 3 um wide, a width the kit cannot draw, so LVS would miss every one by 5%.
