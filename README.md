@@ -28,39 +28,50 @@ every block.
 ## Results
 
 The table is the specification table of `signoff run signoff/gorq.toml`, made by
-`bash .ci/run` in a clean clone of commit 25434e8 on 2026-12-20 (22 minutes on 8 cores;
-the converts bench took 21.9, 21.6 and 19.8 minutes at tt, ss and ff). Its verdict was
-SIGNOFF OPEN: everything that failed is on `signoff/pending`. No block is drawn yet, so
-rows that name an extracted netlist were met on the schematic. The model, the
-calibration logic and its flow are not built, so their rows are not measured. The last
-four rows are the project's own.
+`bash .ci/run` in a clean clone of commit 2af0821 on 2026-12-20 with an empty HOME (49
+minutes on 8 cores, 192 CPU-minutes; the converts bench took 35 minutes of transient at
+each corner). Its verdict was SIGNOFF OPEN: everything that failed is on
+`signoff/pending`. signoff prints every row's status as met or missed "on the schematic",
+because the other cells of each bench are schematics; the last column says what the
+resonators were in that run. The model, the calibration logic and its flow are not built,
+so their rows are not measured. The last five rows are the project's own.
 
-| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
-|---|---|---|---|---|---|---|---|
-| Recovered -6 dBFS tone magnitude, transistors, typical corner | at least -1, at most 1 | -0.12485 | dB | tt_1v80_27c | -0.12485 | -0.12485 | met on the schematic |
-| Recovered -6 dBFS tone magnitude, transistors, every corner | at least -1, at most 1 | -0.16669 | dB | ss_1v62_0c | -0.16669 | -0.10982 | met on the schematic |
-| Supply power while converting, schematic | at most 20 | 16.444 | mW | tt_1v80_27c | 16.444 | 16.444 | met on the schematic |
-| Model minus transistors, recovered tone magnitude, same stimulus | at least -0.5, at most 0.5 |  | dB |  |  |  | not measured |
-| Resonator Q after calibration, extracted | at least 100 | 396.48 |  | ff_1v98_85c | 396.48 | 703.62 | met on the schematic |
-| Right-half-plane poles after calibration, extracted | at most 0 | 0 |  | tt_1v80_27c | 0 | 0 | met on the schematic |
-| Centre frequency minus 20 MHz after trim, extracted | at least -100, at most 100 | -34.3 | kHz | tt_1v80_27c | -34.3 | 23.5 | met on the schematic |
-| Share of mismatch samples in which a code gives Q of 100 or more with no right-half-plane pole | at least 0.95 | 1 |  | ss_1v62_0c, mean of 40 samples | 1 | 1 | met on the schematic |
-| Opamp differential phase margin in its resonator network, Q bank off, extracted | at least 55 | 65.793 | deg | ss_1v62_0c | 65.793 | 75.82 | met on the schematic |
-| Common-mode feedback loop phase margin in the resonator network, Q bank off, extracted | at least 55 | 78.006 | deg | tt_1v80_27c | 78.006 | 100.38 | met on the schematic |
-| Bias start-up from a supply ramp, schematic | at most 2 | 0.60571 | us | ss_1v62_0c | 0.43029 | 0.60571 | met on the schematic |
-| Peak SNDR in 200 kHz, model | at least 60 |  | dB |  |  |  | not measured |
-| Dynamic range in 200 kHz, model, thermal noise estimated from .noise | at least 80 |  | dB |  |  |  | not measured |
-| Dynamic range in 200 kHz, model (stretch) | at least 85 |  | dB |  |  |  | not measured (stretch) |
-| Model calibration code minus the schematic Q-per-code sweep's threshold less two | at least -2, at most 2 |  | codes |  |  |  | not measured |
-| Self-checking calibration bench around the model, failures | at most 0 |  |  |  |  |  | not measured |
-| Outputs unknown after reset in Icarus | at most 0 |  |  |  |  |  | not measured |
-| Routing and DRC violations of the calibration logic in the stock flow | at most 0 |  |  |  |  |  | not measured |
-| Worst setup or hold slack at the slow library corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| Worst setup or hold slack at the fast library corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| Resonator outputs within 20 mV of the common mode after a supply ramp in calibration, schematic | at most 2 | 0.55144 | us | ss_1v62_0c | 0.434 | 0.55144 | met on the schematic |
-| Comparator and SR latch decision for a 1 mV input, from the clock edge, schematic | at most 3 | 1.6516 | ns | ss_1v62_0c | 0.90008 | 1.6516 | met on the schematic |
-| Largest change of 1/Q between adjacent Q codes up to the threshold, schematic | at most 0.0025 | 0.00219 |  | ff_1v98_85c | 0.00216 | 0.00219 | met on the schematic |
-| 1/Q falls at every Q-code step up to the threshold (1) or not (0), schematic | at least 1 | 1 |  | tt_1v80_27c | 1 | 1 | met on the schematic |
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Resonators simulated as |
+|---|---|---|---|---|---|---|---|---|
+| Recovered -6 dBFS tone magnitude, transistors, typical corner | at least -1, at most 1 | -0.12473 | dB | tt_1v80_27c | -0.12473 | -0.12473 | met | schematic |
+| Recovered -6 dBFS tone magnitude, transistors, every corner | at least -1, at most 1 | -0.28692 | dB | ff_1v98_85c | -0.28692 | 0.21851 | met | schematic |
+| Supply power while converting, schematic | at most 20 | 16.434 | mW | tt_1v80_27c | 16.434 | 16.434 | met | schematic |
+| Model minus transistors, recovered tone magnitude, same stimulus | at least -0.5, at most 0.5 |  | dB |  |  |  | not measured | (not built) |
+| Resonator Q after calibration, extracted | at least 100 | 138.15 |  | ff_1v98_85c | 138.15 | 304.38 | met | extracted |
+| Right-half-plane poles after calibration, extracted | at most 0 | 0 |  | tt_1v80_27c | 0 | 0 | met | extracted |
+| Centre frequency minus 20 MHz after trim, extracted | at least -100, at most 100 | -31.8 | kHz | ff_1v98_85c | -31.8 | 3.8 | met | extracted |
+| Share of mismatch samples in which a code gives Q of 100 or more with no right-half-plane pole | at least 0.95 | 1 |  | ss_1v62_0c, mean of 40 samples | 1 | 1 | met | extracted |
+| Opamp differential phase margin in its resonator network, Q bank off, extracted | at least 55 | 58.017 | deg | ff_1v98_85c | 58.017 | 61.684 | met | extracted |
+| Common-mode feedback loop phase margin in the resonator network, Q bank off, extracted | at least 55 | 66.056 | deg | ff_1v98_85c | 66.056 | 75.34 | met | extracted |
+| Bias start-up from a supply ramp, schematic | at most 2 | 0.60574 | us | ss_1v62_0c | 0.43028 | 0.60574 | met | extracted resonators, schematic bias |
+| Peak SNDR in 200 kHz, model | at least 60 |  | dB |  |  |  | not measured | (not built) |
+| Dynamic range in 200 kHz, model, thermal noise estimated from .noise | at least 80 |  | dB |  |  |  | not measured | (not built) |
+| Dynamic range in 200 kHz, model (stretch) | at least 85 |  | dB |  |  |  | not measured (stretch) | (not built) |
+| Model calibration code minus the schematic Q-per-code sweep's threshold less two | at least -2, at most 2 |  | codes |  |  |  | not measured | (not built) |
+| Self-checking calibration bench around the model, failures | at most 0 |  |  |  |  |  | not measured | (not built) |
+| Outputs unknown after reset in Icarus | at most 0 |  |  |  |  |  | not measured | (not built) |
+| Routing and DRC violations of the calibration logic in the stock flow | at most 0 |  |  |  |  |  | not measured | (not built) |
+| Worst setup or hold slack at the slow library corner, 5% derate | at least 0 |  | ns |  |  |  | not measured | (not built) |
+| Worst setup or hold slack at the fast library corner, 5% derate | at least 0 |  | ns |  |  |  | not measured | (not built) |
+| Resonator outputs within 20 mV of the common mode after a supply ramp in calibration, extracted resonators | at most 2 | 0.5227 | us | ss_1v62_0c | 0.43182 | 0.5227 | met | extracted resonators, schematic bias |
+| Codes between the chosen full-scale trim code and the nearer end of its range, schematic | at least 2 | 8 | codes | ff_1v98_85c | 8 | 15 | met | schematic |
+| Comparator and SR latch decision for a 1 mV input, from the clock edge, schematic | at most 3 | 1.6516 | ns | ss_1v62_0c | 0.90008 | 1.6516 | met | schematic |
+| Largest change of 1/Q between adjacent Q codes up to the threshold, extracted | at most 0.0025 | 0.00308 |  | ss_1v62_0c | 0.00294 | 0.00308 | missed, pending | extracted |
+| 1/Q falls at every Q-code step up to the threshold (1) or not (0), extracted | at least 1 | 0 |  | tt_1v80_27c | 0 | 0 | missed, pending | extracted |
+
+The same run gave SIGNOFF PASS for the drawn resonator alone (`signoff/gorq_resonator.toml`:
+zero DRC errors in KLayout and Magic, an LVS match, the trim reaching 21.8 MHz or more at
+code 0 and 18.0 MHz or less at code 127, and the planted layout fault caught by LVS), and
+SIGNOFF OPEN for the crossed corners (`signoff/gorq_crossed.toml`: the full-scale trim 7
+and 8 codes inside its range at the two crossings that once ran it out, and 1/Q not
+monotonic on the extracted resonator at the two low-supply crossings with low passives,
+which is pending). The
+planted start-up fault was caught by the bias start-up row.
 
 The converts bench calibrates the transistor circuit as the start-up calibration will:
 it sets the full-scale trim from a DC run of DAC1 through a replica input path, trims the
@@ -76,9 +87,12 @@ One resonator is drawn: `layout/gorq_resonator.tcl` places the drawn opamp
 (`layout/gorq_ctrim.tcl`) and the Q bank (`layout/gorq_qbank.tcl`), and draws the
 network resistors, the input, park and quench switches and their drivers itself. Each
 script places devices from Magic's generators and wires them on fixed tracks. The
-resonator measures 457 x 938 um. Both resonators of the modulator are simulated from its
-extraction (capacitance only), and `signoff/gorq_resonator.toml` checks the drawn block
-alone: DRC in KLayout and Magic, LVS, and the reach of its capacitor trim.
+resonator measures 457 x 938 um. The resonator, yield, loopgain and start-up benches
+simulate both resonators of the modulator from its extraction (capacitance only); the
+converts bench still takes the resonator's schematic with estimated wire loads, because its
+transient on the extracted pair runs longer than CI allows. `signoff/gorq_resonator.toml`
+checks the drawn block alone: DRC in KLayout and Magic, LVS, and the reach of its
+capacitor trim.
 
 ![Drawn resonator](doc/layout.png)
 

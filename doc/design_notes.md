@@ -141,6 +141,14 @@ name the bench and corner that showed them.
   calibration (A parked) needed true gmin stepping, 20 to 27 s an operating point, and every
   AC run repeats it, so the resonator bench did not finish in 10 minutes. Nodesets at vdd/2
   on the resonators' outputs and virtual grounds bring it to about 1 s.
+- **Converts on the extracted resonators.** With both resonators extracted, the converts
+  bench's searches took about 20 minutes a corner, most of it in operating points of the
+  whole modulator in conversion (19 s each, against 3 s in calibration), and its 400-cycle
+  transient had not finished 45 minutes later (clean-clone CI run of commit 108c98c).
+  Together with the other benches that passes CI's time, so converts still takes the
+  resonator's schematic, with its wire loads, and the item stands on the pending list. A
+  standalone 0.4 us transient of the extracted resonator pair ran 25% faster with KLU,
+  which is a first step to try.
 - **Nulling resistor length.** At L = 0.5 um the body of XR3 and XR4 is 0.34 um, under
   Magic's poly resistor minimum. They are 0.51 um long.
 - **Contact heads of the load resistors.** The 60 kOhm first-stage loads are drawn as twelve
