@@ -155,6 +155,23 @@ proc pfet {name inst xc dir w nf pitch reach} {
 proc nfet_half {nf} { expr {0.55 + 0.24 * $nf} }
 proc pfet_half {nf pitch} { expr {$pitch > 0.5 ? 0.57 + 0.32 * $nf : 0.79} }
 
+# RESISTOR LINKS
+# Two unit contacts at height y: neighbours are joined in met2 at the contacts, others on a
+# met3 track at yTrack.
+proc link_units {x1 x2 y yTrack adjacent} {
+    via 1 $x1 $y
+    via 1 $x2 $y
+    if {$adjacent} {
+        hrun m2 $y [expr {min($x1, $x2) - 0.16}] [expr {max($x1, $x2) + 0.16}] 0.32
+        return
+    }
+    foreach x [list $x1 $x2] {
+        vrun m2 $x [expr {min($y, $yTrack) - 0.2}] [expr {max($y, $yTrack) + 0.2}] 0.3
+        via 2 $x $yTrack
+    }
+    hrun m3 $yTrack [expr {min($x1, $x2) - 0.2}] [expr {max($x1, $x2) + 0.2}] 0.4
+}
+
 # LINES AND INVERTERS
 # A net's wire positions are collected per table and drawn once at the end.
 proc attach {table net x} { upvar #0 $table t; dict lappend t $net $x }

@@ -94,17 +94,7 @@ proc link {row c1 c2 end} {
         lassign [bottom_node $c2 $row] x2 y
         set yTrack [expr {$y0 - $resHalf - 0.9}]
     }
-    via 1 $x1 $y
-    via 1 $x2 $y
-    if {abs($c2 - $c1) == 1} {
-        hrun m2 $y [expr {min($x1, $x2) - 0.16}] [expr {max($x1, $x2) + 0.16}] 0.32
-        return
-    }
-    foreach x [list $x1 $x2] {
-        vrun m2 $x [expr {min($y, $yTrack) - 0.2}] [expr {max($y, $yTrack) + 0.2}] 0.3
-        via 2 $x $yTrack
-    }
-    hrun m3 $yTrack [expr {min($x1, $x2) - 0.2}] [expr {max($x1, $x2) + 0.2}] 0.4
+    link_units $x1 $x2 $y $yTrack [expr {abs($c2 - $c1) == 1}]
 }
 
 # A leg's end: met2 from its bottom contact down to the net's track in the row's channel.
