@@ -29,6 +29,15 @@ if {[catch {
 } message]} {
     fail $message
 }
+
+# A break that missed a device kind would leave part of the loop closed and still print a
+# margin, so each probe net must carry the output device, sink and pull-up and a Miller
+# capacitor.
+foreach probe {opp opn} {
+    set fets [llength [lsearch -all -regexp $lines "^\\S+\\s(\\S+\\s)*$probe\\s.*fet"]]
+    set caps [llength [lsearch -all -regexp $lines "^\\S+\\s(\\S+\\s)*$probe\\s.*cap_mim"]]
+    if {$fets < 3 || $caps < 1} { fail "the break left $fets transistors and $caps capacitors on $probe" }
+}
 set broken [file join $dir broken.spice]
 set chan [open $broken w]
 puts $chan [join $lines \n]
