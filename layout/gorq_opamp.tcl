@@ -168,17 +168,22 @@ set wO 2.0
 set wX 0.8
 set wS 0.6
 
+# Two devices alternating in finger pairs on one diffusion: the gate and drain fingers of
+# each, as {gatesA drainsA gatesB drainsB}.
+proc alternate {pairs} {
+    set lists {{} {} {} {}}
+    for {set j 0} {$j < $pairs} {incr j} {
+        set base [expr {$j % 2 == 0 ? 0 : 2}]
+        lset lists $base [concat [lindex $lists $base] [expr {1 + 2 * $j}] [expr {2 + 2 * $j}]]
+        lset lists [expr {$base + 1}] [concat [lindex $lists [expr {$base + 1}]] [expr {2 + 2 * $j}]]
+    }
+    return $lists
+}
+
 # INPUT PAIR
 # 40 fingers in pairs on one diffusion, M1 and M2 alternating, a dummy finger at each end.
 fet XPAIR nfet_01v8_lvt 7 0.5 42 0 $yN1
-set g1 {}; set g2 {}; set d1 {}; set d2 {}
-for {set j 0} {$j < 20} {incr j} {
-    if {$j % 2 == 0} {
-        lappend g1 [expr {1 + 2 * $j}] [expr {2 + 2 * $j}]; lappend d1 [expr {2 + 2 * $j}]
-    } else {
-        lappend g2 [expr {1 + 2 * $j}] [expr {2 + 2 * $j}]; lappend d2 [expr {2 + 2 * $j}]
-    }
-}
+lassign [alternate 20] g1 d1 g2 d2
 lassign [levels 7 3] lvTail lvXp lvXn
 sd XPAIR [concat 0 [range 1 41 2] 42] {*}$lvTail
 sd XPAIR $d1 {*}$lvXp
@@ -256,10 +261,7 @@ foreach inst {XM5 XM16 XM12 XM15 XM17 XM6} {
 # FIRST-STAGE LOADS
 # 48 fingers in pairs, M3 and M4 alternating, common gate cmx.
 fet XLOAD pfet_01v8_lvt 10 1 50 0 $yP1
-set d3 {}; set d4 {}
-for {set j 0} {$j < 24} {incr j} {
-    if {$j % 2 == 0} { lappend d3 [expr {2 + 2 * $j}] } else { lappend d4 [expr {2 + 2 * $j}] }
-}
+lassign [alternate 24] - d3 - d4
 lassign [levels 10 3] lvXp lvXn lvVdd
 sd XLOAD [concat 0 [range 1 49 2] 50] {*}$lvVdd
 sd XLOAD $d3 {*}$lvXp
@@ -300,14 +302,7 @@ rect metal2 [gx XTAIL 26] $ibiasBar [expr {$xBias + 0.3}] [expr {$ibiasBar + 0.5
 # M9 and M10 alternate in finger pairs on one diffusion around the common ctail.
 set xCm -26.6
 fet XCM nfet_01v8_lvt 5 0.35 18 $xCm $yN2
-set g9 {}; set g10 {}; set d9 {}; set d10 {}
-for {set j 0} {$j < 8} {incr j} {
-    if {$j % 2 == 0} {
-        lappend g9 [expr {1 + 2 * $j}] [expr {2 + 2 * $j}]; lappend d9 [expr {2 + 2 * $j}]
-    } else {
-        lappend g10 [expr {1 + 2 * $j}] [expr {2 + 2 * $j}]; lappend d10 [expr {2 + 2 * $j}]
-    }
-}
+lassign [alternate 8] g9 d9 g10 d10
 lassign [levels 5 3] lvVdd9 lvCmg lvCtail9
 sd XCM [concat 0 [range 1 17 2] 18] {*}$lvCtail9
 sd XCM $d9 {*}$lvVdd9
