@@ -19,7 +19,7 @@ build/xschem/%.spice: xschem/%.sch xschem/xschemrc | build/xschem
 build/xschem:
 	mkdir -p $@
 
-layout: build/layout/gorq_resonator.gds build/lvs/gorq_resonator.spice
+layout: build/layout/gorq_resonator.gds build/lvs/gorq_resonator.spice build/merged/gorq_resonator.spice
 
 # The committed layout plot, made from the GDS with the kit's layer colours.
 plot: build/layout/gorq_resonator.gds
@@ -41,6 +41,15 @@ build/lvs/gorq_resonator.spice: spice/gorq_resonator.sp spice/gorq_input.sp $(RE
 	cat $(RESONATOR_CHILDREN:%=build/lvs/%.spice) >> $@
 
 build/layout/gorq_resonator.gds: $(RESONATOR_CHILDREN:%=build/layout/%.gds)
+
+# SIMULATED NETLIST OF THE DRAWN RESONATOR
+# Magic's extraction, as signoff writes it, with each transistor's parallel fingers as one
+# instance (scripts/merge.tcl): the modulator's benches simulate this netlist.
+build/merged/gorq_resonator.spice: build/layout/gorq_resonator.gds build/lvs/gorq_resonator.spice \
+  scripts/merge.tcl signoff/gorq_resonator.toml
+	signoff extract signoff/gorq_resonator.toml gorq_resonator
+	@mkdir -p build/merged
+	tclsh scripts/merge.tcl build/extracted/gorq_resonator.spice $@
 
 # LAYOUT
 # Each drawn cell is one Magic Tcl script that writes its .mag and .gds into build/layout.

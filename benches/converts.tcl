@@ -30,26 +30,22 @@ puts $chan "gorq converts bench"
 puts $chan ".include $env(SIGNOFF_HEADER)"
 puts $chan ".include $env(SIGNOFF_NETLIST)"
 
-# Where the configuration does not hand the bench a resonator, it takes the resonator's
-# schematic with its estimated wire loads: the 400-cycle transient on both extracted
-# resonators runs longer than CI allows.
+# The configuration hands the bench both resonators as drawn and extracted.
 set source [open $env(SIGNOFF_NETLIST)]
 set netlist [read $source]
 close $source
 if {![regexp -nocase {\.subckt\s+gorq_resonator\s} $netlist]} {
-    foreach cell {gorq_opamp gorq_ctrim gorq_qbank} {
-        set path [file join $root build xschem $cell.spice]
-        if {![file exists $path]} { error "converts: $path is missing, run make" }
-        puts $chan ".include $path"
-    }
-    foreach level {gorq_resonator gorq_input} {
-        puts $chan ".include [file join $root spice $level.sp]"
-    }
+    error "converts: the configuration lists no gorq_resonator among the bench's cells"
 }
 foreach level {gorq_comparator gorq_core} {
     puts $chan ".include [file join $root spice $level.sp]"
 }
 puts $chan "
+* SOLVER
+* KLU factors the two extracted resonators' matrix in two thirds of Sparse's time
+* (no .noise is run here).
+.options klu
+
 * SUPPLIES
 vdd vdd 0 {vdd}
 vss vss 0 0
@@ -230,7 +226,9 @@ set settled [expr {$stop + 12 * $period}]
 set end [expr {$stop + 20 * $period}]
 spice::cmd "save v(out) v(inp) v(inn) i(vdd) v(xcore.oap) v(xcore.oan) v(xcore.obp) v(xcore.obn) v(xcore.vgap) v(xcore.vgan)"
 set cpu_before [clock milliseconds]
-spice::cmd "tran [expr {$period / 4}] $end 0 100p"
+# The step is bounded at 250 ps, 50 points a resonator period; the comparator's edges
+# are resolved by the truncation-error control.
+spice::cmd "tran [expr {$period / 4}] $end 0 250p"
 report tran_wall_s [expr {([clock milliseconds] - $cpu_before) / 1000.0}]
 
 report power_mw [expr {-1000.0 * $vdd * [spice::meas tran supply "avg i(vdd) from=$start to=$stop"]}]

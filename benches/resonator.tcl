@@ -179,19 +179,31 @@ if {[catch {
     set monotonic 1
     set step_codes 0
     set first_inverse {}
+    set step_max_code -1
+    set rise_code -1
+    set table [open [file join $env(SIGNOFF_DIR) qbank.txt] w]
+    puts $table "# code 1/Q f0_hz, conversion, B quenched (resonator bench)"
     for {set probe 0} {$probe < 64} {incr probe} {
         lassign [trim::q_at vqa $probe $expression $centre] step_q centre
         set inverse [expr {1.0 / $step_q}]
+        puts $table "$probe [format %.6g $inverse] [format %.6g $centre]"
         if {$previous ne {}} {
             set step [expr {$previous - $inverse}]
-            if {$step_max eq {} || $step > $step_max} { set step_max $step }
-            if {$step <= 0} { set monotonic 0 }
+            if {$step_max eq {} || $step > $step_max} {
+                set step_max $step
+                set step_max_code $probe
+            }
+            if {$step <= 0} {
+                set monotonic 0
+                if {$rise_code < 0} { set rise_code $probe }
+            }
         }
         if {$first_inverse eq {}} { set first_inverse $inverse }
         set previous $inverse
         incr step_codes
         if {$step_q < 0} break
     }
+    close $table
     if {$step_max eq {}} { error "no Q bank step below the threshold" }
     set step_mean [expr {($first_inverse - $previous) / ($step_codes - 1)}]
     spice::cmd "alter vquenchb dc = 0"
@@ -229,5 +241,7 @@ puts "qbank_step_max = [format %.5f $step_max]"
 puts "qbank_step_mean = [format %.5f $step_mean]"
 puts "qbank_monotonic = $monotonic"
 puts "qbank_step_codes = $step_codes"
+puts "qbank_step_max_code = $step_max_code"
+puts "qbank_rise_code = $rise_code"
 if {![dict get $result converged]} { fail "trim search did not converge" }
 if {$threshold < 1 || $threshold > 63} { fail "threshold code $threshold leaves no stable code below an oscillating one" }

@@ -19,8 +19,8 @@ proc stack {x y from to} {
 # FLOORPLAN
 # From the bottom: Q bank, a gap for the trim lines, capacitor array, network resistors with
 # the switch strips beside them, gate lines, main band, opamp. Every block is centred on x = 0.
-set yBank 0.0
 set bankTop 368.73
+set yBank [expr {$bankTop - 368.73}]           ;# the Q bank's height, its top at bankTop
 set yArray [expr {$bankTop + 24.0}]
 set arrayTop [expr {$yArray + 312.3}]
 set arrayAxis 195.475
@@ -79,13 +79,13 @@ foreach x {-26.4 -17.6 -8.8 0.0 8.8 17.6 26.4} {
     via 2 $x $track
     hrun m3 $track [expr {$xDown - 0.3}] [expr {$x + 0.3}] 0.4
     via 3 $xDown $track
-    vrun m4 $xDown 0 [expr {$track + 0.3}] 0.4
-    pin t$bit m4 $xDown 0.4
+    vrun m4 $xDown $yBank [expr {$track + 0.3}] 0.4
+    pin t$bit m4 $xDown [expr {$yBank + 0.4}]
     incr bit -1
 }
 
 # Q BANK CODES
-foreach bit {5 4 3 2 1 0} x {-22.0 -13.2 -4.4 4.4 13.2 22.0} { pin q$bit m2 $x 0.3 }
+foreach bit {5 4 3 2 1 0} x {-22.0 -13.2 -4.4 4.4 13.2 22.0} { pin q$bit m2 $x [expr {$yBank + 0.3}] }
 
 # NETWORK RESISTORS
 # One row: Rin legs in p n n p pairs with both ends on top, R1 as two parallel units
@@ -331,13 +331,13 @@ foreach {rails sign} [list $railsVss -1 $railsVdd 1] {
         hrun $layerName $y [expr {min($xFrom, $xStrap)}] [expr {max($xFrom, $xStrap)}] 0.8
         stack $xStrap $y $layer 4
     }
-    vrun m4 $xStrap 0 $opampTop 3.0
+    vrun m4 $xStrap $yBank $opampTop 3.0
 }
 # the strip rails cross the whole row, so both strips share them
 rect m1 [expr {-$leftEdge}] [expr {$yVss - 0.8}] $rightEdge [expr {$yVss + 0.115}]
 rect m1 [expr {-$leftEdge}] [expr {$yVdd - 0.115}] $rightEdge [expr {$yVdd + 0.8}]
-pin vss m4 [expr {-$xPower}] 1.0
-pin vdd m4 $xPower 1.0
+pin vss m4 [expr {-$xPower}] [expr {$yBank + 1.0}]
+pin vdd m4 $xPower [expr {$yBank + 1.0}]
 
 # PASSED-THROUGH PORTS
 pin vcm m3 -52.0 [expr {$opampTop - 0.3}]
