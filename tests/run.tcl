@@ -163,5 +163,29 @@ check loopbreak.nothing [catch {loopbreak::cut $lines {out op} {nothere} {nother
 check loopbreak.garbled [catch {loopbreak::lines "+ xm1 out mid vdd vdd"}] "a continuation with nothing before it was accepted"
 check loopbreak.no_top [catch {loopbreak::lift $lines {amp} {op} nosuchcell}] "a lift that never reached its top was accepted"
 
+# FINGER MERGE
+# Fingers of one device, turned or not, fold into one instance with m and mult; junction
+# areas keep their sum; other devices and wiring are copied.
+source scripts/merge.tcl
+set chan [open tests/cases/merge.spice]
+set text [read $chan]
+close $chan
+if {[catch {merge::text $text} result]} {
+    check merge.runs 0 $result
+} else {
+    lassign $result merged count
+    check merge.count [expr {$count == 3}] "folded $count fingers, expected 3"
+    check merge.pair [regexp {X0 a g s vss sky130_fd_pr__nfet_01v8 ad=1.16667 pd=4.16667 as=2.16667 ps=6 w=2 l=0.5 m=3 mult=3} $merged] \
+        "the turned finger was not folded with its areas swapped: $merged"
+    check merge.suffix [regexp {X3 b g vdd vdd \S+ ad=0.5 pd=3 as=1000 ps=2 w=1 l=0.35 m=2 mult=2} $merged] \
+        "scaled areas were not read: $merged"
+    check merge.kept [expr {[regexp {X5 b a vss vss \S+ ad=1 pd=4 as=1 ps=4 w=2 l=0.15\s*$} [lindex [regexp -all -inline {X5[^\n]*} $merged] 0]]
+        && [regexp {X6 a b vss sky130_fd_pr__res_high_po_2p85 l=16.3} $merged]
+        && [regexp {Cw0 a b 1.5e-16} $merged]}] "a lone device or a wire was changed: $merged"
+}
+check merge.continued [catch {merge::text "X0 a g s vss sky130_fd_pr__nfet_01v8 w=1 l=1\n+ ad=1"}] "a continuation line was accepted"
+check merge.multiplied [catch {merge::text "X0 a g s vss sky130_fd_pr__nfet_01v8 ad=1 pd=1 as=1 ps=1 w=1 l=1 m=2"}] "a multiplied device was accepted"
+check merge.unreadable [catch {merge::text "X0 a g s vss sky130_fd_pr__nfet_01v8 ad=1x pd=1 as=1 ps=1 w=1 l=1\nX1 a g s vss sky130_fd_pr__nfet_01v8 ad=1 pd=1 as=1 ps=1 w=1 l=1"}] "an unreadable area was accepted"
+
 puts "$passed passed, $failed failed"
 exit [expr {$unlisted > 0}]

@@ -142,13 +142,20 @@ name the bench and corner that showed them.
   AC run repeats it, so the resonator bench did not finish in 10 minutes. Nodesets at vdd/2
   on the resonators' outputs and virtual grounds bring it to about 1 s.
 - **Converts on the extracted resonators.** With both resonators extracted, the converts
-  bench's searches took about 20 minutes a corner, most of it in operating points of the
-  whole modulator in conversion (19 s each, against 3 s in calibration), and its 400-cycle
-  transient had not finished 45 minutes later (clean-clone CI run of commit 108c98c).
-  Together with the other benches that passes CI's time, so converts still takes the
-  resonator's schematic, with its wire loads, and the item stands on the pending list. A
-  standalone 0.4 us transient of the extracted resonator pair ran 25% faster with KLU,
-  which is a first step to try.
+  bench's searches took about 20 minutes a corner and its 400-cycle transient had not
+  finished 45 minutes later (clean-clone CI run of commit 108c98c). Magic extracts every
+  finger as its own transistor, 678 a resonator against 224 instances with nf in the
+  schematic, and Sparse 1.3 factored the larger matrix. The simulated netlist is now Magic's
+  extraction with each set of parallel fingers folded into one instance with m = k and
+  mult = k (`scripts/merge.tcl`, 446 fingers folded), so the kit's models still divide the
+  mismatch sigma by the square root of the whole area; the deck uses KLU, and the step is
+  bounded at 250 ps instead of 100 ps. A 40-cycle transient of the pair at tt took 387 s
+  with neither change, 271 s with KLU, 177 s with KLU and the 250 ps bound, and 124 s with
+  the merged fingers as well (analysis time, one thread, 2026-12-20), and the 100 ps and
+  250 ps bounds gave the same 38 bits. The merged netlist
+  gave the same resonator figures as the unmerged one (Q 304.4, f0 +3.8 kHz, threshold 41 at
+  tt) and the same loop-gain margins (59.0 and 68.3 deg). converts at tt on both extracted
+  resonators then read +0.05 dB in 29 minutes, 24 of them in the transient.
 - **Nulling resistor length.** At L = 0.5 um the body of XR3 and XR4 is 0.34 um, under
   Magic's poly resistor minimum. They are 0.51 um long.
 - **Contact heads of the load resistors.** The 60 kOhm first-stage loads are drawn as twelve
