@@ -65,7 +65,7 @@ made the figure.
      - blocks
      - One 6-bit code per resonator (qa, qb), searched in turn; unit R about 3 um wide.
      - converts searches and sets qa and qb separately; make mismatch calibrates both over mismatch.
-     - partly: separate codes work (qa and qb 27 to 33 at the three corners, signoff sim, commit edf1bb3, 2026-12-19); the core-level mismatch target (make mismatch) is built but has not been run
+     - met over mismatch on the extracted resonators: in 10 of 10 samples at ss_1v62_0c both codes were found (qa 45 to 49, qb 40 to 47) and the lower Q was 249 to 2182 (make mismatch, commit 961c334, 2026-12-20, doc/records.md). B sat 92 to 199 kHz above A, which the shared trim does not correct
    * - R9
      - The trim range was off-centre and stopped at its end at the fast corner, 430 kHz high.
      - blocks
