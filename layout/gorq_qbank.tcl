@@ -5,80 +5,84 @@ load $cell
 
 source [file join [file dirname [file normalize [info script]]] draw.tcl]
 
-# The other side's name of a net: np3 and nn3, dmp1 and dmn1, vgp and vgn, outn and outp.
-# Shared nets (idle) keep their name.
-proc flip {net} {
-    if {[regexp {^(n|s|d|dm|tt|vg)([pn])(\d*)$} $net -> stem side index]} {
-        return $stem[expr {$side eq "p" ? "n" : "p"}]$index
-    }
-    return [string map {outn outp outp outn} $net]
-}
-
-# VERTICAL PLAN
-# pfet row under the vdd rail, gate lines, vss rail, nfet row, bus band, resistor array.
-set yVdd 8.0
-set yLine0 9.6
-set linePitch 0.8
-set lineNets {}
-for {set bit 0} {$bit < 6} {incr bit} { lappend lineNets q$bit }
-lappend lineNets vss_gate
-for {set bit 0} {$bit < 6} {incr bit} { lappend lineNets q${bit}_b_low q${bit}_t_low }
-for {set bit 0} {$bit < 6} {incr bit} { lappend lineNets q${bit}_b_high q${bit}_t_high }
-lappend lineNets vdd_gate
-proc yline {net} { global yLine0 linePitch lineNets; expr {$yLine0 + [lsearch -exact $lineNets $net] * $linePitch} }
-set yVss [expr {[yline vdd_gate] + 1.6}]
-set yBus0 [expr {$yVss + 11.0}]
-set busPitch 0.8
-
-# Bus band: each side's nets, the p side packed from the bottom, then idle, then the n side.
-set sideNets {outn vgp ttp}
-for {set bit 0} {$bit < 6} {incr bit} { lappend sideNets np$bit sp$bit }
-for {set bit 0} {$bit < 5} {incr bit} { lappend sideNets dp$bit dmp$bit }
-set busNets [concat $sideNets idle [lmap net $sideNets { flip $net }]]
-proc ybus {net} { global yBus0 busPitch busNets; expr {$yBus0 + [lsearch -exact $busNets $net] * $busPitch} }
-set yArray [expr {[ybus [lindex $busNets end]] + 2.0}]
-
-set busX [dict create]
-set lineX [dict create]
-
-# RESISTOR ARRAY
-# Each row holds pairs of equal legs, the p and n legs of a pair interleaved p n n p, so that
-# they share a centroid. Column 0 and the last column are dummies, and so are the first and
-# last rows. Blocks: {p net at the start, p net at the end, units per leg}.
+# COLUMNS
+# Three resistor rows share one column grid; the first and last column of each are dummies.
+# Along the ladder row: the termination at column 1, then bit slices of 12 columns, each a
+# leg of 4 units a side and its series arm (ROp in slice 5).
 set unitPitch 4.5
 set resLength 16.3                          ;# the generator's l is the extracted length
 set resHalf [expr {($resLength - 0.16) / 2.0 + 2.725}]
 set yTerminal [expr {$resHalf - 1.645}]
-set columns 38
+set columns 82
 proc xcol {c} { global unitPitch columns; expr {($c - ($columns - 1) / 2.0) * $unitPitch} }
+proc slice_base {bit} { expr {9 + 12 * $bit} }
 
-set rows {
-    {{outn dmp0 12} {np0 sp0 4} {np5 vgp 2}}
-    {{outn dmp1 12} {np1 sp1 4} {np0 dp0 2}}
-    {{outn dmp2 10} {np2 sp2 4} {np0 ttp 4}}
-    {{outn dmp3 8} {np3 sp3 4} {np4 sp4 4} {np1 dp1 2}}
-    {{outn dmp4 8} {np5 sp5 4} {np2 dp2 2} {np3 dp3 2} {np4 dp4 2}}
+# VERTICAL PLAN
+# From the bottom: outn and outp tracks, outer dummy-leg row, jump tracks, inner dummy-leg row,
+# code tracks, pfet row under the vdd rail, gate and bus lines, vss rail, nfet row, ladder
+# straps, ladder row.
+set yOut [dict create outn 1.0 outp 1.8]
+set rowY [dict create outer 14.5 inner 40.9]
+proc yrow {row} { dict get $::rowY $row }
+set yJump [dict create p [expr {[yrow outer] + 12.6}] n [expr {[yrow outer] + 13.6}]]
+set yCode0 [expr {[yrow inner] + $resHalf + 2.1}]
+set codePitch 0.8
+set yVdd [expr {$yCode0 + 5 * $codePitch + 8.8}]
+set yLine0 [expr {$yVdd + 1.6}]
+set linePitch 0.8
+set lineTracks {t_low b_low q outn idle outp b_high t_high}
+set yVss [expr {$yLine0 + ([llength $lineTracks] - 1) * $linePitch + 1.6}]
+dict set rowY ladder [expr {$yVss + 26.2}]
+set yStrap [dict create n [expr {[yrow ladder] - $resHalf - 3.3}]]
+dict set yStrap p [expr {[dict get $yStrap n] - 2.8}]
+set yTop [expr {[yrow ladder] + $resHalf + 1.6}]
+
+# Gate lines are local to a slice (q3_b_low is track b_low under slice 3); the termination's
+# fixed gates share tracks with them.
+proc yline {net} {
+    global yLine0 linePitch lineTracks
+    set kind $net
+    regexp {^q\d_(\w+)$} $net -> kind
+    if {[regexp {^q\d$} $net]} { set kind q }
+    set kind [string map {vss_gate t_low vdd_gate b_high} $kind]
+    expr {$yLine0 + [lsearch -exact $lineTracks $kind] * $linePitch}
 }
 
-set rowTracks 20
-set rowPitch [expr {2 * $resHalf + 4.9 + $rowTracks * $busPitch}]
-proc yrow {row} { global yArray rowPitch resHalf rows; expr {$yArray + $resHalf + 1.2 + ([llength $rows] + 1 - $row) * $rowPitch} }
+# ladder nodes on the straps under the ladder row: p side low, n side high
+proc strap_side {net} {
+    if {[regexp {^(np\d|vgp)$} $net]} { return p }
+    if {[regexp {^(nn\d|vgn)$} $net]} { return n }
+    return {}
+}
+proc ystrap {net} { dict get $::yStrap [strap_side $net] }
 
+set lineX [dict create]
+set strapX [dict create]
+set outX [dict create]
+
+# RESISTOR UNITS
 set unitDef [make_def res_high_po_2p85 res_unit w 2.85 l $resLength viagt 100 viagb 100]
+set used [dict create]
+
+proc unit {row c} {
+    global unitDef used
+    place $unitDef unit_${row}_$c [xcol $c] [yrow $row]
+    dict set used "$row $c" 1
+}
 
 # Dummy units have both terminals tied to their own guard, which is vss.
-proc dummy_unit {c row} {
+proc dummy_unit {row c} {
     global unitDef resHalf
     set x [xcol $c]
     set y [yrow $row]
-    place $unitDef dummy_${c}_$row $x $y
+    place $unitDef dummy_${row}_$c $x $y
     rect m1 [expr {$x - 1.0}] [expr {$y + $resHalf - 1.2}] [expr {$x + 1.0}] [expr {$y + $resHalf + 0.03}]
     rect m1 [expr {$x - 1.0}] [expr {$y - $resHalf - 0.03}] [expr {$x + 1.0}] [expr {$y - $resHalf + 1.2}]
 }
 
 # Terminal nodes: top contacts are reached at x + 0.6, bottom ones at x - 0.6.
-proc top_node {c row} { list [expr {[xcol $c] + 0.6}] [expr {[yrow $row] + $::yTerminal}] }
-proc bottom_node {c row} { list [expr {[xcol $c] - 0.6}] [expr {[yrow $row] - $::yTerminal}] }
+proc top_node {row c} { list [expr {[xcol $c] + 0.6}] [expr {[yrow $row] + $::yTerminal}] }
+proc bottom_node {row c} { list [expr {[xcol $c] - 0.6}] [expr {[yrow $row] - $::yTerminal}] }
 
 # Neighbouring units are joined in met2 at the contacts; longer links run on a met3 track
 # just past the row, above for top contacts and below for bottom ones.
@@ -86,245 +90,283 @@ proc link {row c1 c2 end} {
     global resHalf
     set y0 [yrow $row]
     if {$end eq "top"} {
-        lassign [top_node $c1 $row] x1 y
-        lassign [top_node $c2 $row] x2 y
+        lassign [top_node $row $c1] x1 y
+        lassign [top_node $row $c2] x2 y
         set yTrack [expr {$y0 + $resHalf + 0.9}]
     } else {
-        lassign [bottom_node $c1 $row] x1 y
-        lassign [bottom_node $c2 $row] x2 y
+        lassign [bottom_node $row $c1] x1 y
+        lassign [bottom_node $row $c2] x2 y
         set yTrack [expr {$y0 - $resHalf - 0.9}]
     }
     link_units $x1 $x2 $y $yTrack [expr {abs($c2 - $c1) == 1}]
 }
 
-# A leg's end: met2 from its bottom contact down to the net's track in the row's channel.
-set channelNets [dict create]
-proc channel_track {row net} {
-    global channelNets
-    set nets [expr {[dict exists $channelNets $row] ? [dict get $channelNets $row] : {}}]
-    if {$net ni $nets} { lappend nets $net; dict set channelNets $row $nets }
-    return [lsearch -exact $nets $net]
+# Units in series in the order given, linked alternately at the top and the bottom.
+proc chain {row cols} {
+    for {set k 0} {$k < [llength $cols] - 1} {incr k} {
+        link $row [lindex $cols $k] [lindex $cols [expr {$k + 1}]] [expr {$k % 2 == 0 ? "top" : "bottom"}]
+    }
 }
-proc ychannel {row index} { global resHalf busPitch; expr {[yrow $row] - $resHalf - 2.2 - $index * $busPitch} }
-set channelX [dict create]
 
-proc leg_end {row c net} {
-    global channelX
-    lassign [bottom_node $c $row] x y
-    set yt [ychannel $row [channel_track $row $net]]
+# LADDER ROW
+# A leg takes 8 columns p n n p p n n p: p runs from column 7 to 0 and n from 6 to 2, so both
+# ends of each side are at the bottom. An arm takes 4 columns n p p n.
+proc ladder_leg {base} {
+    for {set c $base} {$c < $base + 8} {incr c} { unit ladder $c }
+    chain ladder [list [expr {$base + 7}] [expr {$base + 4}] [expr {$base + 3}] $base]
+    chain ladder [list [expr {$base + 6}] [expr {$base + 5}] [expr {$base + 1}] [expr {$base + 2}]]
+}
+
+proc ladder_arm {base} {
+    for {set c $base} {$c < $base + 4} {incr c} { unit ladder $c }
+    chain ladder [list [expr {$base + 1}] [expr {$base + 2}]]
+    chain ladder [list $base [expr {$base + 3}]]
+}
+
+# A ladder node drops in met2 to its strap; other ends wait for the device below them.
+proc ladder_end {c net} {
+    lassign [bottom_node ladder $c] x y
     via 1 $x $y
-    vrun m2 $x [expr {$yt - 0.2}] [expr {$y + 0.2}] 0.3
-    via 2 $x $yt
-    dict lappend channelX "$row $net" $x
+    if {[strap_side $net] ne {}} {
+        set yt [ystrap $net]
+        vrun m2 $x [expr {$yt - 0.2}] [expr {$y + 0.2}]
+        via 2 $x $yt
+        attach strapX $net $x
+    }
 }
 
-# One pair of legs over 2 units columns from column first; p units at 4i and 4i+3.
-proc leg_pair {row first units start end} {
-    set pCols {}
-    set nCols {}
-    for {set i 0} {$i < 2 * $units} {incr i} {
-        set c [expr {$first + $i}]
-        place $::unitDef unit_${c}_$row [xcol $c] [yrow $row]
-        if {$i % 4 == 0 || $i % 4 == 3} { lappend pCols $c } else { lappend nCols $c }
+ladder_leg 1
+foreach {c net} {1 ttp 3 ttn 7 nn0 8 np0} { ladder_end $c $net }
+for {set bit 0} {$bit < 6} {incr bit} {
+    set base [slice_base $bit]
+    ladder_leg $base
+    ladder_arm [expr {$base + 8}]
+    if {$bit < 5} {
+        set arm [list dp$bit dn$bit]
+    } else {
+        set arm {vgp vgn}
     }
-    foreach cols [list $pCols $nCols] {
-        for {set k 0} {$k < $units - 1} {incr k} {
-            link $row [lindex $cols $k] [lindex $cols [expr {$k + 1}]] [expr {$k % 2 == 0 ? "top" : "bottom"}]
-        }
+    foreach offset {0 2 6 7 8 9 10 11} net [list sp$bit sn$bit nn$bit np$bit nn$bit np$bit {*}$arm] {
+        ladder_end [expr {$base + $offset}] $net
     }
-    leg_end $row [lindex $pCols 0] $start
-    leg_end $row [lindex $pCols end] $end
-    leg_end $row [lindex $nCols 0] [flip $start]
-    leg_end $row [lindex $nCols end] [flip $end]
 }
 
-set row 1
-foreach blocks $rows {
-    set c 1
-    foreach block $blocks {
-        lassign $block start end units
-        leg_pair $row $c $units $start $end
-        incr c [expr {2 * $units}]
+# DUMMY LEGS
+# Each dummy leg starts on the outn or outp track under the outer row, climbs an odd number of
+# units there, jumps across to the inner row and climbs an odd number more, which leaves its
+# switched end on top of the inner row, under its switch. Parts are p n n p interleaved. An
+# outer part starts at or right of its inner part, so that the p and n jumps never cross.
+set dummySplit {{5 7} {5 7} {5 5} {5 3} {5 3}}  ;# units a side in the inner and outer rows
+set outerBase {7 21 35 45 55}
+
+proc part_cols {base count side} {
+    set cols {}
+    for {set i 0} {$i < 2 * $count} {incr i} {
+        set isP [expr {$i % 4 == 0 || $i % 4 == 3}]
+        if {$isP == ($side eq "p")} { lappend cols [expr {$base + $i}] }
     }
-    for {} {$c <= $columns - 2} {incr c} { dummy_unit $c $row }
-    dummy_unit 0 $row
-    dummy_unit [expr {$columns - 1}] $row
-    incr row
-}
-foreach row [list 0 [expr {[llength $rows] + 1}]] {
-    for {set c 0} {$c < $columns} {incr c} { dummy_unit $c $row }
+    return $cols
 }
 
-# SWITCHES
-# Transmission gates in columns, nfet above the vss rail and pfet under the vdd rail,
-# terminal a on the inner vertical and b on the outer one. nfet gates take the upper copy of
-# a gate line and pfet gates the lower one, so the two gate verticals of a column never meet.
+# from an outer-row top contact to an inner-row bottom contact over a met1 track in the gap
+proc jump {side x1 x2} {
+    global yTerminal
+    set yj [dict get $::yJump $side]
+    set y1 [expr {[yrow outer] + $yTerminal}]
+    set y2 [expr {[yrow inner] - $yTerminal}]
+    via 1 $x1 $y1
+    vrun m2 $x1 [expr {$y1 - 0.2}] [expr {$yj + 0.2}]
+    via 1 $x1 $yj
+    hrun m1 $yj [expr {min($x1, $x2) - 0.16}] [expr {max($x1, $x2) + 0.16}]
+    via 1 $x2 $yj
+    vrun m2 $x2 [expr {$yj - 0.2}] [expr {$y2 + 0.2}]
+    via 1 $x2 $y2
+}
+
+foreach bit {0 1 2 3 4} split $dummySplit baseOuter $outerBase {
+    lassign $split innerCount outerCount
+    set baseInner [expr {[slice_base $bit] - 2}]
+    foreach side {p n} {
+        set inner [part_cols $baseInner $innerCount $side]
+        set outer [lreverse [part_cols $baseOuter $outerCount $side]]
+        foreach c $inner { unit inner $c }
+        foreach c $outer { unit outer $c }
+        chain inner $inner
+        chain outer $outer
+        via 1 {*}[top_node inner [lindex $inner end]]
+        jump $side [lindex [top_node outer [lindex $outer end]] 0] [lindex [bottom_node inner [lindex $inner 0]] 0]
+        lassign [bottom_node outer [lindex $outer 0]] x y
+        set net [expr {$side eq "p" ? "outn" : "outp"}]
+        set yt [dict get $yOut $net]
+        via 1 $x $y
+        vrun m2 $x [expr {$yt - 0.2}] [expr {$y + 0.2}]
+        via 2 $x $yt
+        attach outX $net $x
+    }
+}
+
+foreach row {outer inner ladder} {
+    for {set c 0} {$c < $columns} {incr c} {
+        if {![dict exists $used "$row $c"]} { dummy_unit $row $c }
+    }
+}
+
+# SWITCH ROW DEVICES
 set tgN [make_def nfet_01v8_lvt switch_n w 6 l 0.15 nf 1 viagb 100]
 set tgP [make_def pfet_01v8_lvt switch_p w 6 l 0.35 nf 1 topc 1 botc 0 viagt 100]
 set seriesN [make_def nfet_01v8_lvt series_n w 7.5 l 0.15 nf 2 viagb 100]
+set driverN [make_def nfet_01v8 driver_n w 1 l 0.15 nf 1 viagb 100]
+set driverP [make_def pfet_01v8 driver_p w 2 l 0.15 nf 1 topc 1 botc 0 viagt 100]
+set tgReach [expr {max([nfet_half 1], [pfet_half 1 0.64]) + 0.7}]
+set seriesReach [expr {[nfet_half 2] + 0.7}]
 
-proc column {inst xc dir aNet bNet nGate pGate {kind tg}} {
-    global tgN tgP seriesN yVdd
-    if {$kind eq "series"} {
-        set half [nfet_half 2]
-        set reach [expr {$half + 0.7}]
-        lassign [nfet $seriesN ${inst}_n $xc $dir 7.5 2 $reach] nya nyb nyg
-        set low [expr {$nya - 0.16}]
-        set lowB [expr {$nyb - 0.16}]
-    } else {
-        set half [expr {max([nfet_half 1], [pfet_half 1 0.64])}]
-        set reach [expr {$half + 0.7}]
-        lassign [nfet $tgN ${inst}_n $xc $dir 6 1 $reach] nya nyb nyg
-        lassign [pfet $tgP ${inst}_p $xc $dir 6 1 0.64 $reach] pya pyb pyg
-        set low [expr {$pya - 0.16}]
-        set lowB [expr {$pyb - 0.16}]
-        vrun m2 $xc $pyg [expr {[yline $pGate] + 0.2}]
-        via 2 $xc [yline $pGate]
-        attach lineX $pGate $xc
-    }
-    set xa [expr {$xc - $dir * $reach}]
-    set xb [expr {$xc + $dir * $reach}]
-    vrun m2 $xa $low [expr {[ybus $aNet] + 0.2}]
-    vrun m2 $xb $lowB [expr {[ybus $bNet] + 0.2}]
-    via 1 $xa [ybus $aNet]
-    via 1 $xb [ybus $bNet]
-    attach busX $aNet $xa
-    attach busX $bNet $xb
+# Transmission gate with terminal a on the met2 vertical at xa and its devices on side (-1 to
+# the left, 1 to the right); the vertical runs on to aEnd, b lands on its bus line. Two gates
+# on either side of one xa share that vertical and its straps.
+proc transmission_gate {inst xa side aEnd bNet nGate pGate} {
+    global tgN tgP tgReach
+    set xc [expr {$xa + $side * $tgReach}]
+    set xb [expr {$xc + $side * $tgReach}]
+    lassign [nfet $tgN ${inst}_n $xc $side 6 1 $tgReach] nya nyb nyg
+    lassign [pfet $tgP ${inst}_p $xc $side 6 1 0.64 $tgReach] pya pyb pyg
+    vrun m2 $xa [expr {min($pya - 0.16, $aEnd)}] [expr {max($nya + 0.16, $aEnd)}]
+    vrun m2 $xb [expr {$pyb - 0.16}] [expr {$nyb + 0.16}]
+    via 2 $xb [yline $bNet]
+    attach lineX $bNet $xb
+    vrun m2 $xc $pyg [expr {[yline $pGate] + 0.2}]
+    via 2 $xc [yline $pGate]
+    attach lineX $pGate $xc
     vrun m2 $xc [expr {[yline $nGate] - 0.2}] $nyg
     via 2 $xc [yline $nGate]
     attach lineX $nGate $xc
-    return [expr {$half + 0.7}]
 }
 
-# Per side, from the axis outward: {instance a b nfet-gate pfet-gate kind}
-set switches {}
+# Always-on series nfet with its drain under the arm's end and the device to its left; the
+# source climbs to the next ladder node's strap and the gate drops to the vdd rail.
+proc series {inst xa aEnd bNet} {
+    global seriesN seriesReach yVdd
+    set xc [expr {$xa - $seriesReach}]
+    set xb [expr {$xc - $seriesReach}]
+    lassign [nfet $seriesN $inst $xc -1 7.5 2 $seriesReach] ya yb yg
+    vrun m2 $xa [expr {$ya - 0.16}] $aEnd
+    set yt [ystrap $bNet]
+    vrun m2 $xb [expr {$yb - 0.16}] [expr {$yt + 0.2}]
+    via 2 $xb $yt
+    attach strapX $bNet $xb
+    vrun m2 $xc [expr {$yVdd + 0.2}] $yg
+    via 1 $xc [expr {$yVdd + 0.4}]
+}
+
+set yLadderEnd [expr {[yrow ladder] - $yTerminal + 0.2}]
+set yInnerEnd [expr {[yrow inner] + $yTerminal - 0.2}]
+proc ladder_x {c} { expr {[xcol $c] - 0.6} }
+
+# TERMINATION
+transmission_gate term_p [ladder_x 1] 1 $yLadderEnd idle vdd_gate vss_gate
+transmission_gate term_n [ladder_x 3] 1 $yLadderEnd idle vdd_gate vss_gate
+
+# fixed gate lines, tied to the rails beside the switches
+set xTie [expr {[xcol 1] + 15.0}]
+attach lineX vss_gate $xTie
+via 2 $xTie [yline vss_gate]
+vrun m2 $xTie [expr {[yline vss_gate] - 0.2}] [expr {$yVss - 0.2}]
+via 1 $xTie [expr {$yVss - 0.4}]
+set xTie [expr {$xTie + 2.0}]
+attach lineX vdd_gate $xTie
+via 2 $xTie [yline vdd_gate]
+vrun m2 $xTie [expr {$yVdd + 0.2}] [expr {[yline vdd_gate] + 0.2}]
+via 1 $xTie [expr {$yVdd + 0.4}]
+
+# BIT SLICES
+# Under each slice, from the left: on and off switches of sp and of sn, the two bit drivers
+# with the code line rising between them, the dummy-leg switches over the inner row's ends,
+# and the series nfets under the arm.
 for {set bit 0} {$bit < 6} {incr bit} {
-    lappend switches [list on$bit outn sp$bit q${bit}_t_high q${bit}_b_low tg]
-    lappend switches [list off$bit idle sp$bit q${bit}_b_high q${bit}_t_low tg]
-}
-for {set bit 0} {$bit < 5} {incr bit} {
-    lappend switches [list dummy$bit idle dmp$bit q${bit}_b_high q${bit}_t_low tg]
-    lappend switches [list series$bit dp$bit np[expr {$bit + 1}] vdd_gate - series]
-}
-lappend switches [list term idle ttp vdd_gate vss_gate tg]
-
-set driverPitch 4.4
-set inner [expr {6.0 * $driverPitch + 1.5}]
-set switchEdge 0
-foreach dir {-1 1} {
-    set side [expr {$dir < 0 ? "p" : "n"}]
-    set cursor $inner
-    foreach entry $switches {
-        lassign $entry inst aNet bNet nGate pGate kind
-        if {$dir > 0} {
-            set aNet [flip $aNet]
-            set bNet [flip $bNet]
-        }
-        set half [expr {$kind eq "series" ? [nfet_half 2] : max([nfet_half 1], [pfet_half 1 0.64])}]
-        set local [expr {$cursor + $half + 0.85}]
-        column ${inst}_$side [expr {$dir * $local}] $dir $aNet $bNet $nGate $pGate $kind
-        set cursor [expr {$local + $half + 0.85 + 0.6}]
+    set base [slice_base $bit]
+    foreach side {p n} offset {0 2} on {outn outp} {
+        set xa [ladder_x [expr {$base + $offset}]]
+        transmission_gate on_s$side$bit $xa -1 $yLadderEnd $on q${bit}_t_high q${bit}_b_low
+        transmission_gate off_s$side$bit $xa 1 $yLadderEnd idle q${bit}_b_high q${bit}_t_low
     }
-    set switchEdge [expr {max($switchEdge, $cursor)}]
-}
-
-# one n-well under each side's pfet row
-foreach dir {-1 1} {
-    rect nwell [expr {$dir * ($inner - 0.5)}] 0.2 [expr {$dir * ($switchEdge + 0.5)}] [expr {$yVdd + 0.265}]
-}
-
-# BIT DRIVERS
-# Two inverters per bit at the centre; q_k comes up from the bottom edge between them, and
-# each output lands on both copies of its line.
-set driverN [make_def nfet_01v8 driver_n w 1 l 0.15 nf 1 viagb 100]
-set driverP [make_def pfet_01v8 driver_p w 2 l 0.15 nf 1 topc 1 botc 0 viagt 100]
-
-
-for {set bit 5} {$bit >= 0} {incr bit -1} {
-    set x [expr {(2 * (5 - $bit) - 5.5) * $driverPitch}]
-    inverter driver${bit}a $x q$bit [list q${bit}_b_low q${bit}_b_high]
-    inverter driver${bit}b [expr {$x + $driverPitch}] q${bit}_b_low [list q${bit}_t_low q${bit}_t_high]
-    set xq [expr {$x + $driverPitch / 2.0}]
-    vrun m2 $xq 0 [expr {[yline q$bit] + 0.2}]
-    via 2 $xq [yline q$bit]
-    attach lineX q$bit $xq
-    pin q$bit m2 $xq 0.3
-}
-rect nwell [expr {-$inner + 0.5}] 0.2 [expr {$inner - 0.5}] [expr {$yVdd + 0.265}]
-
-# Gate lines for a fixed vdd or vss, tied to the rails at both ends of the band.
-set xRail [expr {$switchEdge + 1.5}]
-foreach dir {-1 1} {
-    set x [expr {$dir * $xRail}]
-    attach lineX vdd_gate $x
-    attach lineX vss_gate $x
-    via 2 $x [yline vdd_gate]
-    vrun m2 $x [yline vdd_gate] $yVdd 0.3
-    via 1 $x [expr {$yVdd + 0.4}]
-    set xs [expr {$x + $dir * 0.8}]
-    attach lineX vss_gate $xs
-    via 2 $xs [yline vss_gate]
-    vrun m2 $xs [yline vss_gate] [expr {$yVss - 0.4}] 0.3
-    via 1 $xs [expr {$yVss - 0.4}]
-}
-
-# RISERS
-# Each side's nets leave the row channels at its own edge and drop in met2 to the bus band.
-# They sit outside the switch columns, so no riser meets a switch vertical in the bus band.
-set xRiser0 [expr {$switchEdge + 4.5}]
-proc net_side {net} { expr {$net in $::sideNets ? -1 : 1} }
-proc xriser {net} {
-    global xRiser0 busPitch sideNets
-    set side [net_side $net]
-    set base [expr {$side < 0 ? $net : [flip $net]}]
-    expr {$side * ($xRiser0 + [lsearch -exact $sideNets $base] * $busPitch)}
-}
-set riserTop [dict create]
-dict for {key xs} $channelX {
-    lassign $key row net
-    set yt [ychannel $row [channel_track $row $net]]
-    set xr [xriser $net]
-    lappend xs $xr
-    hrun m3 $yt [expr {[tcl::mathfunc::min {*}$xs] - 0.2}] [expr {[tcl::mathfunc::max {*}$xs] + 0.2}] 0.4
-    via 2 $xr $yt
-    if {![dict exists $riserTop $net] || $yt > [dict get $riserTop $net]} { dict set riserTop $net $yt }
-}
-set yEdge [expr {[yrow 0] + $resHalf + 2.0}]
-set topPorts {vgp outn vgn outp}
-dict for {net yt} $riserTop {
-    set xr [xriser $net]
-    set high [expr {$net in $topPorts ? $yEdge : $yt + 0.2}]
-    vrun m2 $xr [expr {[ybus $net] - 0.2}] $high 0.3
-    via 1 $xr [ybus $net]
-    attach busX $net $xr
-    if {$net in $topPorts} { pin $net m2 $xr [expr {$yEdge - 0.3}] }
-}
-
-# Guard rings of each row to a vss spine of met1 outside the array on either side.
-set xSpine [expr {$xRiser0 + [llength $sideNets] * $busPitch + 1.5}]
-foreach dir {-1 1} {
-    set x [expr {$dir * $xSpine}]
-    vrun m1 $x $yVss [expr {[yrow 0] + $resHalf}] 1.0
-    for {set row 0} {$row <= [llength $rows] + 1} {incr row} {
-        set xEdge [expr {$dir * ([xcol [expr {$columns - 1}]] - 1.0)}]
-        rect m1 $xEdge [expr {[yrow $row] - $resHalf - 0.03}] $x [expr {[yrow $row] - $resHalf + 1.2}]
+    set xDriver [expr {[xcol $base] + 15.0}]
+    inverter driver${bit}a $xDriver q$bit [list q${bit}_b_low q${bit}_b_high]
+    inverter driver${bit}b [expr {$xDriver + 4.4}] q${bit}_b_low [list q${bit}_t_low q${bit}_t_high]
+    if {$bit < 5} {
+        transmission_gate dummy_p$bit [expr {[xcol [expr {$base + 6}]] + 0.6}] -1 $yInnerEnd idle q${bit}_b_high q${bit}_t_low
+        transmission_gate dummy_n$bit [expr {[xcol [expr {$base + 7}]] + 0.6}] 1 $yInnerEnd idle q${bit}_b_high q${bit}_t_low
+        series series_p$bit [ladder_x [expr {$base + 10}]] $yLadderEnd np[expr {$bit + 1}]
+        series series_n$bit [ladder_x [expr {$base + 11}]] $yLadderEnd nn[expr {$bit + 1}]
     }
 }
 
-# BUSES AND LINES
-dict for {net xs} $busX {
-    hrun m1 [ybus $net] [expr {[tcl::mathfunc::min {*}$xs] - 0.3}] [expr {[tcl::mathfunc::max {*}$xs] + 0.3}] 0.4
+# CODE INPUTS
+# The codes enter at the bottom edge over dummy columns 1 to 6 of both dummy-leg rows and run
+# to their slices on tracks under the pfet row.
+for {set bit 0} {$bit < 6} {incr bit} {
+    set xPin [xcol [expr {6 - $bit}]]
+    set xDriver [expr {[xcol [slice_base $bit]] + 17.2}]
+    set yt [expr {$yCode0 + $bit * $codePitch}]
+    vrun m2 $xPin 0 [expr {$yt + 0.2}]
+    via 2 $xPin $yt
+    hrun m3 $yt [expr {$xPin - 0.2}] [expr {$xDriver + 0.2}] 0.4
+    via 2 $xDriver $yt
+    vrun m2 $xDriver [expr {$yt - 0.2}] [expr {[yline q$bit] + 0.2}]
+    via 2 $xDriver [yline q$bit]
+    attach lineX q$bit $xDriver
+    pin q$bit m2 $xPin 0.3
+}
+
+# EDGES
+# Left: vss spine and the outn riser. Right: the vgp, vgn and outp risers. The resonator picks
+# these four up at the top edge at exactly these x, and the codes at columns 1 to 6.
+set xSpine -188.0
+set xRiser [dict create outn -186.0 vgp 186.0 vgn 187.2 outp 188.4]
+set xRight 189.0
+
+foreach net {outn outp} {
+    set x [dict get $xRiser $net]
+    set yt [dict get $yOut $net]
+    attach outX $net $x
+    vrun m2 $x [expr {$yt - 0.2}] $yTop
+    via 2 $x $yt
+    via 2 $x [yline $net]
+    attach lineX $net $x
+    pin $net m2 $x [expr {$yTop - 0.3}]
+}
+foreach net {vgp vgn} {
+    set x [dict get $xRiser $net]
+    set yt [ystrap $net]
+    attach strapX $net $x
+    vrun m2 $x [expr {$yt - 0.2}] $yTop
+    via 2 $x $yt
+    pin $net m2 $x [expr {$yTop - 0.3}]
+}
+
+# guard rings of each row to the spine
+vrun m1 $xSpine [expr {[yrow outer] - $resHalf - 0.03}] [expr {[yrow ladder] - $resHalf + 1.2}] 1.0
+foreach row {outer inner ladder} {
+    rect m1 [expr {[xcol 0] + 1.0}] [expr {[yrow $row] - $resHalf - 0.03}] $xSpine [expr {[yrow $row] - $resHalf + 1.2}]
+}
+
+# TRACKS AND LINES
+dict for {net xs} $strapX {
+    hrun m3 [ystrap $net] [expr {[tcl::mathfunc::min {*}$xs] - 0.2}] [expr {[tcl::mathfunc::max {*}$xs] + 0.2}] 0.4
+}
+dict for {net xs} $outX {
+    hrun m3 [dict get $yOut $net] [expr {[tcl::mathfunc::min {*}$xs] - 0.2}] [expr {[tcl::mathfunc::max {*}$xs] + 0.2}] 0.4
 }
 dict for {net xs} $lineX {
     hrun m3 [yline $net] [expr {[tcl::mathfunc::min {*}$xs] - 0.3}] [expr {[tcl::mathfunc::max {*}$xs] + 0.3}] 0.4
 }
 
-# SUPPLY RAILS
-set xHalf [expr {$xSpine + 1.0}]
-rect m1 [expr {-$xHalf}] [expr {$yVss - 0.8}] $xHalf [expr {$yVss + 0.115}]
-rect m1 [expr {-$xHalf}] [expr {$yVdd - 0.115}] $xHalf [expr {$yVdd + 0.8}]
-pin vss m1 [expr {-$xHalf + 0.5}] [expr {$yVss - 0.35}]
-pin vdd m1 [expr {-$xHalf + 0.5}] [expr {$yVdd + 0.35}]
+# SUPPLY RAILS AND WELL
+set xFirst [expr {[xcol 1] - 3.0}]
+set xLast [expr {[xcol [expr {[slice_base 5] + 2}]] + 3.0}]
+rect nwell $xFirst [expr {$yVdd - 7.8}] $xLast [expr {$yVdd + 0.265}]
+rect m1 $xSpine [expr {$yVss - 0.8}] $xRight [expr {$yVss + 0.115}]
+rect m1 [expr {$xSpine + 0.8}] [expr {$yVdd - 0.115}] $xRight [expr {$yVdd + 0.8}]
+pin vss m1 [expr {$xSpine + 0.5}] [expr {$yVss - 0.35}]
+pin vdd m1 [expr {$xRight - 0.5}] [expr {$yVdd + 0.35}]
 
 paint_vias
 
@@ -333,6 +375,7 @@ write_ports {vdd vss vgp vgn outp outn q5 q4 q3 q2 q1 q0}
 
 select top cell
 puts "CELL BBOX [box values]"
+puts "RAILS vss [format %.3f [expr {$yVss - 0.35}]] vdd [format %.3f [expr {$yVdd + 0.35}]]"
 writeall force $cell {*}[cellname list children $cell]
 gds write $cell.gds
 quit -noprompt

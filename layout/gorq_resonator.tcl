@@ -20,7 +20,7 @@ proc stack {x y from to} {
 # From the bottom: Q bank, a gap for the trim lines, capacitor array, network resistors with
 # the switch strips beside them, gate lines, main band, opamp. Every block is centred on x = 0.
 set bankTop 368.73
-set yBank [expr {$bankTop - 368.73}]           ;# the Q bank's height, its top at bankTop
+set yBank [expr {$bankTop - 113.99}]           ;# the Q bank's height, its top at bankTop
 set yArray [expr {$bankTop + 24.0}]
 set arrayTop [expr {$yArray + 312.3}]
 set arrayAxis 195.475
@@ -60,8 +60,8 @@ foreach {net x} {vgp -83.68 outp -41.84 outn 41.84 vgn 83.68} {
 
 # Q BANK TRUNKS
 # From the bank's top edge out past the capacitor array, then up on met4.
-foreach {net x track xTrunk} {vgp -128.44 371.0 -206.0 outn -127.64 372.2 -208.0
-                              vgn 128.44 371.0 206.0 outp 127.64 372.2 208.0} {
+foreach {net x track xTrunk} {vgp 186.0 371.0 -206.0 outn -186.0 372.2 -208.0
+                              vgn 187.2 371.0 206.0 outp 188.4 372.2 208.0} {
     vrun m2 $x [expr {$bankTop - 0.3}] [expr {$track + 0.2}] 0.3
     via 2 $x $track
     hrun m3 $track [expr {min($x, $xTrunk) - 0.3}] [expr {max($x, $xTrunk) + 0.3}] 0.5
@@ -85,7 +85,7 @@ foreach x {-26.4 -17.6 -8.8 0.0 8.8 17.6 26.4} {
 }
 
 # Q BANK CODES
-foreach bit {5 4 3 2 1 0} x {-22.0 -13.2 -4.4 4.4 13.2 22.0} { pin q$bit m2 $x [expr {$yBank + 0.3}] }
+foreach bit {5 4 3 2 1 0} x {-177.75 -173.25 -168.75 -164.25 -159.75 -155.25} { pin q$bit m2 $x [expr {$yBank + 0.3}] }
 
 # NETWORK RESISTORS
 # One row: Rin legs in p n n p pairs with both ends on top, R1 as two parallel units
@@ -311,14 +311,14 @@ dict for {net xs} $bandX {
 # A vss strap on the left and a vdd strap on the right, in met4; every rail of the blocks is
 # carried out to its strap.
 set railsVss [list \
-    [list 1 [expr {$yBank + 35.65}] -150.0] \
+    [list 1 [expr {$yBank + 75.045}] -150.0] \
     [list 1 [expr {$yArray + 26.85}] -195.0] \
     [list 1 [expr {$yVss - 0.35}] [expr {-$xStrip}]] \
     [list 2 [expr {$yOpamp + 2.0}] -56.0] \
     [list 2 [expr {$yOpamp + 46.0}] -56.0] \
     [list 2 [expr {$yOpamp + 163.0}] -56.0]]
 set railsVdd [list \
-    [list 1 [expr {$yBank + 8.35}] 150.0] \
+    [list 1 [expr {$yBank + 66.945}] 150.0] \
     [list 1 [expr {$yArray + 8.35}] 195.0] \
     [list 1 [expr {$yVdd + 0.35}] $xStrip] \
     [list 2 [expr {$yOpamp + 18.6}] 56.0] \

@@ -87,7 +87,7 @@ One resonator is drawn: `layout/gorq_resonator.tcl` places the drawn opamp
 (`layout/gorq_ctrim.tcl`) and the Q bank (`layout/gorq_qbank.tcl`), and draws the
 network resistors, the input, park and quench switches and their drivers itself. Each
 script places devices from Magic's generators and wires them on fixed tracks. The
-resonator measures 457 x 938 um. The resonator, yield, loopgain and start-up benches
+resonator measures 457 x 683 um. The resonator, yield, loopgain and start-up benches
 simulate both resonators of the modulator from its extraction (capacitance only); the
 converts bench still takes the resonator's schematic with estimated wire loads, because its
 transient on the extracted pair runs longer than CI allows. `signoff/gorq_resonator.toml`

@@ -131,12 +131,23 @@ name the bench and corner that showed them.
   range (resonator bench on the extracted resonator, 2026-12-20). Rd is removed from the
   schematic and its 36 columns in the network row are dummies, which keeps the row's
   surroundings and room to add damping again. The thresholds are now 41, 51 and 37.
-- **Q-bank steps after extraction.** On the extracted resonator the largest step of 1/Q is
-  2.9e-3 to 3.1e-3 against the 1/400 limit, and 1/Q rises at one step, at every corner,
-  where the schematic gave 2.2e-3 and a monotonic fall. The ladder's nodes run through long
-  channel tracks and risers in the first Q-bank layout, and their capacitance delays the
-  lower bits at 20 MHz, which the schematic notes already showed to move 1/Q as much as a
-  conductance step. This is not mended yet (first attempt) and stands on the pending list.
+- **Q-bank steps after extraction.** On the extracted resonator the largest step of 1/Q was
+  2.9e-3 to 3.1e-3 against the 1/400 limit, and 1/Q rose at one step, at every corner,
+  where the schematic gave 2.2e-3 and a monotonic fall. The first Q-bank layout ran every
+  ladder node through a shared bus band, met2 risers and met3 row channels, 75 to 120 fF a
+  node, much of it to the neighbouring ladder nets. The nodes sit at about 4 kOhm, so that
+  capacitance delays the lower bits at 20 MHz, which the schematic notes already showed to
+  move 1/Q as much as a conductance step. A vss track beside every one of those tracks
+  removed the coupling but left 110 to 175 fF on each node, and the MSB step grew to 5.5e-3.
+  The Q bank is now drawn as bit slices along one ladder row. Each slice holds its p and n
+  legs and its arm interleaved, with their switches and series nfets in the row directly
+  below, and passes its ladder node to the next slice on a met3 strap of at most 53 um.
+  The ladder nodes now carry 7 to 13 fF of wiring, 2 fF of it to the other side's node, and
+  the dummy legs sit in two rows under the switch row. The largest step is 2.33e-3,
+  2.21e-3 and 2.35e-3 at tt, ss and ff, at code 31, and 1/Q falls at every step, with
+  thresholds at codes 43, 54 and 38 (resonator bench, extracted). Up to the schematic's own
+  threshold (code 17) the extracted steps at odd codes are within 0.05e-3 of the
+  schematic's, so the larger step at code 31 comes from the circuit and not the wiring.
 - **Operating point of the parked resonator.** From a cold start the extracted netlist in
   calibration (A parked) needed true gmin stepping, 20 to 27 s an operating point, and every
   AC run repeats it, so the resonator bench did not finish in 10 minutes. Nodesets at vdd/2
