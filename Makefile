@@ -70,15 +70,25 @@ sim: netlists layout
 	signoff sim signoff/gorq.toml converts --corner tt_1v80_27c
 
 # TESTS
-# The measurement scripts' own tests, then signoff on every configuration.
+# The measurement scripts' own tests, then signoff on every configuration. The configurations
+# run side by side, because the modulator's converts bench holds three cores for most of
+# its run and leaves the rest idle; each log is printed when its run ends.
 check: netlists layout
 	tclsh tests/run.tcl
 	cat signoff/pending
-	@set -e; for config in signoff/*.toml; do \
+	@mkdir -p build/check; pids=""; \
+	for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue ;; esac; \
-	  echo "signoff run $$config"; \
-	  signoff run $$config -j $$(nproc); \
-	done
+	  name=$$(basename $$config .toml); \
+	  signoff run $$config -j $$(nproc) > build/check/$$name.log 2>&1 & pids="$$pids $$!:$$name"; \
+	done; \
+	status=0; \
+	for entry in $$pids; do \
+	  pid=$${entry%%:*}; name=$${entry#*:}; \
+	  wait $$pid || status=1; \
+	  echo "signoff run signoff/$$name.toml"; cat build/check/$$name.log; \
+	done; \
+	exit $$status
 
 test: check
 
