@@ -87,12 +87,12 @@ One resonator is drawn: `layout/gorq_resonator.tcl` places the drawn opamp
 (`layout/gorq_ctrim.tcl`) and the Q bank (`layout/gorq_qbank.tcl`), and draws the
 network resistors, the input, park and quench switches and their drivers itself. Each
 script places devices from Magic's generators and wires them on fixed tracks. The
-resonator measures 457 x 683 um. The resonator, yield, loopgain and start-up benches
-simulate both resonators of the modulator from its extraction (capacitance only); the
-converts bench still takes the resonator's schematic with estimated wire loads, because its
-transient on the extracted pair runs longer than CI allows. `signoff/gorq_resonator.toml`
-checks the drawn block alone: DRC in KLayout and Magic, LVS, and the reach of its
-capacitor trim.
+resonator measures 457 x 683 um. Every bench that uses a resonator (converts, resonator,
+yield, loopgain, start-up) simulates both resonators of the modulator from the drawn one's
+extraction (capacitance only), in which `scripts/merge.tcl` folds each transistor's parallel
+fingers into one instance with m and mult; make writes it to
+`build/merged/gorq_resonator.spice`. `signoff/gorq_resonator.toml` checks the drawn block
+alone: DRC in KLayout and Magic, LVS, and the reach of its capacitor trim.
 
 ![Drawn resonator](doc/layout.png)
 
@@ -105,9 +105,10 @@ make sim       # builds the netlists and runs the converts bench at the typical 
 bash .ci/run   # installs what it uses, builds everything and runs the tests and signoff
 ```
 
-`make` alone builds the xschem netlists, the layouts and the resonator's LVS netlist into
-`build/`. `make check` runs the measurement scripts' tests (`tests/run.tcl`) and then
-`signoff run` on each configuration in `signoff/`. `make crossed` runs every short bench at
+`make` alone builds the xschem netlists, the layouts, the resonator's LVS netlist and its
+simulated extraction into `build/`. `make check` runs the measurement scripts' tests
+(`tests/run.tcl`) and then `signoff run` on every configuration in `signoff/` at once,
+printing each log as its run ends. `make crossed` runs every short bench at
 six crossings of process, supply, temperature and passives; `make mismatch` and
 `make offset` record both resonators' calibration and the comparator's offset over
 mismatch. These last three are outside CI, and their results are in `doc/`.
