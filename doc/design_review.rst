@@ -65,7 +65,7 @@ made the figure.
      - blocks
      - One 6-bit code per resonator (qa, qb), searched in turn; unit R about 3 um wide.
      - converts searches and sets qa and qb separately; make mismatch calibrates both over mismatch.
-     - met over mismatch on the extracted resonators: in 10 of 10 samples at ss_1v62_0c both codes were found (qa 45 to 49, qb 40 to 47) and the lower Q was 249 to 2182 (make mismatch, commit 961c334, 2026-12-20, doc/records.md). B sat 92 to 199 kHz above A, which the shared trim does not correct
+     - met over mismatch on the extracted resonators: in 10 of 10 samples at ss_1v62_0c both codes were found (qa 49 to 55, qb 45 to 50) and the lower Q was 245 to 520 (make mismatch, commit c026730, 2026-12-20, doc/records.md). B sat 88 to 172 kHz above A, which the shared trim does not correct
    * - R9
      - The trim range was off-centre and stopped at its end at the fast corner, 430 kHz high.
      - blocks

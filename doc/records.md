@@ -27,34 +27,35 @@ capacitor trim, both Q searches as the calibration runs them, no conversion) ove
 fixed-seed samples at ss_1v62_0c with both resonators extracted
 (`records/gorq_mismatch.toml`), and holds the lower of the two Qs at their calibration
 codes to at least 100 in every sample. The run below was `signoff run
-records/gorq_mismatch.toml -j 5` on the tree of commit 961c334, 2026-12-20: SIGNOFF PASS,
-13 minutes on 5 workers, 58 CPU-minutes. Q and f0 are read in calibration at each
-resonator's code (A with B quenched, B with A quenched at its code). The capacitor trim is
-shared by both resonators and centres A.
+records/gorq_mismatch.toml -j 5` on the tree of commit c026730 (the compact Q bank),
+2026-12-20: SIGNOFF PASS, 11 minutes on 5 workers, 37 CPU-minutes. Q and f0 are read in
+calibration at each resonator's code (A with B quenched, B with A quenched at its code).
+The capacitor trim is shared by both resonators and centres A.
 
 | Sample | A threshold | A code | A Q | A f0 offset (kHz) | B threshold | B code | B Q | B f0 offset (kHz) | Trim | Full-scale code |
 |---|---|---|---|---|---|---|---|---|---|---|
-| 1 | 49 | 47 | 701 | -11.2 | 47 | 45 | 340 | +109.8 | 3 | 20 |
-| 2 | 47 | 45 | 249 | -82.6 | 46 | 44 | 275 | +15.9 | 3 | 27 |
-| 3 | 49 | 47 | 665 | -69.6 | 45 | 43 | 395 | +58.2 | 3 | 22 |
-| 4 | 49 | 47 | 5104 | -61.3 | 49 | 47 | 2182 | +30.5 | 3 | 24 |
-| 5 | 49 | 47 | 644 | +2.9 | 46 | 44 | 317 | +98.1 | 3 | 20 |
-| 6 | 51 | 49 | 590 | -34.5 | 45 | 43 | 387 | +117.2 | 3 | 20 |
-| 7 | 47 | 45 | 753 | -59.5 | 45 | 43 | 604 | +89.5 | 3 | 24 |
-| 8 | 49 | 47 | 655 | -22.6 | 45 | 43 | 399 | +133.8 | 3 | 22 |
-| 9 | 51 | 49 | 593 | -37.9 | 42 | 40 | 382 | +161.5 | 2 | 24 |
-| 10 | 49 | 47 | 1710 | -50.8 | 43 | 41 | 265 | +96.9 | 3 | 22 |
+| 1 | 51 | 49 | 305 | +16.1 | 49 | 47 | 327 | +140.4 | 2 | 20 |
+| 2 | 53 | 51 | 643 | +45.6 | 48 | 46 | 500 | +191.9 | 1 | 27 |
+| 3 | 54 | 52 | 359 | -31.8 | 47 | 45 | 318 | +140.4 | 2 | 22 |
+| 4 | 53 | 51 | 575 | -74.9 | 51 | 49 | 520 | +43.0 | 2 | 24 |
+| 5 | 55 | 53 | 480 | -83.7 | 50 | 48 | 478 | +73.0 | 3 | 20 |
+| 6 | 57 | 55 | 719 | -39.3 | 52 | 50 | 357 | +68.1 | 2 | 20 |
+| 7 | 52 | 50 | 448 | -60.1 | 49 | 47 | 623 | +77.0 | 2 | 24 |
+| 8 | 52 | 50 | 324 | +15.5 | 49 | 47 | 392 | +103.7 | 2 | 22 |
+| 9 | 51 | 49 | 357 | -55.2 | 50 | 48 | 753 | +105.6 | 2 | 24 |
+| 10 | 52 | 50 | 254 | -9.2 | 47 | 45 | 245 | +135.2 | 2 | 22 |
 
-Every sample found both codes, and the lower Q was 249 to 2182. Two things stand out for
-the model and the datasheet:
+Every sample found both codes, and the lower Q was 245 to 520. The same run on the first
+Q-bank layout (commit 961c334) also passed, with codes 45 to 49 for A and 40 to 47 for B.
+Two things stand out for the model and the datasheet:
 
-- B sits 16 to 162 kHz above 20 MHz in every sample, 92 to 199 kHz above A, and the one
-  trim centres A. At tt the converts run of the same day read B at 20.086 MHz against A's
-  19.983 MHz. The cause is not isolated yet: both are the same extracted cell, and they
+- B sits 43 to 192 kHz above 20 MHz, 88 to 172 kHz above A, and the one trim centres A. At
+  tt the converts run of the same day read B at 20.086 MHz against A's 19.983 MHz (first
+  Q-bank layout). The cause is not isolated yet: both are the same extracted cell, and they
   differ in what drives their inputs and in which one is quenched while the other is read.
   The specification's centre-frequency row is stated for one resonator, and A meets it, but
   B's offset moves one noise-transfer zero toward the band edge, which the model's DR must
   include.
-- The trim landed on code 2 or 3 of 127 in every sample: at the slow corner with high
-  passives the extracted resonator needs nearly the least trim capacitance, so only two or
-  three codes (about 0.4 MHz) stand between this corner and the end of the range.
+- The trim landed on code 1 to 3 of 127 in every sample: at the slow corner with high
+  passives the extracted resonator needs nearly the least trim capacitance, so only one to
+  three codes (about 0.15 MHz each) stand between this corner and the end of the range.
