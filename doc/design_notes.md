@@ -244,9 +244,13 @@ name the bench and corner that showed them.
 ## Crossed corners
 
 Each short bench ran once at six crossings of process, supply, temperature and passives
-(`make crossed`, which is `signoff sim signoff/gorq_crossed.toml` over the six corners, on the
-schematic, 2026-12-20; the opamp's load resistors were then still single 522 um devices). The
-figures are the worst of each bench.
+(`make crossed`, which is `signoff sim signoff/gorq_crossed.toml` over the six corners). The
+first table is from the resonator's schematic, before the layout (2026-12-20, with the
+opamp's load resistors still single 522 um devices); the second from the extracted
+resonator with the compact Q bank (tree of commit eb6ba5f, 2026-12-20, 7 minutes on 8
+workers). The figures are the worst of each bench.
+
+Schematic:
 
 | Crossing | loopgain PM, CM PM (deg) | startup bias, outputs (us) | comparator (ns) | resonator Q, f0 (kHz), monotonic | full-scale code of 31 |
 |---|---|---|---|---|---|
@@ -257,9 +261,29 @@ figures are the worst of each bench.
 | ff 1.62 V 0 C, passives high | 69.3, 79.4 | 0.59, 0.55 | 1.14 | 151, -54.8, yes | 24 |
 | ss 1.98 V 85 C, passives low | 64.7, 70.3 | 0.44, 0.42 | 1.24 | 247, -25.0, yes | 8 |
 
+Extracted resonator (the comparator, bias and DAC are schematics in both):
+
+| Crossing | loopgain PM, CM PM (deg) | startup bias, outputs (us) | comparator (ns) | resonator Q, f0 (kHz), trim code, monotonic, largest step | full-scale code of 31 |
+|---|---|---|---|---|---|
+| ss 1.98 V 0 C, passives high | 57.8, 66.3 | 0.55, 0.62 | 1.38 | 160, +71.9, 3, yes, 2.32e-3 | 20 |
+| ff 1.62 V 85 C, passives low | 63.3, 98.8 | 0.47, 0.46 | 1.04 | 190, +47.7, 87, no, 2.42e-3 | 10 |
+| ss 1.62 V 0 C, passives low | 64.1, 100.7 | 0.51, 0.48 | 1.65 | 166, -9.6, 101, yes, 2.21e-3 | 16 |
+| ff 1.98 V 85 C, passives high | 58.3, 69.6 | 0.51, 0.71 | 0.90 | 231, **-686.7**, 0, yes, 2.41e-3 | 12 |
+| ff 1.62 V 0 C, passives high | 61.3, 75.5 | 0.59, 0.53 | 1.14 | 253, -19.4, 1, yes, 2.41e-3 | 24 |
+| ss 1.98 V 85 C, passives low | 58.1, 66.4 | 0.44, 0.42 | 1.24 | 202, -11.3, 93, yes, 2.31e-3 | 8 |
+
 - The full-scale trim was mended at the two crossings that had run it out of range (see the
   DAC notes); both stand as rows of `signoff/gorq_crossed.toml`.
-- 1/Q did not fall at every Q-code step up to the threshold at the two low-supply crossings
-  with low passives (qbank_monotonic = 0), although the largest step stayed under 1/400
-  (2.37e-3 and 2.19e-3). This is not mended yet and is listed on `signoff/pending`.
+- The capacitor trim runs out at ff 1.98 V 85 C with high passives on the extracted
+  resonator: at code 0 the centre frequency is still 687 kHz low, against -64 kHz on the
+  schematic, where that crossing already sat at the end of the range. The crossings use
+  codes 0 to 101 of 127, and the Q bank itself pulls f0 down by about 23 kHz a Q code, about
+  1.2 MHz at the threshold, against about 30 kHz a trim code. Moving the range by removing
+  fixed units would need about 23 more codes at the top, which leaves three codes at
+  ss 1.62 V 0 C with low passives (code 101 now). The trim needs a wider range or the Q bank a
+  smaller pull on f0. This stands as the row resonator_f0_fast_hot_high of
+  `signoff/gorq_crossed.toml` and on `signoff/pending` (first attempt).
+- 1/Q still rises at the carry into Q code 32 at ff 1.62 V 85 C with low passives (largest
+  step 2.42e-3, under 1/400), as on the schematic, and is listed on `signoff/pending`. At
+  ss 1.62 V 0 C with low passives it now falls at every step.
 - Every other figure met its row's limit at every crossing.
