@@ -282,7 +282,7 @@ Extracted resonator (the comparator, bias and DAC are schematics in both):
   fixed units would need about 23 more codes at the top, which leaves three codes at
   ss 1.62 V 0 C with low passives (code 101 now). The trim needs a wider range or the Q bank a
   smaller pull on f0. This stands as the row resonator_f0_fast_hot_high of
-  `signoff/gorq_crossed.toml` and on `signoff/pending` (first attempt).
+  `signoff/gorq_crossed.toml` and on `signoff/pending`; it is not mended yet.
 - 1/Q still rises at the carry into Q code 32 at ff 1.62 V 85 C with low passives (largest
   step 2.42e-3, under 1/400), as on the schematic, and is listed on `signoff/pending`. At
   ss 1.62 V 0 C with low passives it now falls at every step.
