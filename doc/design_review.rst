@@ -125,7 +125,7 @@ made the figure.
      - blocks
      - The bench moves the opamp's output devices and Miller capacitors onto probe nets in the resonator's own netlist, schematic or extracted, and keeps the CM sense resistors on the network side.
      - opamp_pm and cmfb_pm on the extracted resonator.
-     - met on the extracted resonator: PM 58.4 to 62.0 deg, CM PM 66.7 to 76.0 deg at the three corners, 114 devices moved (signoff sim loopgain, 2026-12-20)
+     - met on the extracted resonator: PM 58.1 to 61.9 deg, CM PM 66.4 to 75.6 deg at the three corners, 8 merged devices moved (clean-clone CI of commit eb6ba5f, 2026-12-20); on the first Q-bank layout at tt the unmerged netlist (114 devices moved) and the merged one both gave 59.0 deg
    * - V5
      - The full-scale trim had no code to spare at two crossings: 122% needed at ff 1.62 V 0 C with high passives, 70.5% at ss 1.98 V 85 C with low passives.
      - loses margin
@@ -137,7 +137,7 @@ made the figure.
      - loses margin
      - Report the worst extracted f0 offset; a finer low-end step if its margin falls under 20 kHz.
      - resonator_f0 on the extracted resonator.
-     - met on the extracted resonator: f0 offsets -31.8 to +3.8 kHz at the three corners, so 68 kHz of margin at worst and no finer step needed (signoff sim resonator, 2026-12-20)
+     - met on the extracted resonator: f0 offsets -26.7 to +59.6 kHz at the three corners, so 40 kHz of margin at worst and no finer step needed (clean-clone CI of commit eb6ba5f, 2026-12-20). The trim lands on code 1 of 127 at ss_1v62_0c and runs out at the crossing ff 1.98 V 85 C with high passives (-687 kHz at code 0, make crossed), which is pending
    * - V7
      - DAC0 follows the flop in calibration too, so the comparator settles into 1,1,0,0, which reads as fs/4 toggling at every code.
      - blocks
@@ -149,13 +149,13 @@ made the figure.
      - loses margin
      - Rows read as the chip works: code from calibration, Q and f0 in conversion. The measured gap had the other sign: parked, B unloaded A and A's calibration threshold sat 3 to 5 codes below its conversion threshold, with Q of 92 to 132 at the chosen code. B is now quenched, not parked, while A is searched, and A is quenched while B is searched (pins quencha and quenchb).
      - resonator rows; the resonator bench prints both thresholds and Q in both modes.
-     - met on the extracted resonator: calibration thresholds 41, 51 and 37 against conversion thresholds 42, 53 and 39 at tt, ss and ff; Q in conversion at the calibration code 304, 197 and 138 (signoff sim resonator, 2026-12-20)
+     - met on the extracted resonator: calibration thresholds 43, 54 and 38 against conversion thresholds 44, 55 and 39 at tt, ss and ff; Q in conversion at the calibration code 157, 219 and 182 (clean-clone CI of commit eb6ba5f, 2026-12-20)
    * - V9
      - C2's bottom plates sat on the R2-C2 midpoint, where about 200 fF of extracted plate capacitance would add about 0.01 to 1/Q.
      - loses margin
      - C2 and its trim bits have their bottom plates on the virtual ground or the switch side, in the schematic and the layout.
      - Threshold codes of the extracted resonator at each corner.
-     - done; the extracted thresholds were 53, 63 and 51 at tt, ss and ff, because the drawn resonator added about 0.04 to 1/Q in all, more than C2's plates alone. With the damping resistor Rd removed they are 41, 51 and 37 (signoff sim resonator, 2026-12-20)
+     - done; the extracted thresholds were 53, 63 and 51 at tt, ss and ff with the damping resistor Rd, because the drawn resonator added about 0.04 to 1/Q in all, more than C2's plates alone. With Rd removed and the compact Q bank they are 43, 54 and 38 (clean-clone CI of commit eb6ba5f, 2026-12-20)
    * - V10
      - The d_cosim calibration would run 2.5 to 2.7 hours on the schematic, twice that with both signs of V_det.
      - loses margin

@@ -28,27 +28,28 @@ every block.
 ## Results
 
 The table is the specification table of `signoff run signoff/gorq.toml`, made by
-`bash .ci/run` in a clean clone of commit 2af0821 on 2026-12-20 with an empty HOME (49
-minutes on 8 cores, 192 CPU-minutes; the converts bench took 35 minutes of transient at
-each corner). Its verdict was SIGNOFF OPEN: everything that failed is on
-`signoff/pending`. signoff prints every row's status as met or missed "on the schematic",
-because the other cells of each bench are schematics; the last column says what the
-resonators were in that run. The model, the calibration logic and its flow are not built,
-so their rows are not measured. The last five rows are the project's own.
+`bash .ci/run` in a clean clone of commit eb6ba5f on 2026-12-20 with an empty HOME (37
+minutes on 8 cores, 127 CPU-minutes; the converts bench took 24 to 26 minutes of transient
+at each corner). Its verdict was SIGNOFF OPEN: everything
+that failed is on `signoff/pending`. signoff prints every row's status as met "on the
+schematic", because the other cells of each bench are schematics; the last column says what
+the resonators were in that run. Every bench that holds a resonator simulated both
+resonators from the drawn one's extraction. The model, the calibration logic and its flow
+are not built, so their rows are not measured. The last five rows are the project's own.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Resonators simulated as |
 |---|---|---|---|---|---|---|---|---|
-| Recovered -6 dBFS tone magnitude, transistors, typical corner | at least -1, at most 1 | -0.12473 | dB | tt_1v80_27c | -0.12473 | -0.12473 | met | schematic |
-| Recovered -6 dBFS tone magnitude, transistors, every corner | at least -1, at most 1 | -0.28692 | dB | ff_1v98_85c | -0.28692 | 0.21851 | met | schematic |
-| Supply power while converting, schematic | at most 20 | 16.434 | mW | tt_1v80_27c | 16.434 | 16.434 | met | schematic |
+| Recovered -6 dBFS tone magnitude, transistors, typical corner | at least -1, at most 1 | 0.053993 | dB | tt_1v80_27c | 0.053993 | 0.053993 | met | extracted |
+| Recovered -6 dBFS tone magnitude, transistors, every corner | at least -1, at most 1 | 0.21866 | dB | ss_1v62_0c | -0.10982 | 0.21866 | met | extracted |
+| Supply power while converting, schematic | at most 20 | 16.584 | mW | tt_1v80_27c | 16.584 | 16.584 | met | extracted |
 | Model minus transistors, recovered tone magnitude, same stimulus | at least -0.5, at most 0.5 |  | dB |  |  |  | not measured | (not built) |
-| Resonator Q after calibration, extracted | at least 100 | 138.15 |  | ff_1v98_85c | 138.15 | 304.38 | met | extracted |
+| Resonator Q after calibration, extracted | at least 100 | 156.61 |  | tt_1v80_27c | 156.61 | 218.8 | met | extracted |
 | Right-half-plane poles after calibration, extracted | at most 0 | 0 |  | tt_1v80_27c | 0 | 0 | met | extracted |
-| Centre frequency minus 20 MHz after trim, extracted | at least -100, at most 100 | -31.8 | kHz | ff_1v98_85c | -31.8 | 3.8 | met | extracted |
+| Centre frequency minus 20 MHz after trim, extracted | at least -100, at most 100 | 59.6 | kHz | ss_1v62_0c | -26.7 | 59.6 | met | extracted |
 | Share of mismatch samples in which a code gives Q of 100 or more with no right-half-plane pole | at least 0.95 | 1 |  | ss_1v62_0c, mean of 40 samples | 1 | 1 | met | extracted |
-| Opamp differential phase margin in its resonator network, Q bank off, extracted | at least 55 | 58.017 | deg | ff_1v98_85c | 58.017 | 61.684 | met | extracted |
-| Common-mode feedback loop phase margin in the resonator network, Q bank off, extracted | at least 55 | 66.056 | deg | ff_1v98_85c | 66.056 | 75.34 | met | extracted |
-| Bias start-up from a supply ramp, schematic | at most 2 | 0.60574 | us | ss_1v62_0c | 0.43028 | 0.60574 | met | extracted resonators, schematic bias |
+| Opamp differential phase margin in its resonator network, Q bank off, extracted | at least 55 | 58.148 | deg | ff_1v98_85c | 58.148 | 61.917 | met | extracted |
+| Common-mode feedback loop phase margin in the resonator network, Q bank off, extracted | at least 55 | 66.352 | deg | ff_1v98_85c | 66.352 | 75.587 | met | extracted |
+| Bias start-up from a supply ramp, schematic | at most 2 | 0.60574 | us | ss_1v62_0c | 0.43029 | 0.60574 | met | extracted resonators, schematic bias |
 | Peak SNDR in 200 kHz, model | at least 60 |  | dB |  |  |  | not measured | (not built) |
 | Dynamic range in 200 kHz, model, thermal noise estimated from .noise | at least 80 |  | dB |  |  |  | not measured | (not built) |
 | Dynamic range in 200 kHz, model (stretch) | at least 85 |  | dB |  |  |  | not measured (stretch) | (not built) |
@@ -58,20 +59,22 @@ so their rows are not measured. The last five rows are the project's own.
 | Routing and DRC violations of the calibration logic in the stock flow | at most 0 |  |  |  |  |  | not measured | (not built) |
 | Worst setup or hold slack at the slow library corner, 5% derate | at least 0 |  | ns |  |  |  | not measured | (not built) |
 | Worst setup or hold slack at the fast library corner, 5% derate | at least 0 |  | ns |  |  |  | not measured | (not built) |
-| Resonator outputs within 20 mV of the common mode after a supply ramp in calibration, extracted resonators | at most 2 | 0.5227 | us | ss_1v62_0c | 0.43182 | 0.5227 | met | extracted resonators, schematic bias |
-| Codes between the chosen full-scale trim code and the nearer end of its range, schematic | at least 2 | 8 | codes | ff_1v98_85c | 8 | 15 | met | schematic |
-| Comparator and SR latch decision for a 1 mV input, from the clock edge, schematic | at most 3 | 1.6516 | ns | ss_1v62_0c | 0.90008 | 1.6516 | met | schematic |
-| Largest change of 1/Q between adjacent Q codes up to the threshold, extracted | at most 0.0025 | 0.00308 |  | ss_1v62_0c | 0.00294 | 0.00308 | missed, pending | extracted |
-| 1/Q falls at every Q-code step up to the threshold (1) or not (0), extracted | at least 1 | 0 |  | tt_1v80_27c | 0 | 0 | missed, pending | extracted |
+| Resonator outputs within 20 mV of the common mode after a supply ramp in calibration, extracted resonators | at most 2 | 0.52266 | us | ss_1v62_0c | 0.43161 | 0.52266 | met | extracted resonators, schematic bias |
+| Codes between the chosen full-scale trim code and the nearer end of its range, schematic | at least 2 | 8 | codes | ff_1v98_85c | 8 | 15 | met | (none in the bench) |
+| Comparator and SR latch decision for a 1 mV input, from the clock edge, schematic | at most 3 | 1.6516 | ns | ss_1v62_0c | 0.90008 | 1.6516 | met | (none in the bench) |
+| Largest change of 1/Q between adjacent Q codes up to the threshold, extracted | at most 0.0025 | 0.00235 |  | ff_1v98_85c | 0.00221 | 0.00235 | met | extracted |
+| 1/Q falls at every Q-code step up to the threshold (1) or not (0), extracted | at least 1 | 1 |  | tt_1v80_27c | 1 | 1 | met | extracted |
 
 The same run gave SIGNOFF PASS for the drawn resonator alone (`signoff/gorq_resonator.toml`:
 zero DRC errors in KLayout and Magic, an LVS match, the trim reaching 21.8 MHz or more at
 code 0 and 18.0 MHz or less at code 127, and the planted layout fault caught by LVS), and
 SIGNOFF OPEN for the crossed corners (`signoff/gorq_crossed.toml`: the full-scale trim 7
-and 8 codes inside its range at the two crossings that once ran it out, and 1/Q not
-monotonic on the extracted resonator at the two low-supply crossings with low passives,
-which is pending). The
-planted start-up fault was caught by the bias start-up row.
+and 8 codes inside its range at the two crossings that once ran it out, 1/Q monotonic at
+ss 1.62 V 0 C with low passives, and not at ff 1.62 V 85 C with low passives, which is
+pending). The planted start-up fault was caught by the bias start-up row. At
+ff 1.98 V 85 C with high passives the capacitor trim runs out of range on the extracted
+resonator (`make crossed`, doc/design_notes.md); that crossing is a row of
+`signoff/gorq_crossed.toml` added after this run, and it is pending.
 
 The converts bench calibrates the transistor circuit as the start-up calibration will:
 it sets the full-scale trim from a DC run of DAC1 through a replica input path, trims the
