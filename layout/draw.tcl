@@ -199,6 +199,16 @@ proc inverter {inst xc input outputs} {
     attach lineX $input $xc
 }
 
+# A transmission gate's gates: the pfet's up to its line, the nfet's down to its own.
+proc gate_drops {xc pyg nyg pGate nGate} {
+    vrun m2 $xc $pyg [expr {[yline $pGate] + 0.2}]
+    via 2 $xc [yline $pGate]
+    attach lineX $pGate $xc
+    vrun m2 $xc [expr {[yline $nGate] - 0.2}] $nyg
+    via 2 $xc [yline $nGate]
+    attach lineX $nGate $xc
+}
+
 # PORTS
 # Labels go on last, in the subcircuit's port order.
 proc write_ports {portOrder} {

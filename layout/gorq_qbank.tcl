@@ -233,12 +233,7 @@ proc transmission_gate {inst xa side aEnd bNet nGate pGate} {
     vrun m2 $xb [expr {$pyb - 0.16}] [expr {$nyb + 0.16}]
     via 2 $xb [yline $bNet]
     attach lineX $bNet $xb
-    vrun m2 $xc $pyg [expr {[yline $pGate] + 0.2}]
-    via 2 $xc [yline $pGate]
-    attach lineX $pGate $xc
-    vrun m2 $xc [expr {[yline $nGate] - 0.2}] $nyg
-    via 2 $xc [yline $nGate]
-    attach lineX $nGate $xc
+    gate_drops $xc $pyg $nyg $pGate $nGate
 }
 
 # Always-on series nfet with its drain under the arm's end and the device to its left; the

@@ -223,12 +223,7 @@ proc transmission_gate {inst kind xc dir aNet bNet nGate pGate} {
         via 2 $x [yband $net]
         attach bandX $net $x
     }
-    vrun m2 $xc $pyg [expr {[yline $pGate] + 0.2}]
-    via 2 $xc [yline $pGate]
-    attach lineX $pGate $xc
-    vrun m2 $xc [expr {[yline $nGate] - 0.2}] $nyg
-    via 2 $xc [yline $nGate]
-    attach lineX $nGate $xc
+    gate_drops $xc $pyg $nyg $pGate $nGate
 }
 
 set xStrip [expr {[xcol 45] + 7.0}]
