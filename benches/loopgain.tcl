@@ -1,4 +1,4 @@
-source [file join [pwd] scripts loopbreak.tcl]
+source [file join [pwd] scripts loopgain.tcl]
 
 proc fail {message} {
     puts stderr "loopgain: $message"
@@ -10,185 +10,17 @@ foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR} {
 }
 set dir $env(SIGNOFF_DIR)
 
-# NETLIST WITH THE LOOP BROKEN
-# The opamp's output devices (and its Miller capacitors) are moved from outp and outn
-# onto probe nets opp and opn, in the resonator as it is simulated everywhere else, so
-# the probes see the real network, the CM sense resistors included, and no copy of it.
-# A drawn resonator arrives flat in the netlist, with the opamp's nets under its
-# instance name.
-set chan [open $env(SIGNOFF_NETLIST)]
-set text [read $chan]
-close $chan
-set inner {xp xn cmg pbias zp zn}
-set gates {}
-foreach net $inner { lappend gates $net xopamp_$net }
+# The loop is broken in the resonator as signoff hands it, and the deck runs with the Q
+# bank off and the trim at mid code.
+set broken [file join $dir broken.spice]
+set deck [file join $dir loopgain.sp]
 if {[catch {
-    set lines [loopbreak::lines $text]
-    lassign [loopbreak::cut $lines {outp opp outn opn} $gates $gates] lines changed moved
-    set lines [loopbreak::lift $lines $changed {opp opn} gorq_resonator]
+    set moved [loopgain::break_netlist $env(SIGNOFF_NETLIST) $broken]
+    loopgain::write_deck $deck $env(SIGNOFF_HEADER) $broken
+    set figures [loopgain::run $deck [file join $dir loopgain.log]]
 } message]} {
     fail $message
 }
-
-# A break that missed a device kind would leave part of the loop closed and still print a
-# margin, so each probe net must carry the output device, sink and pull-up and a Miller
-# capacitor.
-foreach probe {opp opn} {
-    set fets [llength [lsearch -all -regexp $lines "^\\S+\\s(\\S+\\s)*$probe\\s.*fet"]]
-    set caps [llength [lsearch -all -regexp $lines "^\\S+\\s(\\S+\\s)*$probe\\s.*cap_mim"]]
-    if {$fets < 3 || $caps < 1} { fail "the break left $fets transistors and $caps capacitors on $probe" }
-}
-set broken [file join $dir broken.spice]
-set chan [open $broken w]
-puts $chan [join $lines \n]
-close $chan
-
-# DECK
-set deck [file join $dir loopgain.sp]
-set chan [open $deck w]
-puts $chan "gorq opamp loop gain in its resonator, differential and common mode
-.include $env(SIGNOFF_HEADER)
-.include $broken
-
-* SUPPLY AND BIAS
-vdd vdd 0 {vdd}
-vss vss 0 0
-xbias vdd vss ibias vcm gorq_bias
-
-* INPUT
-* 50 Ohm sources at vdd/2, as in the modulator's input
-vsp sp 0 {vdd/2}
-vsn sn 0 {vdd/2}
-rsp sp inp 50
-rsn sn inn 50
-
-* RESONATOR UNDER TEST
-* Q bank off (code 0), trim at mid code, not parked, no quench. The probes sit between
-* the output devices (opp, opn) and the network (outp, outn).
-xa vdd vss inp inn vgp vgn outp outn vss vss vss vss vss vss vdd vss vss vss vss vss vss
-+ vss vss vcm ibias opp opn gorq_resonator
-vprobep outp opp dc 0 ac 0
-vproben outn opn dc 0 ac 0
-iprobep 0 outp dc 0 ac 0
-iproben 0 outn dc 0 ac 0
-
-* NEXT STAGE
-* Resonator B's input leg and the sum resistors, 8 kOhm a side to the summing node
-xb vdd vss outp outn vgbp vgbn obp obn vss vss vss vss vss vss vdd vss vss vss vss vss vss
-+ vss vss vcm ibias obp obn gorq_resonator
-"
-foreach {from to} {outp sump outn sumn obp sumn obn sump} {
-    set node $from
-    for {set i 1} {$i <= 4} {incr i} {
-        set next [expr {$i == 4 ? $to : "${from}_s$i"}]
-        puts $chan "xs${from}$i $node $next vss sky130_fd_pr__res_high_po w=2.85 l=16.3"
-        set node $next
-    }
-}
-puts $chan {csump sump vss 50f
-csumn sumn vss 50f
-
-.control
-set num_threads=1
-save opp opn outp outn vgp vgn vcm vprobep#branch vproben#branch vdd#branch
-
-* OPERATING POINT
-op
-let outcm = (v(outp) + v(outn)) / 2
-let offset = abs(outcm - v(vcm))
-let supply_ma = -1000 * i(vdd)
-echo supply_ma = $&supply_ma
-echo out_cm_v = $&outcm
-if offset > 0.1
-  echo loopgain: output common mode is off vcm, operating point failed
-  quit 1
-end
-
-* DIFFERENTIAL, VOLTAGE THEN CURRENT INJECTION
-alter @vprobep[acmag]=1
-alter @vproben[acmag]=1
-alter @vproben[acphase]=180
-ac dec 50 1k 10g
-let tv = -(v(opp) - v(opn)) / (v(outp) - v(outn))
-let beta = (v(vgn) - v(vgp)) / (v(outp) - v(outn))
-alter @vprobep[acmag]=0
-alter @vproben[acmag]=0
-alter @iprobep[acmag]=1
-alter @iproben[acmag]=1
-alter @iproben[acphase]=180
-ac dec 50 1k 10g
-let iamp = -(i(vprobep) - i(vproben))
-let ti = -iamp / (iamp + 2)
-let t = (ac1.tv * ti - 1) / (ac1.tv + ti + 2)
-let tdb = db(t)
-let tph = 180 / pi * ph(t)
-meas ac fc when tdb=0 cross=last
-meas ac phase_fc find tph when tdb=0 cross=last
-let pm = 180 + phase_fc - 360 * (phase_fc gt 0)
-let loop_dc_db = tdb[0]
-let crossover_mhz = fc / 1e6
-echo loop_dc_db = $&loop_dc_db
-echo crossover_mhz = $&crossover_mhz
-echo pm_deg = $&pm
-
-* Loaded open-loop gain is the loop gain over the network's own feedback factor.
-let gain_db = db(-t / ac1.beta)
-let dc_gain_db = gain_db[0]
-let corner_db = dc_gain_db - 3
-meas ac f3db when gain_db=corner_db
-let gbw_mhz = f3db * 10^(dc_gain_db / 20) / 1e6
-echo dc_gain_db = $&dc_gain_db
-echo gbw_mhz = $&gbw_mhz
-let gain = -t / ac1.beta
-let gain_phase = 180 / pi * cph(gain)
-meas ac gain_20mhz_db find gain_db at=20e6
-meas ac phase_20mhz_deg find gain_phase at=20e6
-
-* COMMON MODE, VOLTAGE THEN CURRENT INJECTION
-alter @iprobep[acmag]=0
-alter @iproben[acmag]=0
-alter @vprobep[acmag]=1
-alter @vproben[acmag]=1
-alter @vproben[acphase]=0
-ac dec 50 1k 10g
-let tv = -(v(opp) + v(opn)) / (v(outp) + v(outn))
-alter @vprobep[acmag]=0
-alter @vproben[acmag]=0
-alter @iprobep[acmag]=1
-alter @iproben[acmag]=1
-alter @iproben[acphase]=0
-ac dec 50 1k 10g
-let iamp = -(i(vprobep) + i(vproben))
-let ti = -iamp / (iamp + 2)
-let t = (ac3.tv * ti - 1) / (ac3.tv + ti + 2)
-let tdb = db(t)
-let tph = 180 / pi * ph(t)
-meas ac cm_fc when tdb=0 cross=last
-meas ac cm_phase_fc find tph when tdb=0 cross=last
-let cm_pm = 180 + cm_phase_fc - 360 * (cm_phase_fc gt 0)
-let cm_loop_dc_db = tdb[0]
-echo cm_loop_dc_db = $&cm_loop_dc_db
-let cm_crossover_mhz = cm_fc / 1e6
-echo cm_crossover_mhz = $&cm_crossover_mhz
-echo cm_pm_deg = $&cm_pm
-.endc
-.end}
-close $chan
-
-# RUN
-set status [catch {exec ngspice -b $deck 2>@1} output]
-set log [open [file join $dir loopgain.log] w]
-puts $log $output
-close $log
-set figures 0
-foreach line [split $output \n] {
-    if {[regexp {^(\w+) = (\S+)$} [string trim $line] -> name value] && [string is double -strict $value]} {
-        puts "$name = $value"
-        incr figures
-    }
-    if {[regexp {^(Error|.*Timestep too small|loopgain:)} $line]} {
-        fail "ngspice: $line"
-    }
-}
+dict for {name value} $figures { puts "$name = $value" }
 puts "devices_moved = $moved"
-if {$status || $figures < 10} { fail "ngspice run failed, see [file join $dir loopgain.log]" }
+if {[dict size $figures] < 10} { fail "ngspice run gave [dict size $figures] figures, see [file join $dir loopgain.log]" }

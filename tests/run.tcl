@@ -187,5 +187,195 @@ check merge.continued [catch {merge::text "X0 a g s vss sky130_fd_pr__nfet_01v8 
 check merge.multiplied [catch {merge::text "X0 a g s vss sky130_fd_pr__nfet_01v8 ad=1 pd=1 as=1 ps=1 w=1 l=1 m=2"}] "a multiplied device was accepted"
 check merge.unreadable [catch {merge::text "X0 a g s vss sky130_fd_pr__nfet_01v8 ad=1x pd=1 as=1 ps=1 w=1 l=1\nX1 a g s vss sky130_fd_pr__nfet_01v8 ad=1 pd=1 as=1 ps=1 w=1 l=1"}] "an unreadable area was accepted"
 
+
+# MODEL PARAMETERS
+source scripts/params.tcl
+set pi [expr {acos(-1)}]
+
+# ngspice tables
+if {[catch {params::read_wrdata tests/cases/wrdata.txt 2} table]} {
+    check params.table 0 $table
+} else {
+    lassign $table scale columns
+    check params.table [expr {$scale eq {0.000000e+00 1.000000e-09 2.000000e-09}
+        && [lindex $columns 0 2] == 0.92 && [lindex $columns 1 1] == 2e-3}] "read $table"
+}
+check params.table_garbled [catch {params::read_wrdata tests/cases/wrdata_garbled.txt 2}] "a garbled value was accepted"
+check params.table_short [catch {params::read_wrdata tests/cases/wrdata_short.txt 2}] "a short row was accepted"
+check params.table_missing [catch {params::read_wrdata tests/cases/no_such_wrdata.txt 2}] "a missing table was accepted"
+
+# tone of known amplitude and phase, 32 samples a period
+set times {}
+set values {}
+for {set k 0} {$k < 96} {incr k} {
+    set time [expr {$k / (32 * 20e6)}]
+    lappend times $time
+    lappend values [expr {0.37 * cos(2 * $pi * 20e6 * $time + 0.4)}]
+}
+set periods [params::period_amplitudes $times $values 20e6 32]
+lassign [lindex $periods 1] centre real imaginary
+check params.tone_amplitude [near [expr {hypot($real, $imaginary)}] 0.37 1e-9] "got [expr {hypot($real, $imaginary)}]"
+check params.tone_phase [near [expr {atan2($imaginary, $real)}] 0.4 1e-9] "got [expr {atan2($imaginary, $real)}] rad"
+check params.tone_periods [expr {[llength $periods] == 3}] "[llength $periods] periods"
+
+# settling fit: periods approaching 0.3 at 0.5 rad from 0.1 with tau of 4 periods
+set periods {}
+for {set p 1} {$p < 8} {incr p} {
+    set time [expr {($p + 0.5) * 50e-9}]
+    set decay [expr {exp(-$time / 200e-9)}]
+    lappend periods [list $time [expr {0.3 * cos(0.5) - 0.2 * $decay}] [expr {0.3 * sin(0.5) + 0.05 * $decay}]]
+}
+check params.settled [near [params::settled_amplitude $periods 0.0 200e-9] 0.3 1e-9] "got [params::settled_amplitude $periods 0.0 200e-9]"
+check params.settled_short [catch {params::settled_amplitude [lrange $periods 0 1] 0.0 200e-9}] "two periods were fitted"
+
+# level gains of a linear resonator of gain 5 whose envelope settles with tau after each step
+set frequency 20e6
+set tau 150e-9
+set starts {0.0 400e-9 800e-9 1200e-9}
+set steps {0.01 0.06 0.12}
+set times {}
+set out {}
+set in {}
+for {set k 0} {$k < 32 * 24} {incr k} {
+    set time [expr {$k / (32 * $frequency)}]
+    set index [lsearch -sorted -real -bisect [lrange $starts 0 end-1] $time]
+    set start [lindex $starts $index]
+    set step [lindex $steps $index]
+    set from [expr {$index == 0 ? 0.0 : 5.0 * [lindex $steps [expr {$index - 1}]]}]
+    set envelope [expr {5.0 * $step + ($from - 5.0 * $step) * exp(-($time - $start) / $tau)}]
+    lappend times $time
+    lappend in [expr {$step * cos(2 * $pi * $frequency * $time)}]
+    lappend out [expr {$envelope * cos(2 * $pi * $frequency * $time)}]
+}
+set gains [params::level_gains $times $out $in $frequency 32 $starts $tau]
+set worst 0.0
+foreach level $gains { set worst [expr {max($worst, abs([lindex $level 1] - 5.0))}] }
+check params.level_gains [expr {[llength $gains] == 3 && $worst < 0.05}] "gains $gains"
+check params.level_amplitude [near [lindex $gains 2 0] 0.6 0.01] "top level [lindex $gains 2 0], expected 0.6"
+
+# compression of a pure cubic: a3 = -0.1, 1 dB down at 1.204 V
+proc cubic_levels {a3 amplitudes} {
+    lmap x $amplitudes { list $x [expr {5.0 * (1.0 + 0.75 * $a3 * $x * $x)}] }
+}
+lassign [params::compression [cubic_levels -0.1 {0.05 0.3 0.6 0.9 1.2 1.5}]] a3 swing
+check params.a3 [near $a3 -0.1 0.002] "got a3 $a3, expected -0.1"
+check params.swing [near $swing 1.204 0.02] "got swing $swing V, expected 1.204"
+check params.expansion_fails [catch {params::compression [cubic_levels 0.1 {0.05 0.3 0.6 0.9}]}] "an expanding path gave a swing"
+check params.compression_short [catch {params::compression [cubic_levels -0.1 {0.05 0.3}]}] "two levels were accepted"
+check params.compression_garbled [catch {params::compression {{0.05 5.0} {0.3 x} {0.6 4.9}}}] "a garbled level was accepted"
+
+# threshold: the lowest oscillating code, whatever the order of the rows
+set rows {{3 -80 2e7} {1 300 2e7} {2 -900 2e7} {0 150 2e7} {4 -50 2e7}}
+check params.threshold [expr {[params::threshold $rows] == 2}] "got [params::threshold $rows]"
+check params.threshold_reversed [expr {[params::threshold [lreverse $rows]] == 2}] "got [params::threshold [lreverse $rows]]"
+check params.threshold_none [catch {params::threshold {{0 150 2e7} {1 300 2e7}}}] "a table without oscillation gave a threshold"
+
+# delays: clock edges every 12.5 ns, outputs 0.5 ns after rising and 0.4 ns after falling ones
+set times {}
+set clock {}
+set output {}
+for {set k 0} {$k < 5000} {incr k} {
+    set time [expr {$k * 10e-12}]
+    set phase [expr {fmod($time - 1e-9, 12.5e-9)}]
+    lappend times $time
+    lappend clock [expr {$time > 1e-9 && $phase < 6.25e-9 ? 1.8 : 0.0}]
+    set cycle [expr {int(floor(($time - 1e-9) / 12.5e-9))}]
+    set since [expr {$time - 1e-9 - $cycle * 12.5e-9}]
+    set state [expr {$cycle % 2}]
+    set delay [expr {$state ? 0.5e-9 : 0.4e-9}]
+    if {$since < $delay} { set state [expr {1 - $state}] }
+    lappend output [expr {$cycle < 0 ? 0.0 : 1.8 * $state}]
+}
+set delays [params::delays [params::crossings $times $clock 0.9] [params::crossings $times $output 0.9]]
+lassign [params::mean_delay $delays] mean rising falling
+check params.delay_mean [near $mean 0.45e-9 0.011e-9] "got $mean s"
+check params.delay_rising [near $rising 0.5e-9 0.011e-9] "got $rising s"
+check params.delay_falling [near $falling 0.4e-9 0.011e-9] "got $falling s"
+check params.delay_few [catch {params::mean_delay [lrange $delays 0 1]}] "one edge each was accepted"
+
+# fs/4 content of the 1,1,0,0 NRZ pattern of +-67 uA, ideal and with 1 ns ramps
+proc square {times current ramp} {
+    lmap time $times {
+        set phase [expr {fmod($time, 50e-9)}]
+        set level [expr {$phase < 25e-9 ? 1.0 : -1.0}]
+        if {$ramp > 0} {
+            foreach edge {0.0 25e-9 50e-9} sign {1 -1 1} {
+                if {abs($phase - $edge) < $ramp / 2} {
+                    set level [expr {$sign * 2.0 * ($phase - $edge) / $ramp}]
+                }
+            }
+        }
+        expr {$current * $level}
+    }
+}
+set times {}
+for {set k 0} {$k <= 10000} {incr k} { lappend times [expr {3e-9 + $k * 10e-12}] }
+set ideal [params::fs4_ratio $times [square $times 67e-6 0] 80e6 67e-6]
+check params.fs4_ideal [near $ideal 1.0 1e-3] "got $ideal"
+set ramped [params::fs4_ratio $times [square $times 67e-6 1e-9] 80e6 67e-6]
+set expected [expr {sin($pi * 20e6 * 1e-9) / ($pi * 20e6 * 1e-9)}]
+check params.fs4_ramped [near $ramped $expected 1e-3] "got $ramped, expected $expected"
+check params.fs4_current [near [params::fs4_ratio $times [square $times 67e-6 0] 80e6 134e-6] 0.5 1e-3] "a doubled current was not seen"
+check params.fs4_short [catch {params::fs4_ratio [lrange $times 0 100] [lrange [square $times 67e-6 0] 0 100] 80e6 67e-6}] "a record shorter than a period was accepted"
+
+# noise groups of a flat resonator, and the generators of a noise plot summed by group
+set chan [open tests/cases/noise_resonator.spice]
+set text [read $chan]
+close $chan
+set groups [params::resonator_groups $text]
+set expected {x1 opamp x2 network x3 input x4 network x5 input x6 input x7 network x8 network x9 other
+    xopamp opamp xqbank network xinp input}
+set wrong {}
+dict for {device group} $expected {
+    if {![dict exists $groups $device] || [dict get $groups $device] ne $group} { lappend wrong $device }
+}
+check params.groups [expr {$wrong eq {}}] "wrong groups for $wrong: $groups"
+check params.groups_missing [catch {params::resonator_groups ".subckt gorq_opamp a b\n.ends"}] "a netlist without the resonator was accepted"
+if {[catch {params::noise_by_group [params::read_raw_point tests/cases/noise.raw] xa $groups} sums]} {
+    check params.noise_groups 0 $sums
+} else {
+    check params.noise_groups [expr {[near [dict get $sums opamp] 5e-9 1e-15] && [near [dict get $sums input] 4e-9 1e-15]
+        && [near [dict get $sums network] [expr {hypot(3e-9, 12e-9)}] 1e-15] && [near [dict get $sums other] 2e-9 1e-15]}] "got $sums"
+}
+check params.noise_truncated [catch {params::read_raw_point tests/cases/noise_truncated.raw}] "a truncated noise file was accepted"
+set vectors [params::read_raw_point tests/cases/noise.raw]
+dict set vectors onoise_spectrum 2.8e-8
+check params.noise_sum [catch {params::noise_by_group $vectors xa $groups}] "generators that do not add up to the total were accepted"
+dict set vectors onoise_spectrum 1.407e-8
+dict set vectors onoise_r.xa.x99.x0.rbody_thermal 1e-9
+check params.noise_unknown [catch {params::noise_by_group $vectors xa $groups}] "a generator of an unknown device was accepted"
+
+# ports by name
+set ports [params::ports "* cell\n.subckt cell a b\n+ c\nr1 a b 1k\n.ends" cell]
+check params.ports [expr {$ports eq {a b c}}] "got $ports"
+check params.instance [expr {[params::instance x1 cell $ports {c n3 a n1 b n2}] eq "x1 n1 n2 n3 cell"}] "wrong order"
+check params.instance_missing [catch {params::instance x1 cell $ports {a n1 b n2}}] "a missing connection was accepted"
+check params.ports_missing [catch {params::ports ".subckt other a\n.ends" cell}] "a missing subcircuit was accepted"
+
+# parameter file: every key, a number each, and full calibration tables
+set values [dict create]
+foreach key $params::keys { dict set values $key 1.5 }
+set table {}
+for {set code 0} {$code < 64} {incr code} { lappend table [list $code [expr {100.0 - 3 * $code}] 2e7] }
+foreach name $params::tables { dict set values $name $table }
+set path [file join [pwd] build params_test.txt]
+file mkdir build
+if {[catch {params::write_file $path $values {case}} message]} {
+    check params.file 0 $message
+} else {
+    set chan [open $path]
+    set lines [split [string trim [read $chan]] \n]
+    close $chan
+    check params.file [expr {[llength [lsearch -all -regexp $lines {^res_cal_a\s+\d+\s}]] == 64
+        && [lsearch -regexp $lines {^noise_total_v_rthz\s+1.5$}] >= 0 && [lindex $lines 0] eq "# case"}] "wrote [lrange $lines 0 5]"
+}
+set broken [dict remove $values swing_v]
+check params.file_missing [catch {params::write_file $path $broken {}}] "a missing key was accepted"
+set broken [dict replace $values swing_v nan]
+check params.file_garbled [catch {params::write_file $path $broken {}}] "a value that is not a number was accepted"
+set broken [dict replace $values res_cal_b [lrange $table 1 end]]
+check params.file_short_table [catch {params::write_file $path $broken {}}] "a table of 63 codes was accepted"
+file delete $path
+
 puts "$passed passed, $failed failed"
 exit [expr {$unlisted > 0}]
