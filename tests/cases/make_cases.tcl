@@ -43,3 +43,102 @@ write_case truncated.bits [lrange [bandpass_bits 400 0.5 30.0] 0 299] 400
 set garbled [bandpass_bits 400 0.5 30.0]
 lset garbled 211 "1x"
 write_case garbled.bits $garbled
+
+# MODEL PARAMETERS AT TT
+# Typed from the recorded runs and the architecture's budgets, for work on the model before
+# the block runs write the real file. Each table follows a straight line in the code through
+# the recorded points: 1/Q falls by 2.2e-3 a code (the largest step is 2.33e-3 at code 31)
+# and f0 by 22 kHz a code (about 23 kHz in the crossed-corner notes).
+proc resonator_lines {key threshold f0_at code_hz inverse_q_shift} {
+    set lines {}
+    for {set c 0} {$c < 64} {incr c} {
+        set inverse_q [expr {($threshold - $c - 0.3) * 2.2e-3 + $inverse_q_shift}]
+        lappend lines [format "%s %d %.6g %.9g" $key $c [expr {1.0 / $inverse_q}] \
+            [expr {$f0_at + ($code_hz - $c) * 22e3}]]
+    }
+    return $lines
+}
+
+proc params_tt {} {
+    set noise_network [expr {hypot(32.6e-9, 7.6e-9)}]
+    set total [expr {sqrt(11.5e-9**2 + $noise_network**2 + 20e-9**2 + 9e-9**2)}]
+    set lines [list \
+        "# Hand-typed tt parameters for developing the model. The block runs write the real file." \
+        "" \
+        "fs_hz 80e6" \
+        "vdd_v 1.8" \
+        "# 2.000 kOhm at tt in ngspice (design notes, unit widths)" \
+        "r_unit_ohm 2000" \
+        "# not recorded at tt; the model does not use it" \
+        "trim_code 64" \
+        "# 15 codes from the nearer end, the largest margin of the README run" \
+        "full_scale_code 15" \
+        "# extracted thresholds 43, 54 and 38 at tt, ss and ff (design notes, Q-bank steps)" \
+        "threshold_a 43" \
+        "code_a 41" \
+        "# B is not recorded at tt; at ss it sat 1 to 6 codes below A (records, both resonators)" \
+        "threshold_b 41" \
+        "code_b 39" \
+        "" \
+        "# A in calibration, trimmed so that A in conversion sits 3.8 kHz above 20 MHz" \
+        "# (design notes, converts on the extracted resonators), 12 kHz above that in" \
+        "# calibration (review V8 gives 9 to 15 kHz between the modes)" \
+    ]
+    lappend lines {*}[resonator_lines res_cal_a 43 20.0158e6 41 0.0]
+    lappend lines "" \
+        "# B about 100 kHz above A (records: 20.086 MHz against A's 19.983 MHz at tt)"
+    lappend lines {*}[resonator_lines res_cal_b 41 20.105e6 39 0.0]
+    # Conversion: A's Q is 156.61 at code_a at tt after calibration (README run), and
+    # its f0 12 kHz below calibration; B gets the same shift.
+    set shift [expr {1.0 / 156.61 - (43 - 41 - 0.3) * 2.2e-3}]
+    lappend lines "" "# A and B in conversion, 1/Q raised to give A's Q of 156.61 at tt (README run)"
+    lappend lines {*}[lrange [resonator_lines res_conv_a 43 20.0038e6 41 $shift] 40 42]
+    lappend lines {*}[lrange [resonator_lines res_conv_b 41 20.093e6 39 $shift] 38 40]
+    lappend lines "" \
+        "# loop gain over the feedback factor, 39 to 42 dB (design notes, gain figure)" \
+        "opamp_gain_db 41" \
+        "# 31 dB at -90 degrees at 20 MHz (design notes, opamp damping); budget 700 MHz" \
+        "opamp_gbw_hz 7.1e8" \
+        "# not measured: half the cubic that alone would compress a 0.5 V swing by 1 dB" \
+        "res_a3_per_v2 -0.29" \
+        "# 0.25 V a side at 1.62 V (budget)" \
+        "swing_v 0.5" \
+        "# between the 0.90 ns at ff and 1.65 ns at ss of the README run" \
+        "cmp_delay_s 1.2e-9" \
+        "# under the 0.61 ns of dfxtp_1 at the slow corner (review)" \
+        "flop_clk_q_s 0.4e-9" \
+        "# 0.25 V / sinc(1/4) over Rin with the switch's 6% (design notes, full scale)" \
+        "dac1_current_a 65.5e-6" \
+        "# no measured pulse yet" \
+        "dac1_fs4_ratio 1.0" \
+        "# flop plus about 0.25 ns of DAC switching, under the 1.1 Ts loop-delay budget" \
+        "dac1_delay_s 0.65e-9" \
+        "# units of 0.58 uA at tt (DAC schematic): 3 for DAC0, 12 for V_det, 68 and 91 for the kicks" \
+        "dac0_current_a 1.74e-6" \
+        "vdet_current_a 6.96e-6" \
+        "kick_a_current_a 39.4e-6" \
+        "kick_b_current_a 52.8e-6" \
+        "" \
+        "# noise budget of the architecture, input-referred at 20 MHz" \
+        "noise_input_v_rthz 11.5e-9" \
+        [format "noise_network_v_rthz %.4g" $noise_network] \
+        "noise_opamp_v_rthz 20e-9" \
+        "noise_dac_v_rthz 9e-9" \
+        [format "noise_total_v_rthz %.4g" $total]
+    return $lines
+}
+
+proc write_lines {name lines} {
+    set chan [open [file join tests cases $name] w]
+    foreach line $lines { puts $chan $line }
+    close $chan
+}
+
+set tt [params_tt]
+write_lines params_tt.txt $tt
+
+# BROKEN PARAMETER FILES
+write_lines params_missing_key.txt [lsearch -all -inline -not -regexp $tt {^swing_v }]
+write_lines params_unknown_key.txt [linsert $tt 3 "swing_p_v 0.25"]
+write_lines params_garbled_value.txt [lreplace $tt [lsearch -regexp $tt {^swing_v }] [lsearch -regexp $tt {^swing_v }] "swing_v 0.5V"]
+write_lines params_short_table.txt [lsearch -all -inline -not -regexp $tt {^res_cal_b 17 }]

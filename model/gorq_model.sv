@@ -1,0 +1,229 @@
+// Timed real-number model of the gorq modulator core between its pins.
+`timescale 1ns / 1fs
+
+module gorq_model
+  import gorq_model_pkg::*;
+(
+  input  real        vin,       // differential input at the pins, V
+  input  logic       clk,
+  input  logic       cal,
+  input  logic       vdet,
+  input  logic       quencha,
+  input  logic       quenchb,
+  input  logic       kicka,
+  input  logic       kickb,
+  input  logic [5:0] qa,
+  input  logic [5:0] qb,
+  output logic       out,
+  output real        out_a,     // A's output as the sum and B see it, differential
+  output real        out_b,
+  output real        sum        // comparator input at the last clock edge
+);
+
+  // SIGNS
+  // out = 1 pulls DAC1 current out of A's vgp side. DAC0 drives eldp into sump;
+  // vdet = 1 raises sump.
+  localparam real DAC0_SIGN = -1.0;
+  localparam real VDET_SIGN = 1.0;
+
+  // CONFIGURATION
+  params_t         p;
+  network_t        network_a;
+  network_t        network_b;
+  real             level;            // output limit, V differential
+  real             r_leg_a;
+  real             r_leg_b;
+  real             r_sum_a;
+  real             r_sum_b;
+  real             r_thevenin;
+  real             offset_v;         // comparator and opamp offsets at the sum
+  real             step_ns;
+  real             cmp_delay_ns;
+  real             clk_q_ns;
+  real             dac_after_out_ns;
+  real             noise_sigma_v;
+  longint unsigned noise_state;
+  bit              ready = 0;
+
+  // STATE
+  resonator_t      res_a;
+  resonator_t      res_b;
+  real             t_last = 0.0;     // ns
+  real             held_vin = 0.0;
+  real             held_noise = 0.0;
+  logic            held_cal = 0;
+  logic            held_quencha = 0;
+  logic            held_quenchb = 0;
+  logic            held_kicka = 0;
+  logic            held_kickb = 0;
+  logic            dac_bit = 0;      // out as DAC1 and DAC0 switch it
+  logic            latch = 0;        // SR latch after the StrongARM
+  logic            tick = 0;
+
+  // SETUP
+  initial begin
+    string path;
+    int    seed = 1;
+
+    if (!$value$plusargs("params=%s", path)) $fatal(1, "gorq_model: +params=FILE is required");
+    void'($value$plusargs("seed=%d", seed));
+    offset_v = 0.0;
+    void'($value$plusargs("offset_v=%f", offset_v));
+    p = read_params(path);
+
+    r_leg_a = input_leg_ohm(p);
+    r_leg_b = r_leg_a + p.r_unit_ohm;      // B's leg has one more unit in series
+    r_sum_a = 3.0 * p.r_unit_ohm;
+    r_sum_b = 4.0 * p.r_unit_ohm;
+    r_thevenin = 1.0 / (1.0 / r_sum_a + 1.0 / r_sum_b);
+    level = limit_level(p.swing_v);
+
+    network_a.r_unit = p.r_unit_ohm;
+    network_a.r_leg = r_leg_a;
+    network_a.gain = $pow(10.0, p.opamp_gain_db / 20.0);
+    network_a.w_unity = 2.0 * PI * p.opamp_gbw_hz;
+    network_b = network_a;
+    network_b.r_leg = r_leg_b;
+    res_a = '{default: 0.0};
+    res_b = '{default: 0.0};
+    res_a.tau = network_tau(network_a, p.res_cal_a[0].q, p.res_cal_a[0].f0_hz);
+    res_b.tau = network_tau(network_b, p.res_cal_b[0].q, p.res_cal_b[0].f0_hz);
+    res_a.smoothing = 8.0 / p.fs_hz;
+    res_b.smoothing = 8.0 / p.fs_hz;
+    set_poles();
+
+    step_ns = 1.0e9 / p.fs_hz / SUBSTEPS;
+    cmp_delay_ns = p.cmp_delay_s * 1.0e9;
+    clk_q_ns = p.flop_clk_q_s * 1.0e9;
+    dac_after_out_ns = (p.dac1_delay_s - p.flop_clk_q_s) * 1.0e9;
+
+    // Thermal noise is an estimate from .noise (ngspice has no periodic noise analysis):
+    // the density at 20 MHz is taken as white over the model's own bandwidth. Each
+    // sample is held for one step, so its variance is e^2 / (2 h), raised by the hold's
+    // sinc at fs/4 to give e at the band.
+    noise_sigma_v = p.noise_total_v_rthz * $sqrt(0.5 / (step_ns * 1.0e-9))
+                    / sinc(0.25 * p.fs_hz * step_ns * 1.0e-9);
+    noise_state = 64'h9E3779B97F4A7C15 ^ longint'(seed);
+    for (int i = 0; i < 8; i++) noise_state = next_random(noise_state);
+    ready = 1;
+  end
+
+  function automatic real sinc(real x);
+    return $sin(PI * x) / (PI * x);
+  endfunction
+
+  // POLES
+  // Calibration reads res_cal_*, conversion res_conv_*; Q_open is code 0 of the
+  // calibration table, with the bank off.
+  function automatic void set_poles();
+    pole_t pole_a;
+    pole_t pole_b;
+    if (held_cal) begin
+      pole_a = p.res_cal_a[qa];
+      pole_b = p.res_cal_b[qb];
+    end else begin
+      pole_a = conversion_pole(p.res_conv_a, p.res_cal_a, qa);
+      pole_b = conversion_pole(p.res_conv_b, p.res_cal_b, qb);
+    end
+    res_a = set_pole(res_a, network_a, pole_a.q, pole_a.f0_hz, p.res_cal_a[0].q, p.fs_hz / 4.0);
+    res_b = set_pole(res_b, network_b, pole_b.q, pole_b.f0_hz, p.res_cal_b[0].q, p.fs_hz / 4.0);
+  endfunction
+
+  // OUTPUTS AS THE LOOP SEES THEM
+  // A carries its whole path's third-order term, held where the cubic turns over, then
+  // both outputs stop at the limit.
+  function automatic real seen_a(real x);
+    real turn;
+    if (p.res_a3_per_v2 < 0.0) begin
+      turn = $sqrt(-1.0 / (3.0 * p.res_a3_per_v2));
+      if (x > turn) x = turn;
+      if (x < -turn) x = -turn;
+    end
+    return clip(x + p.res_a3_per_v2 * x * x * x);
+  endfunction
+
+  function automatic real clip(real x);
+    if (x > level) return level;
+    if (x < -level) return -level;
+    return x;
+  endfunction
+
+  // SOLVER
+  // Every input of the resonators is held between events, so each step is exact for
+  // its own resonator. B is driven by A's output averaged over the same step.
+  function automatic void settle();
+    real h = ($realtime - t_last) * 1.0e-9;
+    real sign = dac_bit ? 1.0 : -1.0;
+    real u_a;
+    real u_b;
+
+    if (h <= 0.0) return;
+    u_a = ((held_cal ? 0.0 : held_vin) + held_noise) / (2.0 * r_leg_a);
+    if (!held_cal) u_a = u_a - sign * p.dac1_current_a * p.dac1_fs4_ratio;
+    if (held_kicka) u_a = u_a + p.kick_a_current_a;
+    if (held_quencha) res_a = quench(res_a, h);
+    else res_a = advance(res_a, h, u_a, level);
+
+    u_b = seen_a(res_a.average) / (2.0 * r_leg_b);
+    if (held_kickb) u_b = u_b + p.kick_b_current_a;
+    if (held_quenchb) res_b = quench(res_b, h);
+    else res_b = advance(res_b, h, u_b, level);
+
+    out_a = seen_a(res_a.x1);
+    out_b = clip(res_b.x1);
+    t_last = $realtime;
+  endfunction
+
+  always @(tick) begin
+    settle();
+    noise_state = next_random(noise_state);
+    held_noise = uniform(noise_state);
+    noise_state = next_random(noise_state);
+    held_noise = noise_sigma_v * $sqrt(-2.0 * $ln(held_noise)) * $cos(2.0 * PI * uniform(noise_state));
+  end
+
+  always @(vin, cal, quencha, quenchb, kicka, kickb, qa, qb, dac_bit) begin
+    if (ready) begin
+      settle();
+      held_vin = vin;
+      held_quencha = quencha;
+      held_quenchb = quenchb;
+      held_kicka = kicka;
+      held_kickb = kickb;
+      held_cal = cal;
+      set_poles();
+    end
+  end
+
+  initial begin
+    wait (ready);
+    forever begin
+      #(step_ns);
+      tick = ~tick;
+    end
+  end
+
+  // SUMMING NODE AND COMPARATOR
+  // A through 3 units, B crossed through 4. DAC0 follows the flop in conversion; in
+  // calibration it is static at the V_det current with vdet choosing its sign.
+  function automatic real sum_node();
+    real dac0;
+    if (cal) dac0 = VDET_SIGN * (vdet ? 1.0 : -1.0) * p.vdet_current_a;
+    else dac0 = DAC0_SIGN * (dac_bit ? 1.0 : -1.0) * p.dac0_current_a;
+    return (out_a / r_sum_a - out_b / r_sum_b) * r_thevenin + 2.0 * dac0 * r_thevenin + offset_v;
+  endfunction
+
+  always @(posedge clk) begin
+    if (ready) begin
+      settle();
+      sum = sum_node();
+      latch <= #(cmp_delay_ns) sum > 0.0;
+    end
+  end
+
+  // RETIMING FLOP AND DAC SWITCHING
+  always @(posedge clk) out <= #(clk_q_ns) latch;
+
+  always @(out) dac_bit <= #(dac_after_out_ns) out;
+
+endmodule

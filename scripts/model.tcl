@@ -1,0 +1,166 @@
+#!/usr/bin/env tclsh
+# usage: tclsh scripts/model.tcl sweep PARAMS DIR ?-cycles N? ?-levels {L ...}?
+#        tclsh scripts/model.tcl converts PARAMS DIR
+#        tclsh scripts/model.tcl cal PARAMS DIR ?-offset-v V?
+#
+# Builds the real-number model in DIR and runs it on the parameter file PARAMS. Every
+# figure is printed as "name = number".
+
+source [file join [file dirname [file normalize [info script]]] sndr.tcl]
+
+namespace eval model {
+    variable root [file dirname [file dirname [file normalize [info script]]]]
+    variable sources {model/gorq_model_pkg.sv model/gorq_model.sv model/gorq_model_tb.sv}
+    variable logic rtl/gorq_qcal.sv
+    variable band_hz 200e3
+    variable tone_bin 5
+    variable levels {-100 -90 -80 -70 -60 -50 -40 -30 -20 -14 -10 -8 -6 -5 -4 -3 -2 -1 0}
+}
+
+proc model::report {name value} {
+    puts [format "%s = %.6g" $name $value]
+    flush stdout
+}
+
+# BUILD
+# Verilator on two jobs into DIR/obj; the binary is DIR/obj/gorq_model_tb.
+proc model::build {dir} {
+    variable root
+    variable sources
+    variable logic
+    if {[auto_execok verilator] eq {}} { error "verilator is not on PATH" }
+    set files {}
+    foreach source [concat $sources [list $logic]] {
+        set path [file join $root $source]
+        if {![file readable $path]} { error "cannot read $path" }
+        lappend files $path
+    }
+    file mkdir $dir
+    set log [file join $dir build.log]
+    set command [list verilator --binary --timing -O3 --build-jobs 2 -Wno-fatal -Wno-lint -Wno-style \
+        -Wno-ZERODLY --top-module gorq_model_tb -Mdir [file join $dir obj] -o gorq_model_tb {*}$files]
+    if {[catch {exec {*}$command > $log 2>@1}]} {
+        error "model build failed, see $log"
+    }
+    set binary [file join $dir obj gorq_model_tb]
+    if {![file executable $binary]} { error "model build left no $binary" }
+    return $binary
+}
+
+# RUN
+# One run of the testbench; returns its figures as a dict. A run that stops on an error
+# or prints no figure fails.
+proc model::run {binary params args} {
+    if {![file readable $params]} { error "cannot read parameter file $params" }
+    if {[catch {exec $binary +params=[file normalize $params] {*}$args 2>@1} output]} {
+        error "model run failed ($args): [string trim $output]"
+    }
+    set figures {}
+    foreach line [split $output \n] {
+        if {[regexp {^(\w+) = (\S+)$} $line -> name value]} {
+            if {![string is double -strict $value]} { error "model printed an unreadable figure: $line" }
+            dict set figures $name $value
+        }
+    }
+    if {[dict size $figures] == 0} { error "model run printed no figures ($args)" }
+    return $figures
+}
+
+proc model::tone {binary params dir level cycles} {
+    variable tone_bin
+    variable band_hz
+    set bits [file join $dir [format "tone_%+g.bits" $level]]
+    set figures [run $binary $params +mode=tone +level_dbfs=$level +cycles=$cycles \
+        +tone_bin=$tone_bin +bits=$bits]
+    set samples [demod::read_bits $bits]
+    set fs_hz [expr {4.0 * [dict get $figures tone_hz] / (1.0 + 4.0 * $tone_bin / $cycles)}]
+    set measured [sndr::measure $samples $fs_hz [dict get $figures tone_hz] $band_hz]
+    return [list [dict merge $figures $measured] $samples $fs_hz]
+}
+
+# SWEEP
+# SNDR against input level, one tone record per level, and the spectrum at the peak.
+proc model::sweep {params dir cycles levels} {
+    set binary [build $dir]
+    set points {}
+    set chan [open [file join $dir sweep.txt] w]
+    puts $chan "# level_dbfs sndr_db signal_dbfs noise_dbfs peak_a_v peak_b_v ($cycles cycles, [file tail $params])"
+    foreach level $levels {
+        lassign [tone $binary $params $dir $level $cycles] figures samples fs_hz
+        puts $chan [format "%g %.2f %.2f %.2f %.4f %.4f" $level [dict get $figures sndr_db] \
+            [dict get $figures signal_dbfs] [dict get $figures noise_dbfs] \
+            [dict get $figures peak_a_v] [dict get $figures peak_b_v]]
+        flush $chan
+        lappend points [list $level [dict get $figures sndr_db]]
+        if {![info exists best] || [dict get $figures sndr_db] > [lindex $best 0]} {
+            set best [list [dict get $figures sndr_db] $samples $fs_hz]
+        }
+        file delete [file join $dir [format "tone_%+g.bits" $level]]
+    }
+    close $chan
+    sndr::write_spectrum [file join $dir spectrum.txt] [lindex $best 1] [lindex $best 2]
+    lassign [sndr::dynamic_range $points] peak peak_level zero_level dr
+    report sndr_peak_db $peak
+    report sndr_peak_level_dbfs $peak_level
+    report sndr_zero_level_dbfs $zero_level
+    report dr_db $dr
+}
+
+# CONVERTS
+# The converts bench's stimulus; the last 256 bits are demodulated as that bench does.
+proc model::converts {params dir} {
+    set binary [build $dir]
+    set bits [file join $dir converts.bits]
+    set figures [run $binary $params +mode=converts +bits=$bits]
+    lassign [demod::tone [demod::read_bits $bits] 256] magnitude phase
+    set input [dict get $figures input_dbfs]
+    report input_dbfs $input
+    report recovered_dbfs [expr {20.0 * log10($magnitude)}]
+    report phase_deg $phase
+    report amplitude_error_db [expr {20.0 * log10($magnitude) - $input}]
+    report peak_a_v [dict get $figures peak_a_v]
+    report peak_b_v [dict get $figures peak_b_v]
+}
+
+# CALIBRATION
+proc model::calibrate {params dir offset} {
+    set binary [build $dir]
+    set figures [run $binary $params +mode=cal +offset_v=$offset]
+    foreach name {code_a code_b fail cycles} {
+        if {![dict exists $figures $name]} { error "calibration run printed no $name" }
+        report $name [dict get $figures $name]
+    }
+}
+
+proc model::main {argv} {
+    variable levels
+    set usage "usage: model.tcl sweep|converts|cal PARAMS DIR ?-cycles N? ?-levels {L ...}? ?-offset-v V?"
+    if {[llength $argv] < 3} { error $usage }
+    set argv [lassign $argv action params dir]
+    set cycles 16384
+    set offset 0.0
+    while {[llength $argv]} {
+        set argv [lassign $argv word value]
+        switch -- $word {
+            -cycles { set cycles $value }
+            -levels { set levels $value }
+            -offset-v { set offset $value }
+            default { error $usage }
+        }
+    }
+    if {![string is integer -strict $cycles] || ![string is double -strict $offset]} { error $usage }
+    set dir [file normalize $dir]
+    switch -- $action {
+        sweep { sweep $params $dir $cycles $levels }
+        converts { converts $params $dir }
+        cal { calibrate $params $dir $offset }
+        default { error $usage }
+    }
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[catch {model::main $argv} message]} {
+        puts stderr "model: $message"
+        exit 1
+    }
+}
