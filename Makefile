@@ -4,7 +4,8 @@ XSCHEM_CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(XSCHEM_CELLS:%=build/xschem/%.spice)
 XSCHEM_HOME := $(CURDIR)/build/xschem-home
 
-.PHONY: all netlists layout plot sim check test clean comparator crossed mismatch offset
+.PHONY: all netlists layout plot sim check test clean comparator crossed mismatch offset \
+  model_sweep model_spectrum model_calibration
 
 all: netlists layout
 
@@ -114,3 +115,21 @@ mismatch: netlists layout
 offset: netlists
 	signoff run records/gorq_offset.toml -j $$(nproc) --out build/records/offset
 
+
+# MODEL
+# Sweeps of the real-number model on one parameter file: SNDR against input level and
+# the spectrum at the peak, one spectrum at a chosen level, and the calibration search
+# over comparator offsets. Each builds the model in its own folder under build/model.
+PARAMS ?= tests/cases/params_tt.txt
+MODEL_LEVELS := -110 -100 -95 -90 -85 -80 -75 -70 -65 -60 -55 -50 -45 -40 -35 -30 -25 -20 \
+  -16 -12 -10 -8 -7 -6 -5 -4.5 -4 -3.5 -3 -2.5 -2 -1.5 -1 -0.5 0
+LEVEL ?= -6
+
+model_sweep:
+	tclsh scripts/model.tcl sweep $(PARAMS) build/model/sweep -cycles 65536 -levels "$(MODEL_LEVELS)"
+
+model_spectrum:
+	tclsh scripts/model.tcl spectrum $(PARAMS) build/model/spectrum -cycles 65536 -level $(LEVEL)
+
+model_calibration:
+	tclsh scripts/model.tcl calsweep $(PARAMS) build/model/calibration

@@ -51,6 +51,8 @@ package gorq_model_pkg;
     real   noise_total_v_rthz;
   } params_t;
 
+  real read_values[string];   // scalar items of the file being read
+
   function automatic bit is_digit(byte character);
     return character >= "0" && character <= "9";
   endfunction
@@ -61,6 +63,7 @@ package gorq_model_pkg;
 
   // Plain decimal or exponent notation only: nan, inf and trailing text are refused.
   function automatic bit is_number(string text);
+    /*verilator no_inline_task*/
     int i = 0;
     int digits = 0;
     int exponent_digits = 0;
@@ -90,6 +93,7 @@ package gorq_model_pkg;
   endfunction
 
   function automatic bit is_integer(string text);
+    /*verilator no_inline_task*/
     int i = 0;
     if (i < text.len() && text[i] == "-") i++;
     if (i == text.len()) return 0;
@@ -98,17 +102,20 @@ package gorq_model_pkg;
   endfunction
 
   function automatic real parse_real(string text, string where);
+    /*verilator no_inline_task*/
     if (!is_number(text)) $fatal(1, "%s: unreadable number '%s'", where, text);
     return text.atoreal();
   endfunction
 
   function automatic int parse_int(string text, string where);
+    /*verilator no_inline_task*/
     if (!is_integer(text)) $fatal(1, "%s: unreadable integer '%s'", where, text);
     return text.atoi();
   endfunction
 
   // Words of a line up to a '#'
   function automatic void split_words(string line, ref string words[$]);
+    /*verilator no_inline_task*/
     string word = "";
     words.delete();
     for (int i = 0; i < line.len(); i++) begin
@@ -140,17 +147,19 @@ package gorq_model_pkg;
       "noise_opamp_v_rthz", "noise_dac_v_rthz", "noise_total_v_rthz"};
   endfunction
 
-  function automatic real scalar(real values[string], string key, string path);
-    if (!values.exists(key)) $fatal(1, "%s: missing key %s", path, key);
-    return values[key];
+  function automatic real scalar(string key, string path);
+    if (!read_values.exists(key)) $fatal(1, "%s: missing key %s", path, key);
+    return read_values[key];
   endfunction
 
   function automatic void check_range(string path, string key, real value, real low, real high);
+    /*verilator no_inline_task*/
     if (!(value >= low && value <= high))
       $fatal(1, "%s: %s = %g lies outside %g to %g", path, key, value, low, high);
   endfunction
 
   function automatic void check_table(string path, string key, pole_t rows[CODES], bit whole);
+    /*verilator no_inline_task*/
     for (int code = 0; code < CODES; code++) begin
       if (whole && !rows[code].given) $fatal(1, "%s: %s has no line for code %0d", path, key, code);
       if (rows[code].given) begin
@@ -163,7 +172,6 @@ package gorq_model_pkg;
 
   function automatic params_t read_params(string path);
     params_t      p;
-    real          values[string];
     string        line;
     string        words[$];
     string        key;
@@ -176,6 +184,7 @@ package gorq_model_pkg;
 
     file = $fopen(path, "r");
     if (file == 0) $fatal(1, "params: cannot read '%s'", path);
+    read_values.delete();
 
     while ($fgets(line, file) > 0) begin
       number++;
@@ -211,41 +220,41 @@ package gorq_model_pkg;
         endcase
       end else if (is_scalar(key)) begin
         if (words.size() != 2) $fatal(1, "%s: %s takes one value", where, key);
-        if (values.exists(key)) $fatal(1, "%s: second line for %s", where, key);
-        values[key] = is_count(key) ? real'(parse_int(words[1], where)) : parse_real(words[1], where);
+        if (read_values.exists(key)) $fatal(1, "%s: second line for %s", where, key);
+        read_values[key] = is_count(key) ? real'(parse_int(words[1], where)) : parse_real(words[1], where);
       end else begin
         $fatal(1, "%s: unknown key '%s'", where, key);
       end
     end
     $fclose(file);
 
-    p.fs_hz                = scalar(values, "fs_hz", path);
-    p.vdd_v                = scalar(values, "vdd_v", path);
-    p.r_unit_ohm           = scalar(values, "r_unit_ohm", path);
-    p.trim_code            = int'(scalar(values, "trim_code", path));
-    p.full_scale_code      = int'(scalar(values, "full_scale_code", path));
-    p.threshold_a          = int'(scalar(values, "threshold_a", path));
-    p.threshold_b          = int'(scalar(values, "threshold_b", path));
-    p.code_a               = int'(scalar(values, "code_a", path));
-    p.code_b               = int'(scalar(values, "code_b", path));
-    p.opamp_gain_db        = scalar(values, "opamp_gain_db", path);
-    p.opamp_gbw_hz         = scalar(values, "opamp_gbw_hz", path);
-    p.res_a3_per_v2        = scalar(values, "res_a3_per_v2", path);
-    p.swing_v              = scalar(values, "swing_v", path);
-    p.cmp_delay_s          = scalar(values, "cmp_delay_s", path);
-    p.flop_clk_q_s         = scalar(values, "flop_clk_q_s", path);
-    p.dac1_current_a       = scalar(values, "dac1_current_a", path);
-    p.dac1_fs4_ratio       = scalar(values, "dac1_fs4_ratio", path);
-    p.dac1_delay_s         = scalar(values, "dac1_delay_s", path);
-    p.dac0_current_a       = scalar(values, "dac0_current_a", path);
-    p.vdet_current_a       = scalar(values, "vdet_current_a", path);
-    p.kick_a_current_a     = scalar(values, "kick_a_current_a", path);
-    p.kick_b_current_a     = scalar(values, "kick_b_current_a", path);
-    p.noise_input_v_rthz   = scalar(values, "noise_input_v_rthz", path);
-    p.noise_network_v_rthz = scalar(values, "noise_network_v_rthz", path);
-    p.noise_opamp_v_rthz   = scalar(values, "noise_opamp_v_rthz", path);
-    p.noise_dac_v_rthz     = scalar(values, "noise_dac_v_rthz", path);
-    p.noise_total_v_rthz   = scalar(values, "noise_total_v_rthz", path);
+    p.fs_hz                = scalar("fs_hz", path);
+    p.vdd_v                = scalar("vdd_v", path);
+    p.r_unit_ohm           = scalar("r_unit_ohm", path);
+    p.trim_code            = int'(scalar("trim_code", path));
+    p.full_scale_code      = int'(scalar("full_scale_code", path));
+    p.threshold_a          = int'(scalar("threshold_a", path));
+    p.threshold_b          = int'(scalar("threshold_b", path));
+    p.code_a               = int'(scalar("code_a", path));
+    p.code_b               = int'(scalar("code_b", path));
+    p.opamp_gain_db        = scalar("opamp_gain_db", path);
+    p.opamp_gbw_hz         = scalar("opamp_gbw_hz", path);
+    p.res_a3_per_v2        = scalar("res_a3_per_v2", path);
+    p.swing_v              = scalar("swing_v", path);
+    p.cmp_delay_s          = scalar("cmp_delay_s", path);
+    p.flop_clk_q_s         = scalar("flop_clk_q_s", path);
+    p.dac1_current_a       = scalar("dac1_current_a", path);
+    p.dac1_fs4_ratio       = scalar("dac1_fs4_ratio", path);
+    p.dac1_delay_s         = scalar("dac1_delay_s", path);
+    p.dac0_current_a       = scalar("dac0_current_a", path);
+    p.vdet_current_a       = scalar("vdet_current_a", path);
+    p.kick_a_current_a     = scalar("kick_a_current_a", path);
+    p.kick_b_current_a     = scalar("kick_b_current_a", path);
+    p.noise_input_v_rthz   = scalar("noise_input_v_rthz", path);
+    p.noise_network_v_rthz = scalar("noise_network_v_rthz", path);
+    p.noise_opamp_v_rthz   = scalar("noise_opamp_v_rthz", path);
+    p.noise_dac_v_rthz     = scalar("noise_dac_v_rthz", path);
+    p.noise_total_v_rthz   = scalar("noise_total_v_rthz", path);
 
     // RANGES
     check_range(path, "fs_hz", p.fs_hz, 1.0e6, 1.0e9);
@@ -301,6 +310,7 @@ package gorq_model_pkg;
   // A conversion code missing from its table takes the nearest given code, moved by
   // the calibration table's difference between the two codes.
   function automatic pole_t conversion_pole(pole_t conversion[CODES], pole_t calibration[CODES], int code);
+    /*verilator no_inline_task*/
     pole_t pole;
     int    nearest = -1;
     real   inverse_q;
@@ -385,6 +395,7 @@ package gorq_model_pkg;
   // s = (j/tau)(1 + (1 + j) e / 2), e = (R/2)(Y/A + damping), so a damping that gives
   // 1/Q0 raises f0 by 1/(2 Q0), and the opamp's Y/A lowers it by Im e.
   function automatic real network_tau(network_t n, real q0, real f0_hz);
+    /*verilator no_inline_task*/
     real      w0 = 2.0 * PI * f0_hz;
     real      tau = 1.0 / w0;
     complex_t s = cx(0.0, w0);
@@ -424,6 +435,7 @@ package gorq_model_pkg;
   // and its angle the signal path's extra phase.
   function automatic resonator_t set_pole(resonator_t r, network_t n, real q, real f0_hz,
                                           real q_open, real band_hz);
+    /*verilator no_inline_task*/
     real      w0 = 2.0 * PI * f0_hz;
     real      a1 = w0 / q;
     real      wd = w0 * $sqrt(1.0 - 0.25 / (q * q));
@@ -454,6 +466,7 @@ package gorq_model_pkg;
 
   // Describing function of a hard limit at level: the gain a sine of this amplitude sees.
   function automatic real describing(real amplitude, real level);
+    /*verilator no_inline_task*/
     real ratio;
     if (amplitude <= level) return 1.0;
     ratio = level / amplitude;
@@ -462,6 +475,7 @@ package gorq_model_pkg;
 
   // Hard limit whose describing function is 1 dB down at the amplitude swing.
   function automatic real limit_level(real swing);
+    /*verilator no_inline_task*/
     real low = 0.0;
     real high = 1.0;
     for (int i = 0; i < 60; i++) begin
@@ -481,6 +495,7 @@ package gorq_model_pkg;
   // shaped noise in conversion reach the limit without being a ring, and detuning the
   // resonator on each of them would wreck the loop.
   function automatic resonator_t advance(resonator_t r, real h, real u, real level);
+    /*verilator no_inline_task*/
     real gain;
     real w;
     real a1;
@@ -525,6 +540,7 @@ package gorq_model_pkg;
   // The quench switch ties each output to its virtual ground, and C2 empties through
   // R2 in about tau.
   function automatic resonator_t quench(resonator_t r, real h);
+    /*verilator no_inline_task*/
     r.x1 = 0.0;
     r.x2 = r.x2 * $exp(-h / r.tau);
     r.energy = r.x2 * r.x2;

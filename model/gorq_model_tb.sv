@@ -40,8 +40,39 @@ module gorq_model_tb;
   real         out_b;
   real         sum;
 
+  // CALIBRATION LOGIC
+  // In calibration runs gorq_qcal drives the control pins and watches the flop's output.
+  logic        rst_n = 0;
+  logic        start = 0;
+  logic        searching = 0;
+  logic        search_cal;
+  logic        search_vdet;
+  logic        search_quencha;
+  logic        search_quenchb;
+  logic        search_kicka;
+  logic        search_kickb;
+  logic [5:0]  search_qa;
+  logic [5:0]  search_qb;
+  logic        busy;
+  logic        done;
+  logic        fail;
+
+  gorq_qcal search (
+    .clk, .rst_n, .start, .cmp(out), .cal(search_cal), .vdet(search_vdet),
+    .quencha(search_quencha), .quenchb(search_quenchb), .kicka(search_kicka),
+    .kickb(search_kickb), .qa(search_qa), .qb(search_qb), .busy, .done, .fail
+  );
+
   gorq_model dut (
-    .vin, .clk, .cal, .vdet, .quencha, .quenchb, .kicka, .kickb, .qa, .qb,
+    .vin, .clk,
+    .cal(searching ? search_cal : cal),
+    .vdet(searching ? search_vdet : vdet),
+    .quencha(searching ? search_quencha : quencha),
+    .quenchb(searching ? search_quenchb : quenchb),
+    .kicka(searching ? search_kicka : kicka),
+    .kickb(searching ? search_kickb : kickb),
+    .qa(searching ? search_qa : qa),
+    .qb(searching ? search_qb : qb),
     .out, .out_a, .out_b, .sum
   );
 
@@ -65,7 +96,8 @@ module gorq_model_tb;
     void'($value$plusargs("tone_bin=%d", tone_bin));
     void'($value$plusargs("resonator=%s", which));
     void'($value$plusargs("code=%d", code));
-    p = read_params(params_path);
+    wait (dut.ready);
+    p = dut.p;
     period_ns = 1.0e9 / p.fs_hz;
     step_ns = period_ns / SUBSTEPS;
 
@@ -73,6 +105,7 @@ module gorq_model_tb;
       "tone":     run_tone();
       "converts": run_converts();
       "ring":     run_ring();
+      "cal":      run_calibration();
       default:    $fatal(1, "gorq_model_tb: unknown mode '%s'", mode);
     endcase
     $finish;
@@ -175,6 +208,31 @@ module gorq_model_tb;
     report("input_dbfs", 20.0 * $log10(2.0 * $sqrt(inphase ** 2 + quadrature ** 2) / window / FULL_SCALE_V));
     report("peak_a_v", peak_a);
     report("peak_b_v", peak_b);
+  endtask
+
+  // CALIBRATION
+  // Reset, a start pulse, then the whole search against the model with the input
+  // shorted. The count runs from start to done and is bounded by +cycles.
+  task automatic run_calibration();
+    int count = 0;
+    if (cycles < 0) cycles = 20000;
+    searching = 1;
+    running = 1;
+    repeat (4) @(posedge clk);
+    rst_n <= 1;
+    @(posedge clk);
+    start <= 1;
+    @(posedge clk);
+    start <= 0;
+    while (!done && count < cycles) begin
+      @(posedge clk);
+      count++;
+    end
+    if (!done) $fatal(1, "gorq_model_tb: the search did not finish within %0d cycles", cycles);
+    report_int("code_a", search_qa);
+    report_int("code_b", search_qb);
+    report_int("fail", fail);
+    report_int("cycles", count);
   endtask
 
   // RING

@@ -1,7 +1,9 @@
 #!/usr/bin/env tclsh
 # usage: tclsh scripts/model.tcl sweep PARAMS DIR ?-cycles N? ?-levels {L ...}?
+#        tclsh scripts/model.tcl spectrum PARAMS DIR ?-cycles N? ?-level L?
 #        tclsh scripts/model.tcl converts PARAMS DIR
 #        tclsh scripts/model.tcl cal PARAMS DIR ?-offset-v V?
+#        tclsh scripts/model.tcl calsweep PARAMS DIR ?-offsets {V ...}?
 #
 # Builds the real-number model in DIR and runs it on the parameter file PARAMS. Every
 # figure is printed as "name = number".
@@ -15,6 +17,7 @@ namespace eval model {
     variable band_hz 200e3
     variable tone_bin 5
     variable levels {-100 -90 -80 -70 -60 -50 -40 -30 -20 -14 -10 -8 -6 -5 -4 -3 -2 -1 0}
+    variable offsets {-0.03 -0.02 -0.0095 -0.005 0 0.005 0.0095 0.02 0.03}
 }
 
 proc model::report {name value} {
@@ -106,6 +109,17 @@ proc model::sweep {params dir cycles levels} {
     report dr_db $dr
 }
 
+# SPECTRUM
+proc model::spectrum {params dir cycles level} {
+    set binary [build $dir]
+    lassign [tone $binary $params $dir $level $cycles] figures samples fs_hz
+    file delete [file join $dir [format "tone_%+g.bits" $level]]
+    sndr::write_spectrum [file join $dir spectrum.txt] $samples $fs_hz
+    foreach name {sndr_db signal_dbfs noise_dbfs peak_a_v peak_b_v} {
+        report $name [dict get $figures $name]
+    }
+}
+
 # CONVERTS
 # The converts bench's stimulus; the last 256 bits are demodulated as that bench does.
 proc model::converts {params dir} {
@@ -123,6 +137,8 @@ proc model::converts {params dir} {
 }
 
 # CALIBRATION
+# The search by gorq_qcal against the model, and each code's distance from the code
+# that the block runs found (threshold less two).
 proc model::calibrate {params dir offset} {
     set binary [build $dir]
     set figures [run $binary $params +mode=cal +offset_v=$offset]
@@ -130,30 +146,78 @@ proc model::calibrate {params dir offset} {
         if {![dict exists $figures $name]} { error "calibration run printed no $name" }
         report $name [dict get $figures $name]
     }
+    foreach name {code_a code_b} {
+        report ${name}_offset [expr {[dict get $figures $name] - [parameter $params $name]}]
+    }
+}
+
+# Both codes over comparator offsets at the summing node.
+proc model::calsweep {params dir offsets} {
+    set binary [build $dir]
+    set expected_a [parameter $params code_a]
+    set expected_b [parameter $params code_b]
+    set chan [open [file join $dir calibration.txt] w]
+    puts $chan "# offset_v code_a code_b fail cycles (block runs: code_a $expected_a, code_b $expected_b, [file tail $params])"
+    set worst 0
+    foreach offset $offsets {
+        set figures [run $binary $params +mode=cal +offset_v=$offset]
+        set line $offset
+        foreach name {code_a code_b fail cycles} {
+            if {![dict exists $figures $name]} { error "calibration run printed no $name" }
+            lappend line [dict get $figures $name]
+        }
+        puts $chan $line
+        foreach {name expected} [list code_a $expected_a code_b $expected_b] {
+            set distance [expr {[dict get $figures $name] - $expected}]
+            if {abs($distance) > abs($worst)} { set worst $distance }
+        }
+    }
+    close $chan
+    report cal_code_offset_worst $worst
+}
+
+proc model::parameter {params key} {
+    set chan [open $params]
+    set text [read $chan]
+    close $chan
+    set values [regexp -all -inline -line "^$key\\s+(\\S+)\\s*(?:#.*)?$" $text]
+    if {[llength $values] != 2 || ![string is integer -strict [lindex $values 1]]} {
+        error "$params: no single integer $key"
+    }
+    return [lindex $values 1]
 }
 
 proc model::main {argv} {
     variable levels
-    set usage "usage: model.tcl sweep|converts|cal PARAMS DIR ?-cycles N? ?-levels {L ...}? ?-offset-v V?"
+    variable offsets
+    set usage "usage: model.tcl sweep|spectrum|converts|cal|calsweep PARAMS DIR ?options?"
     if {[llength $argv] < 3} { error $usage }
     set argv [lassign $argv action params dir]
     set cycles 16384
     set offset 0.0
+    set level -3.0
     while {[llength $argv]} {
         set argv [lassign $argv word value]
         switch -- $word {
             -cycles { set cycles $value }
             -levels { set levels $value }
+            -level { set level $value }
             -offset-v { set offset $value }
+            -offsets { set offsets $value }
             default { error $usage }
         }
     }
-    if {![string is integer -strict $cycles] || ![string is double -strict $offset]} { error $usage }
+    foreach value [concat $levels $offsets [list $level $offset]] {
+        if {![string is double -strict $value]} { error "unreadable number '$value'" }
+    }
+    if {![string is integer -strict $cycles]} { error "unreadable cycle count '$cycles'" }
     set dir [file normalize $dir]
     switch -- $action {
         sweep { sweep $params $dir $cycles $levels }
+        spectrum { spectrum $params $dir $cycles $level }
         converts { converts $params $dir }
         cal { calibrate $params $dir $offset }
+        calsweep { calsweep $params $dir $offsets }
         default { error $usage }
     }
 }
