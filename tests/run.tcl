@@ -187,5 +187,177 @@ check merge.continued [catch {merge::text "X0 a g s vss sky130_fd_pr__nfet_01v8 
 check merge.multiplied [catch {merge::text "X0 a g s vss sky130_fd_pr__nfet_01v8 ad=1 pd=1 as=1 ps=1 w=1 l=1 m=2"}] "a multiplied device was accepted"
 check merge.unreadable [catch {merge::text "X0 a g s vss sky130_fd_pr__nfet_01v8 ad=1x pd=1 as=1 ps=1 w=1 l=1\nX1 a g s vss sky130_fd_pr__nfet_01v8 ad=1 pd=1 as=1 ps=1 w=1 l=1"}] "an unreadable area was accepted"
 
+# SNDR IN THE BAND
+# A tone 5 bins above fs/4 in 16384 points, two in-band tones as the noise, and two
+# strong tones outside the band that the window must keep out. The noise reads high by
+# the band's 41 bins over the 32 that the tone's lobe leaves.
+source scripts/sndr.tcl
+set pi [expr {acos(-1)}]
+proc tones {count components} {
+    global pi
+    set samples {}
+    for {set k 0} {$k < $count} {incr k} {
+        set value 0.0
+        foreach {amplitude bin phase} $components {
+            set value [expr {$value + $amplitude * cos(2.0 * $pi * $bin * $k / $count + $phase)}]
+        }
+        lappend samples $value
+    }
+    return $samples
+}
+set samples [tones 16384 {0.25 4101 0.3  2.5e-3 4080 1.0  1.25e-3 4112 2.0  0.9 4296 0.0  0.5 4071 0.5}]
+set tone_hz [expr {4101 * 80e6 / 16384}]
+if {[catch {sndr::measure $samples 80e6 $tone_hz 200e3} figures]} {
+    check sndr.tones 0 $figures
+} else {
+    set noise [expr {(2.5e-3 ** 2 + 1.25e-3 ** 2) / 2.0 * 41.0 / 32.0}]
+    set expected [expr {10.0 * log10(0.25 ** 2 / 2.0 / $noise)}]
+    check sndr.tones.signal [near [dict get $figures signal_dbfs] [expr {20.0 * log10(0.25)}] 0.01] \
+        "got [dict get $figures signal_dbfs] dBFS, expected [expr {20.0 * log10(0.25)}]"
+    check sndr.tones.sndr [near [dict get $figures sndr_db] $expected 0.02] \
+        "got [dict get $figures sndr_db] dB, expected $expected"
+    check sndr.tones.band [expr {[dict get $figures band_bins] == 41}] "band of [dict get $figures band_bins] bins"
+}
+
+# White noise of sigma 1e-3 puts sigma^2 times 200 kHz over 40 MHz into the band.
+expr {srand(7)}
+set samples {}
+for {set k 0} {$k < 65536} {incr k} {
+    set noise [expr {1e-3 * sqrt(-2.0 * log(1.0 - rand())) * cos(2.0 * $pi * rand())}]
+    lappend samples [expr {0.1 * cos(2.0 * $pi * 16389 * $k / 65536) + $noise}]
+}
+if {[catch {sndr::measure $samples 80e6 [expr {16389 * 80e6 / 65536}] 200e3} figures]} {
+    check sndr.white 0 $figures
+} else {
+    set expected [expr {10.0 * log10(1e-6 * 200e3 / 40e6 / 0.5)}]
+    check sndr.white.noise [near [dict get $figures noise_dbfs] $expected 1.0] \
+        "got [dict get $figures noise_dbfs] dBFS, expected $expected"
+}
+
+check sndr.off_bin [catch {sndr::measure [tones 16384 {0.25 4101 0}] 80e6 [expr {4101.5 * 80e6 / 16384}] 200e3}] \
+    "a tone between bins was accepted"
+check sndr.out_of_band [catch {sndr::measure [tones 16384 {0.25 4200 0}] 80e6 [expr {4200 * 80e6 / 16384}] 200e3}] \
+    "a tone outside the band was accepted"
+check sndr.length [catch {sndr::measure [lrange [tones 16384 {0.25 4101 0}] 0 9999] 80e6 $tone_hz 200e3}] \
+    "a record of 10000 points was accepted"
+
+proc sndr_file {args} {
+    set status [catch {exec tclsh scripts/sndr.tcl {*}$args} output]
+    set figures {}
+    foreach line [split $output \n] {
+        if {[regexp {^(\w+) = (\S+)$} $line -> name value]} { dict set figures $name $value }
+    }
+    return [list $status $output $figures]
+}
+lassign [sndr_file tests/cases/tone_m6dbfs_16k.bits -tone-hz 20024414.0625] status output figures
+check sndr.bits [expr {$status == 0 && [dict exists $figures signal_dbfs]
+    && [near [dict get $figures signal_dbfs] -6.0206 0.1]}] $output
+lassign [sndr_file tests/cases/truncated.bits -tone-hz 20e6] status output
+check sndr.truncated.fails [expr {$status != 0 && [string match "*truncated*" $output]}] $output
+lassign [sndr_file tests/cases/garbled.bits -tone-hz 20e6] status output
+check sndr.garbled.fails [expr {$status != 0 && [regexp {:\d+: garbled} $output]}] $output
+lassign [sndr_file tests/cases/tone_m6dbfs.bits -tone-hz 20e6] status output
+check sndr.short.fails [expr {$status != 0 && [string match "*power of 2*" $output]}] $output
+lassign [sndr_file tests/cases/no_such_file.bits -tone-hz 20e6] status output
+check sndr.missing.fails [expr {$status != 0}] $output
+
+# DYNAMIC RANGE
+# Peak 71 dB at -6 dBFS; the points from -70 to -40 dBFS sit 85 dB above their level on
+# average, so the line crosses 0 dB at -85 dBFS and DR is 79 dB. The two lowest points
+# are under 10 dB and stay out of the fit. Both orders must agree.
+set points {{-90 -3} {-80 5} {-70 15} {-60 25} {-50 35.5} {-40 44.5} {-20 62} {-6 71} {-3 69}}
+foreach {case list} [list forward $points reverse [lreverse $points]] {
+    if {[catch {sndr::dynamic_range $list} result]} {
+        check dr.$case 0 $result
+        continue
+    }
+    lassign $result peak level zero range
+    check dr.$case.peak [expr {[near $peak 71 1e-9] && [near $level -6 1e-9]}] "peak $peak dB at $level dBFS"
+    check dr.$case.range [expr {[near $zero -85 1e-9] && [near $range 79 1e-9]}] "crossing $zero dBFS, DR $range dB"
+}
+check dr.empty [catch {sndr::dynamic_range {}}] "an empty sweep was accepted"
+check dr.garbled [catch {sndr::dynamic_range {{-60 25} {-50 x} {-6 71}}}] "a garbled point was accepted"
+check dr.few [catch {sndr::dynamic_range {{-60 25} {-20 62} {-6 71}}}] "a fit on one point was accepted"
+
+# REAL-NUMBER MODEL
+# Built once into build/tests/model. With the quiet parameters (no thermal noise) a
+# kicked resonator's peaks fall as exp(-pi f0 t / Q), exp(-pi n / (4 Q)) over n cycles at
+# fs/4, and it rings at f0 sqrt(1 - 1/(4 Q^2)), both within 0.1% of the table.
+source scripts/model.tcl
+proc table_pole {params key code} {
+    set chan [open $params]
+    set text [read $chan]
+    close $chan
+    if {![regexp -line "^$key $code (\\S+) (\\S+)$" $text -> q f0]} { error "$params has no $key $code" }
+    return [list $q [expr {$f0 * sqrt(1.0 - 0.25 / ($q * $q))}]]
+}
+proc model_run {args} {
+    global binary
+    if {[catch {model::run $binary {*}$args} figures]} { return [list 1 $figures {}] }
+    return [list 0 {} $figures]
+}
+
+if {[catch {model::build build/tests/model} binary]} {
+    check model.build 0 $binary
+} else {
+    check model.build 1 {}
+    foreach {which code} {a 41 a 20 b 39 b 30} {
+        lassign [table_pole tests/cases/params_quiet.txt res_cal_$which $code] q f0
+        lassign [model_run tests/cases/params_quiet.txt +mode=ring +resonator=$which +code=$code +cycles=256] status output figures
+        if {$status} {
+            check ring.$which$code 0 $output
+            continue
+        }
+        set ring_q [dict get $figures ring_q]
+        set ring_f0 [dict get $figures ring_f0_hz]
+        check ring.$which$code.decay [expr {abs($ring_q / $q - 1.0) < 1e-3}] "Q $ring_q from the decay, $q in the table"
+        check ring.$which$code.f0 [expr {abs($ring_f0 / $f0 - 1.0) < 1e-3}] "rings at $ring_f0 Hz, expected $f0"
+    }
+
+    # A code far above the threshold saturates the opamp, and the ring slows toward 17 MHz.
+    lassign [table_pole tests/cases/params_quiet.txt res_cal_a 63] q f0
+    lassign [model_run tests/cases/params_quiet.txt +mode=ring +resonator=a +code=63 +cycles=1024] status output figures
+    check ring.clipped [expr {!$status && [dict get $figures ring_f0_hz] > 15e6 && [dict get $figures ring_f0_hz] < 18.5e6
+        && [dict get $figures ring_amplitude_v] > 0.5}] "code 63 ($f0 Hz small-signal): $output $figures"
+
+    # The search lands within one code of the block runs' result at zero offset.
+    lassign [model_run tests/cases/params_tt.txt +mode=cal] status output figures
+    check model.calibration [expr {!$status && [dict get $figures fail] == 0
+        && abs([dict get $figures code_a] - 41) <= 1 && abs([dict get $figures code_b] - 39) <= 1}] "$output $figures"
+
+    # The converts stimulus comes back within 0.5 dB of the pins' tone.
+    set bits build/tests/model/converts.bits
+    lassign [model_run tests/cases/params_tt.txt +mode=converts +bits=$bits] status output figures
+    if {$status || [catch {demod::tone [demod::read_bits $bits] 256} demodulated]} {
+        check model.converts 0 "$output $figures"
+    } else {
+        set error [expr {20.0 * log10([lindex $demodulated 0]) - [dict get $figures input_dbfs]}]
+        check model.converts [near $error 0.0 0.5] "recovered $error dB from the pins' tone"
+    }
+
+    # Equal seeds give equal records, another seed another record.
+    foreach seed {1 1 2} name {first again other} {
+        model_run tests/cases/params_tt.txt +mode=tone +cycles=1024 +seed=$seed +bits=build/tests/model/$name.bits
+        set chan [open build/tests/model/$name.bits]
+        set record($name) [lrange [split [read $chan] \n] 2 end]
+        close $chan
+    }
+    check model.seed [expr {$record(first) eq $record(again) && $record(first) ne $record(other)}] \
+        "records of seeds 1, 1 and 2 did not compare as expected"
+
+    # Broken parameter files stop the model with the reason.
+    foreach {case reason} {
+        missing_key {missing key swing_v}
+        unknown_key {unknown key 'swing_p_v'}
+        garbled_value {unreadable number '0.5V'}
+        short_table {res_cal_b has no line for code 17}
+    } {
+        lassign [model_run tests/cases/params_$case.txt +mode=tone +cycles=256] status output
+        check params.$case.fails [expr {$status && [string match "*$reason*" $output]}] $output
+    }
+    lassign [model_run tests/cases/no_such_params.txt +mode=tone] status output
+    check params.missing_file.fails $status $output
+}
+
 puts "$passed passed, $failed failed"
 exit [expr {$unlisted > 0}]

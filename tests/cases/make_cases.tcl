@@ -38,6 +38,22 @@ set square {}
 for {set k 0} {$k < 100} {incr k} { lappend square 1 1 0 0 }
 write_case square.bits $square
 
+# LONG RECORD FOR THE SNDR SCRIPT
+# -6 dBFS, 5 bins above fs/4 in 16384 bits, so the tone lies on a bin and inside the band
+proc bandpass_tone_bits {count magnitude bin} {
+    set errors {0.0 0.0}
+    set bits {}
+    for {set k 0} {$k < $count} {incr k} {
+        set x [expr {$magnitude * cos(2.0 * acos(-1) * $bin * $k / $count)}]
+        set v [expr {$x + [lindex $errors end-1]}]
+        set y [expr {$v >= 0 ? 1 : -1}]
+        lappend errors [expr {$y - $v}]
+        lappend bits [expr {$y > 0 ? 1 : 0}]
+    }
+    return $bits
+}
+write_case tone_m6dbfs_16k.bits [bandpass_tone_bits 16384 0.5 [expr {16384 / 4 + 5}]]
+
 # BROKEN FILES
 write_case truncated.bits [lrange [bandpass_bits 400 0.5 30.0] 0 299] 400
 set garbled [bandpass_bits 400 0.5 30.0]
@@ -136,6 +152,11 @@ proc write_lines {name lines} {
 
 set tt [params_tt]
 write_lines params_tt.txt $tt
+
+# The same without thermal noise, for the ring tests
+write_lines params_quiet.txt [lmap line $tt {
+    expr {[regexp {^noise_\w+ } $line] ? "[lindex $line 0] 0" : $line}
+}]
 
 # BROKEN PARAMETER FILES
 write_lines params_missing_key.txt [lsearch -all -inline -not -regexp $tt {^swing_v }]
