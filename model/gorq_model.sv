@@ -90,6 +90,8 @@ module gorq_model
     res_b.tau = network_tau(network_b, p.res_cal_b[0].q, p.res_cal_b[0].f0_hz);
     res_a.smoothing = 8.0 / p.fs_hz;
     res_b.smoothing = 8.0 / p.fs_hz;
+    hold_inputs();
+    held_cal = cal;
     set_poles();
 
     step_ns = 1.0e9 / p.fs_hz / SUBSTEPS;
@@ -182,14 +184,24 @@ module gorq_model
     held_noise = noise_sigma_v * $sqrt(-2.0 * $ln(held_noise)) * $cos(2.0 * PI * uniform(noise_state));
   end
 
-  always @(vin, cal, quencha, quenchb, kicka, kickb, qa, qb, dac_bit) begin
+  function automatic void hold_inputs();
+    held_vin = vin;
+    held_quencha = quencha;
+    held_quenchb = quenchb;
+    held_kicka = kicka;
+    held_kickb = kickb;
+  endfunction
+
+  always @(vin, quencha, quenchb, kicka, kickb, dac_bit) begin
     if (ready) begin
       settle();
-      held_vin = vin;
-      held_quencha = quencha;
-      held_quenchb = quenchb;
-      held_kicka = kicka;
-      held_kickb = kickb;
+      hold_inputs();
+    end
+  end
+
+  always @(cal, qa, qb) begin
+    if (ready) begin
+      settle();
       held_cal = cal;
       set_poles();
     end
