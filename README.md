@@ -108,6 +108,11 @@ make sim       # builds the netlists and runs the converts bench at the typical 
 bash .ci/run   # installs what it uses, builds everything and runs the tests and signoff
 ```
 
+The timed real-number model (`model/`, doc/model.md) runs from one parameter file of
+corner block figures: `tclsh scripts/model.tcl sweep PARAMS DIR` builds it with Verilator
+and prints its peak SNDR and DR, and `make model_sweep`, `make model_spectrum` and
+`make model_calibration` run the long sweeps on `PARAMS` into `build/model/`.
+
 `make` alone builds the xschem netlists, the layouts, the resonator's LVS netlist and its
 simulated extraction into `build/`. `make check` runs the measurement scripts' tests
 (`tests/run.tcl`) and then `signoff run` on every configuration in `signoff/` at once,
@@ -125,6 +130,7 @@ mismatch. These last three are outside CI, and their results are in `doc/`.
 - ngspice (45), xschem, Magic (8.3) for the layout scripts, and the sky130A PDK under
   `$PDK_ROOT`.
 - tclsh 8.6 and GNU make (Debian packages tcl and make, which `.ci/run` installs).
+- Verilator 5 for the real-number model and its tests.
 
 ## Ports
 
@@ -149,8 +155,10 @@ mismatch. These last three are outside CI, and their results are in `doc/`.
 | `xschem/` | leaf cells: opamp, Q bank, capacitor trim, StrongARM, SR latch, DAC, bias |
 | `spice/` | resonator, input leg, comparator and core, above the leaf cells |
 | `layout/` | Magic Tcl scripts of the drawn resonator and its three leaf cells |
+| `model/` | timed real-number model of the core and its testbench (SystemVerilog) |
+| `rtl/` | calibration logic |
 | `benches/` | ngspice decks and Tcl command benches |
-| `scripts/` | Tcl: ngspice session driver, trim search, full-scale sweep, loop break, fs/4 demodulation |
+| `scripts/` | Tcl: ngspice session driver, trim search, full-scale sweep, loop break, fs/4 demodulation, SNDR and the model's sweeps |
 | `tests/` | tests of the Tcl measurements, inputs in `tests/cases/`, planted faults in `tests/faults/` |
 | `signoff/` | configurations (modulator, drawn resonator, crossed corners), locked limits, pending list |
 | `records/` | configurations of the recorded mismatch runs outside CI |

@@ -1,0 +1,182 @@
+# Real-number model
+
+The model in `model/` is a timed real-number SystemVerilog description of the modulator
+core between its pins, built by Verilator (`--binary --timing`). It reads one parameter
+file of block figures measured at a corner and runs the loop in continuous time: the two
+resonators, the feedforward sum, the comparator and SR latch, the retiming flop, DAC1 and
+DAC0. `gorq_model_tb` drives it with a tone, with the converts bench's stimulus, or with
+the calibration logic `rtl/gorq_qcal.sv`.
+
+## Resonators
+
+Each resonator is a pair of states, the differential output and its quadrature, which a
+step of length h advances by the exact transition matrix exp(M h) and the input held over
+the step by M^-1 (exp(M h) - I) b. Every input (the tone, DAC1, the kicks, the quench and
+the codes) is held between events, and an event inside a step splits it, so the step has
+no error of its own. The model takes 16 steps a clock cycle because the tone and the noise
+are updated on that grid, and each step holds the tone's value at its middle.
+
+The poles are the measured Q and f0 of the code in use (`res_cal_*` in calibration,
+`res_conv_*` in conversion). They already hold the opamp's gain and GBW and the Q bank, so
+the opamp enters elsewhere only through the residue. The network per side gives
+Vout/Iin = -(R/2)(1 + sRC)/(1 + s^2 R^2 C^2) with an ideal opamp. With the real opamp the
+slope of the network's admittance at the pole differs from that of a pure pole pair by a
+complex factor 1 + eta, which the model computes from opamp_gain_db and opamp_gbw_hz. The
+input numerator is -R (1 + s RC) / (RC)^2 / (1 + eta), matched at fs/4. At tt eta is about
+0.136 + 0.028j, which lowers the resonator's gain by 1.1 dB and adds 1.4 degrees of lag
+against the pole-only form. A half-circuit solution of the whole network with a one-pole
+opamp agrees with this form within 0.15% near the threshold codes, where the pole-only
+form is 13% high. RC itself
+comes from code 0 of the calibration table, corrected for the opamp's pull on f0.
+
+A's output, as the sum and B see it, carries the third-order term res_a3_per_v2 x^3 and
+then stops at a hard limit whose describing function is 1 dB down at swing_v (0.79
+swing_v). B gets the same limit. A ring past the limit slows and loses the Q bank's gain
+as the describing function N of its amplitude: w = w0 sqrt(N) and
+1/Q = 1/Q_open - N (1/Q_open - 1/Q). An oscillating code's ring therefore settles where
+the bank's loss of gain meets the damping, near 16 MHz at code 63 at tt. The amplitude in
+this law is the state's energy averaged over 8 cycles, because in conversion the shaped
+noise reaches the limit on its peaks without being a ring.
+
+B takes A's output, averaged over the same step, through its input leg, which is A's leg
+with one more unit in series. The quench switch ties a resonator's outputs to its virtual
+grounds and empties C2 through R2 in about RC.
+
+## Loop
+
+| Item | Model |
+|---|---|
+| sum | A through 3 units, B crossed through 4 units, DAC0 into the Thevenin resistance of the two, plus offset_v |
+| comparator | samples the sum at the rising clock edge, `sump > sumn` gives 1, SR latch output cmp_delay_s later |
+| flop | takes the latch at the next edge, `out` flop_clk_q_s later |
+| DAC1 | NRZ, dac1_current_a times dac1_fs4_ratio, switching dac1_delay_s after the clock edge; `out` = 1 pulls current out of A's vgp side |
+| DAC0 | follows `out` with DAC1's delay, dac0_current_a; `out` = 1 drives the sum down |
+| input leg | 0.25 V / sinc(1/4) / dac1_current_a, the full-scale trim's own definition |
+| noise | white, input-referred, noise_total_v_rthz at fs/4, seeded |
+
+The parameter file carries no input switch resistance, so the input leg is taken from the
+full-scale trim, which sets DAC1 times the whole leg to 0.25 V / sinc(1/4). It therefore
+holds to half a trim step (1.6%).
+
+Thermal noise is an estimate from .noise, because ngspice has no periodic noise analysis:
+each step draws a Gaussian sample whose variance e^2 / (2 h), over the hold's sinc at fs/4,
+gives the density e at the band. The generator is xorshift64* with Box-Muller, seed 1
+unless `+seed=N`.
+
+In calibration (`cal` high) A's input is parked, DAC1 puts no differential current into
+the virtual grounds, and DAC0 is static at vdet_current_a with `vdet` = 1 driving the sum
+up. The kicks inject kick_a_current_a or kick_b_current_a into the virtual grounds while
+`kicka` or `kickb` is high. The offset `+offset_v` stands for the comparator's offset and
+the opamps' offsets together, referred to the summing node.
+
+## Parameter file
+
+One item a line, `key value ...`, with blank lines and `#` comments. Units are SI, and
+every figure is measured at the corner of the file. A missing key, an unknown key, a
+second line for a key or code, a value that is not a plain decimal number and a value
+outside its range all stop the model with the file and line.
+
+| Key | Values | Meaning |
+|---|---|---|
+| fs_hz | 1 | clock rate |
+| vdd_v | 1 | supply |
+| r_unit_ohm | 1 | one res_high_po unit (w = 2.85, l = 16.3) |
+| trim_code | 1 | capacitor trim after the trim search |
+| full_scale_code | 1 | full-scale trim code (5 bits) |
+| threshold_a, threshold_b | 1 each | lowest oscillating Q code in the calibration-mode sweep |
+| code_a, code_b | 1 each | threshold less two, saturating at 0 |
+| res_cal_a | code q f0_hz | 64 lines, A in calibration (input parked, B quenched) at trim_code; q < 0 for a right-half-plane pair |
+| res_cal_b | code q f0_hz | 64 lines, B in calibration (A quenched at code_a) |
+| res_conv_a | code q f0_hz | A in conversion, loaded by B at code_b, code_a at least |
+| res_conv_b | code q f0_hz | B in conversion, code_b at least |
+| opamp_gain_db | 1 | loaded DC differential gain in the network |
+| opamp_gbw_hz | 1 | loaded unity-gain frequency |
+| res_a3_per_v2 | 1 | third-order coefficient of A's whole in-band path (HD3 = a3 x^2 / 4 at output amplitude x) |
+| swing_v | 1 | differential amplitude at A's output at 1 dB compression |
+| cmp_delay_s | 1 | clock edge to the SR latch output for 1 mV |
+| flop_clk_q_s | 1 | clock edge to the flop's output, loaded as in the core |
+| dac1_current_a | 1 | DAC1 current per side at full_scale_code |
+| dac1_fs4_ratio | 1 | fs/4 content of the measured DAC1 pulse over an ideal NRZ pulse's |
+| dac1_delay_s | 1 | clock edge to DAC1's mid-transition, at least flop_clk_q_s |
+| dac0_current_a | 1 | DAC0 current per side in conversion |
+| vdet_current_a | 1 | DAC0's static current per side in calibration |
+| kick_a_current_a, kick_b_current_a | 1 each | kick currents per side, one cycle long |
+| noise_input_v_rthz, noise_network_v_rthz, noise_opamp_v_rthz, noise_dac_v_rthz | 1 each | .noise, input-referred differential density at 20 MHz by source |
+| noise_total_v_rthz | 1 | root sum of squares of the four, within 1% |
+
+A conversion code that is missing from its table takes the nearest given code, moved by
+the calibration table's difference between the two codes.
+
+## Testbench
+
+| Plusarg | Meaning |
+|---|---|
+| `+params=FILE` | parameter file, required |
+| `+mode=tone` | a record of `+cycles` (65536) decisions after 512 cycles of warm-up, the tone `+tone_bin` (5) bins above fs/4 at `+level_dbfs` (-6) |
+| `+mode=converts` | the converts bench's stimulus: 400 cycles of a phase-locked fs/4 tone at 35 degrees, -6 dBFS through 50 Ohm a side, clock rising at Ts/2 + k Ts |
+| `+mode=cal` | reset, a start pulse and the whole search by gorq_qcal with the input shorted, bounded by `+cycles` (20000) |
+| `+mode=ring` | `+resonator=a` or `b` at `+code=N` in calibration, quenched 16 cycles and kicked once |
+| `+offset_v=V` | offset at the summing node |
+| `+seed=N` | noise seed |
+| `+bits=FILE` | writes the decisions in the `# bits N` format of `scripts/demod.tcl` |
+
+Decision k is taken at clock edge k and read half a period after edge k + 1, as the
+converts bench reads it. The tone and converts modes print `peak_a_v` and `peak_b_v`, the
+largest output of each resonator at the decision instants. Converts prints `input_dbfs`,
+the pins' tone demodulated over the last 256 edges, and cal prints `code_a`, `code_b`,
+`fail` and `cycles` (start to done). Ring prints `ring_q` from the decay of the ring's
+peaks, `ring_f0_hz` from its zero crossings in the second half, and `ring_amplitude_v`.
+
+## Measurement
+
+`scripts/sndr.tcl` weights a record of 2^n decisions by a 4-term Blackman-Harris window
+and takes the power of every bin within 100 kHz of fs/4. The tone is its bin and four on
+either side. The rest is noise and distortion, scaled by the band's bins over those left,
+which is exact for white noise. SNDR and levels are referred to a full-scale sine of the
+bits (amplitude 1). The window keeps the shaped noise outside the band, some 60 dB above
+the band's own, out of the sum.
+
+Peak SNDR is the highest of the sweep. DR is the distance from the 0 dB crossing of a
+line of slope 1, fitted to the points at least 30 dB below the peak's level with SNDR of
+10 dB or more, to the level of the peak.
+
+`scripts/model.tcl` builds the model in a run folder (about 25 s on two jobs) and runs it:
+
+| Command | Result |
+|---|---|
+| `sweep PARAMS DIR` | 19 levels of 16384 cycles, `sweep.txt` and `spectrum.txt` (at the peak), sndr_peak_db and dr_db; 44 s and 54 CPU-seconds at tt with the build |
+| `spectrum PARAMS DIR -level L` | one record and its spectrum |
+| `converts PARAMS DIR` | input_dbfs, recovered_dbfs, phase_deg, amplitude_error_db as the converts bench computes them |
+| `cal PARAMS DIR -offset-v V` | code_a, code_b, fail, cycles and each code's distance from the file's |
+| `calsweep PARAMS DIR` | both codes over offsets from -30 to +30 mV, `calibration.txt` |
+
+`make model_sweep`, `make model_spectrum` and `make model_calibration` run the long
+versions (35 levels and 65536 cycles) on `PARAMS` (the hand-typed tt file unless given)
+and write under `build/model/`.
+
+## Results on the hand-typed tt file
+
+`tests/cases/params_tt.txt` is typed from the README run, the design notes, the records
+and the architecture's budgets, and is not a corner result. B sits 90 kHz above A there,
+as the records show, and A's Q in conversion is 156.6. The figures below are from
+`make model_sweep` and `make model_calibration` and from `scripts/model.tcl converts`, on
+the tree of commit 2f86277.
+
+| Figure | Value |
+|---|---|
+| peak SNDR | 80.0 dB at -4.5 dBFS |
+| DR | 75.1 dB (0 dB crossing at -79.6 dBFS) |
+| converts, recovered minus pins | +0.14 dB |
+| calibration codes at zero offset | 40 and 38 against 41 and 39, 3823 cycles |
+| calibration codes from -30 to +30 mV | 38 to 41 and 36 to 39 |
+
+- The DR is under the specification's 80 dB. With B moved onto A the sweep of 16384
+  cycles gave 78.5 dB, and with both Qs at 5000 and no thermal noise 88.3 dB, so the
+  shortfall comes from the Q of 157 and B's offset and not from the loop's coefficients.
+- Below about -85 dBFS the loop holds the idle pattern 1,0,1,0,0,0,0,0 and passes neither
+  the tone nor the thermal noise (in-band noise near -100 dBFS). The pattern's DC is held
+  because A's path feeds DC back positively (`out` = 1 pulls current out of A's vgp side,
+  which raises A's output and the sum), and only DAC0 opposes it. Those levels stay out
+  of the DR fit by its 10 dB rule.
+- A's output reaches the limit (0.40 V differential) at every level from -80 dBFS up, as
+  the shaped noise alone peaks near 0.42 V, the 0.22 V a side of the architecture.
