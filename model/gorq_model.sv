@@ -21,8 +21,8 @@ module gorq_model
 );
 
   // SIGNS
-  // out = 1 pulls DAC1 current out of A's vgp side. DAC0 drives eldp into sump;
-  // vdet = 1 raises sump.
+  // out = 1 pulls DAC1 current out of A's vgp side, and DAC0, whose eldp sources for
+  // out = 1 and meets sumn, drives the sum down. vdet = 1 raises the sum.
   localparam real DAC0_SIGN = -1.0;
   localparam real VDET_SIGN = 1.0;
 
@@ -177,11 +177,12 @@ module gorq_model
   endfunction
 
   always @(tick) begin
+    real radius;
     settle();
     noise_state = next_random(noise_state);
-    held_noise = uniform(noise_state);
+    radius = $sqrt(-2.0 * $ln(uniform(noise_state)));
     noise_state = next_random(noise_state);
-    held_noise = noise_sigma_v * $sqrt(-2.0 * $ln(held_noise)) * $cos(2.0 * PI * uniform(noise_state));
+    held_noise = noise_sigma_v * radius * $cos(2.0 * PI * uniform(noise_state));
   end
 
   function automatic void hold_inputs();
