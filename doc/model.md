@@ -173,10 +173,14 @@ the tree of commit 2f86277.
 - The DR is under the specification's 80 dB. With B moved onto A the sweep of 16384
   cycles gave 78.5 dB, and with both Qs at 5000 and no thermal noise 88.3 dB, so the
   shortfall comes from the Q of 157 and B's offset and not from the loop's coefficients.
-- Below about -85 dBFS the loop holds the idle pattern 1,0,1,0,0,0,0,0 and passes neither
-  the tone nor the thermal noise (in-band noise near -100 dBFS). The pattern's DC is held
-  because A's path feeds DC back positively (`out` = 1 pulls current out of A's vgp side,
-  which raises A's output and the sum), and only DAC0 opposes it. Those levels stay out
-  of the DR fit by its 10 dB rule.
+- The loop feeds DC back positively through both resonators: `out` = 1 pulls current out
+  of A's vgp side, which raises A's output, lowers B's and so raises the sum through both
+  weights, and only DAC0 opposes it. For a bit average of -0.5 the two give about -41 mV
+  at the sum against DAC0's +12 mV. At low levels the bits therefore hold a DC imbalance
+  (20% ones at -90 dBFS and 60% at -60 dBFS with seeds 1 and 2 in 16384 cycles, 49 to 52%
+  from -40 dBFS up), and the in-band noise rises to -77.5 dBFS at -60 dBFS against
+  -84 dBFS at -20 dBFS. In the 65536-cycle sweep the loop held the idle pattern
+  1,0,1,0,0,0,0,0 from -110 to -85 dBFS and passed neither the tone nor the thermal noise
+  (in-band noise near -100 dBFS). Those levels stay out of the DR fit by its 10 dB rule.
 - A's output reaches the limit (0.40 V differential) at every level from -80 dBFS up, as
   the shaped noise alone peaks near 0.42 V, the 0.22 V a side of the architecture.
