@@ -171,8 +171,9 @@ the tree of commit 2f86277.
 | calibration codes from -30 to +30 mV | 38 to 41 and 36 to 39 |
 
 - The DR is under the specification's 80 dB. With B moved onto A the sweep of 16384
-  cycles gave 78.5 dB, and with both Qs at 5000 and no thermal noise 88.3 dB, so the
-  shortfall comes from the Q of 157 and B's offset and not from the loop's coefficients.
+  cycles gave 78.5 dB. With both Qs at 5000 and no thermal noise it gave 88.3 dB, the
+  architecture's quantization figure, so the loop's coefficients are not the cause: the
+  Q of 156.6, B's offset and the thermal noise (-85.6 dBFS in the band) share it.
 - The loop feeds DC back positively through both resonators: `out` = 1 pulls current out
   of A's vgp side, which raises A's output, lowers B's and so raises the sum through both
   weights, and only DAC0 opposes it. For a bit average of -0.5 the two give about -41 mV
