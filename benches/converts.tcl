@@ -6,8 +6,10 @@ source [file join $root scripts spice.tcl]
 source [file join $root scripts trim.tcl]
 source [file join $root scripts demod.tcl]
 source [file join $root scripts fullscale.tcl]
+source [file join $root scripts params.tcl]
+source [file join $root scripts model.tcl]
 
-foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_VDD} {
+foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_VDD SIGNOFF_TEMP SIGNOFF_CORNER} {
     if {![info exists env($name)]} { error "converts: $name is not set" }
 }
 set vdd $env(SIGNOFF_VDD)
@@ -286,3 +288,19 @@ report input_dbfs [expr {20.0 * log10($pin_tone / $full_scale)}]
 report recovered_dbfs [expr {20.0 * log10($magnitude)}]
 report phase_deg $phase
 report amplitude_error_db [expr {20.0 * log10($magnitude * $full_scale / $pin_tone)}]
+
+# MODEL ON THE SAME STIMULUS
+# Block runs at this corner with this run's trim, codes and full-scale code, then the
+# model's converts mode, whose bits are demodulated as the transistors' are.
+set fixed [dict create trim $trim_code code_a $code_a code_b $code_b threshold_a $threshold_a \
+    threshold_b $threshold_b full_scale_code $full_scale_code]
+set params [file join $dir params.txt]
+params::run $params $dir $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST) $vdd $env(SIGNOFF_TEMP) \
+    $env(SIGNOFF_CORNER) $fixed
+set binary [model::build [file join $dir model]]
+set model_bits [file join $dir model.bits]
+model::run $binary $params +mode=converts +bits=$model_bits
+lassign [demod::tone [demod::read_bits $model_bits] $window] model_magnitude model_phase
+report model_recovered_dbfs [expr {20.0 * log10($model_magnitude)}]
+report model_phase_deg $model_phase
+report model_error_db [expr {20.0 * log10($model_magnitude / $magnitude)}]

@@ -1,2 +1,52 @@
-foreach name [lsort [array names env SIGNOFF*]] { puts stderr "$name=$env($name)" }
-exit 1
+set root [pwd]
+source [file join $root scripts params.tcl]
+source [file join $root scripts model.tcl]
+
+proc fail {message} {
+    spice::stop
+    puts stderr "model: $message"
+    exit 1
+}
+
+foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_VDD SIGNOFF_TEMP SIGNOFF_CORNER} {
+    if {![info exists env($name)] || $env($name) eq {}} { fail "$name is not set" }
+}
+set dir $env(SIGNOFF_DIR)
+set params [file join $dir params.txt]
+
+# BLOCK RUNS
+if {[catch {
+    params::run $params $dir $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST) $env(SIGNOFF_VDD) \
+        $env(SIGNOFF_TEMP) $env(SIGNOFF_CORNER)
+} result]} {
+    fail $result
+}
+lassign $result values figures
+foreach key {trim_code full_scale_code threshold_a threshold_b code_a code_b opamp_gain_db
+    res_a3_per_v2 swing_v noise_total_v_rthz} {
+    model::report $key [dict get $values $key]
+}
+dict for {name value} $figures { model::report $name $value }
+
+# MODEL
+# The amplitude sweep prints sndr_peak_db and dr_db. The calibration search runs with no
+# offset, and each resonator's code is compared with the threshold less two of the block
+# runs' sweep; the larger distance is printed with its sign.
+if {[catch {
+    model::sweep $params [file join $dir model] 16384 $model::levels
+    set binary [model::build [file join $dir model]]
+    set search [model::run $binary $params +mode=cal +offset_v=0]
+    foreach name {code_a code_b fail} {
+        if {![dict exists $search $name]} { error "the calibration run printed no $name" }
+    }
+    model::report model_cal_fail [dict get $search fail]
+    set offset 0
+    foreach name {code_a code_b} {
+        set distance [expr {[dict get $search $name] - [dict get $values $name]}]
+        model::report model_$name [dict get $search $name]
+        if {abs($distance) > abs($offset)} { set offset $distance }
+    }
+    model::report cal_code_offset $offset
+} message]} {
+    fail $message
+}

@@ -35,12 +35,15 @@ proc loopgain::break_netlist {netlist broken} {
 
 # DECK
 # Options: -q and -trim set the codes of resonator A (the Q bank off and the trim at mid
-# code by default), and -cm 0 leaves out the common-mode loop.
+# code by default), -cm 0 leaves out the common-mode loop, and -points sets the AC points
+# a decade.
 proc loopgain::write_deck {path header broken args} {
-    set options [dict merge {-q 0 -trim 64 -cm 1} $args]
+    set options [dict merge {-q 0 -trim 64 -cm 1 -points 50} $args]
     foreach option [dict keys $options] {
-        if {$option ni {-q -trim -cm}} { error "loopgain::write_deck: unknown option $option" }
+        if {$option ni {-q -trim -cm -points}} { error "loopgain::write_deck: unknown option $option" }
     }
+    set points [dict get $options -points]
+    if {![string is integer -strict $points] || $points < 1} { error "loopgain::write_deck: -points $points" }
     set pins {}
     foreach {name width} {-q 6 -trim 7} {
         set code [dict get $options $name]
@@ -94,7 +97,7 @@ xb vdd vss outp outn vgbp vgbn obp obn vss vss vss vss vss vss vdd vss vss vss v
             set node $next
         }
     }
-    puts $chan {csump sump vss 50f
+    puts $chan [string map [list @points $points] {csump sump vss 50f
 csumn sumn vss 50f
 
 .control
@@ -117,7 +120,7 @@ end
 alter @vprobep[acmag]=1
 alter @vproben[acmag]=1
 alter @vproben[acphase]=180
-ac dec 50 1k 10g
+ac dec @points 1k 10g
 let tv = -(v(opp) - v(opn)) / (v(outp) - v(outn))
 let beta = (v(vgn) - v(vgp)) / (v(outp) - v(outn))
 alter @vprobep[acmag]=0
@@ -125,7 +128,7 @@ alter @vproben[acmag]=0
 alter @iprobep[acmag]=1
 alter @iproben[acmag]=1
 alter @iproben[acphase]=180
-ac dec 50 1k 10g
+ac dec @points 1k 10g
 let iamp = -(i(vprobep) - i(vproben))
 let ti = -iamp / (iamp + 2)
 let t = (ac1.tv * ti - 1) / (ac1.tv + ti + 2)
@@ -154,23 +157,23 @@ echo unity_mhz = $&unity_mhz
 let gain = -t / ac1.beta
 let gain_phase = 180 / pi * cph(gain)
 meas ac gain_20mhz_db find gain_db at=20e6
-meas ac phase_20mhz_deg find gain_phase at=20e6}
+meas ac phase_20mhz_deg find gain_phase at=20e6}]
     if {[dict get $options -cm]} {
-        puts $chan {
+        puts $chan [string map [list @points $points] {
 * COMMON MODE, VOLTAGE THEN CURRENT INJECTION
 alter @iprobep[acmag]=0
 alter @iproben[acmag]=0
 alter @vprobep[acmag]=1
 alter @vproben[acmag]=1
 alter @vproben[acphase]=0
-ac dec 50 1k 10g
+ac dec @points 1k 10g
 let tv = -(v(opp) + v(opn)) / (v(outp) + v(outn))
 alter @vprobep[acmag]=0
 alter @vproben[acmag]=0
 alter @iprobep[acmag]=1
 alter @iproben[acmag]=1
 alter @iproben[acphase]=0
-ac dec 50 1k 10g
+ac dec @points 1k 10g
 let iamp = -(i(vprobep) + i(vproben))
 let ti = -iamp / (iamp + 2)
 let t = (ac3.tv * ti - 1) / (ac3.tv + ti + 2)
@@ -183,7 +186,7 @@ let cm_loop_dc_db = tdb[0]
 echo cm_loop_dc_db = $&cm_loop_dc_db
 let cm_crossover_mhz = cm_fc / 1e6
 echo cm_crossover_mhz = $&cm_crossover_mhz
-echo cm_pm_deg = $&cm_pm}
+echo cm_pm_deg = $&cm_pm}]
     }
     puts $chan ".endc\n.end"
     close $chan

@@ -23,6 +23,13 @@ namespace eval params {
     # Output amplitudes of resonator A, differential peak, that the compression run aims at
     # from the small-signal gain. The first is the linear reference.
     variable levels {0.05 0.3 0.6 0.9 1.2 1.5}
+
+    # Decisions of the clocked chain: toggling, then 1,1,0,0 for the DAC pulse's fs/4
+    # content. The run lasts two cycles longer, and the measurements start at decision 5
+    # and, for fs/4, at the flop's output of decision 6.
+    variable pattern {1 0 1 0 1 0 1 1 0 0 1 1}
+    variable first_decision 5
+    variable first_pulse 6
 }
 
 # TABLES FROM NGSPICE
@@ -464,29 +471,32 @@ proc params::instance {name cell ports connections} {
 # The comparator, flop and DAC as gorq_core connects them, clocked through the core's
 # buffers. The summing node is driven through the core's sum resistors from sources
 # that step between +1 mV and -1 mV differential half a cycle before each clock edge, in
-# the pattern 1,1,0,0. A second DAC, whose inputs are static, gives the currents and the
+# the decisions of the pattern. A second DAC, whose inputs are static, gives the currents and the
 # noise. Every DAC output is held at vdd/2 by a sense source. Two lone units give the
 # resistance and its noise, and an input leg its resistance.
-proc params::write_block_deck {path header netlist cycles} {
+proc params::write_block_deck {path header netlist} {
     variable root
     variable fs
+    variable pattern
     set chan [open $netlist]
     set text [read $chan]
     close $chan
     set dac [ports $text gorq_dac]
     set period [expr {1.0 / $fs}]
 
-    set pattern {}
+    set steps {}
     set level 0.0
-    for {set k 0} {$k <= $cycles} {incr k} {
-        set next [expr {$k % 4 < 2 ? 0.5e-3 : -0.5e-3}]
+    set k 0
+    foreach bit $pattern {
+        set next [expr {$bit ? 0.5e-3 : -0.5e-3}]
         set time [expr {$k * $period}]
-        lappend pattern [format %.6g $time] $level [format %.6g [expr {$time + 1e-10}]] $next
+        lappend steps [format %.6g $time] $level [format %.6g [expr {$time + 1e-10}]] $next
         set level $next
+        incr k
     }
     set positive {}
     set negative {}
-    foreach {time value} $pattern {
+    foreach {time value} $steps {
         lappend positive $time "{vdd/2+$value}"
         lappend negative $time "{vdd/2-$value}"
     }
@@ -581,8 +591,9 @@ xleg vdd vss lega legrin legb vdd vss gorq_input
 # BLOCK RUNS
 # Currents of the static DAC at each setting, its noise, the units, then a transient of
 # the clocked chain. Returns a dictionary of figures.
-proc params::block_runs {deck vdd temperature full_scale_code has_vdet cycles} {
+proc params::block_runs {deck vdd temperature full_scale_code has_vdet} {
     variable fs
+    variable pattern
     variable noise_frequency
     variable boltzmann
     set period [expr {1.0 / $fs}]
@@ -656,7 +667,7 @@ proc params::block_runs {deck vdd temperature full_scale_code has_vdet cycles} {
     # CLOCKED CHAIN
     # The chain runs in conversion, and the last half of the cycles is measured.
     spice::cmd "save v(clk) v(cq) v(out) i(vdp) i(vdn)"
-    spice::cmd "tran 20p [expr {($cycles + 2) * $period}] 0 100p"
+    spice::cmd "tran 20p [expr {[llength $pattern] * $period}] 0 100p"
     spice::cmd "linearize v(clk) v(cq) v(out) i(vdp) i(vdn)"
     set table [file join [file dirname $deck] blocks.txt]
     spice::cmd "wrdata $table v(clk) v(cq) v(out) i(vdp) i(vdn)"
@@ -665,24 +676,29 @@ proc params::block_runs {deck vdd temperature full_scale_code has_vdet cycles} {
 }
 
 # Delays and the DAC pulse from the clocked chain's table. The decisions must follow the
-# input pattern, one change of the latch output every two cycles. levels are DAC1's
-# differential current a side for out = 1 and 0, and current its full-scale current.
-proc params::chain_timing {table vdd cycles levels current} {
+# pattern. levels are DAC1's differential current a side for out = 1 and 0, and current
+# its full-scale current.
+proc params::chain_timing {table vdd levels current} {
     variable fs
+    variable pattern
+    variable first_decision
+    variable first_pulse
     set period [expr {1.0 / $fs}]
     lassign [read_wrdata $table 5] times columns
     lassign $columns clock latch flop positive negative
-    set start [expr {($cycles / 2) * $period}]
-    set first [lsearch -sorted -real -bisect $times $start]
+    set first [lsearch -sorted -real -bisect $times [expr {$first_decision * $period}]]
     set times [lrange $times $first end]
     foreach name {clock latch flop positive negative} { set $name [lrange [set $name] $first end] }
     set half [expr {$vdd / 2.0}]
 
     set edges [crossings $times $clock $half]
-    set expected [expr {($cycles + 2 - $cycles / 2) / 2 - 1}]
+    set expected 0
+    for {set k $first_decision} {$k < [llength $pattern]} {incr k} {
+        if {[lindex $pattern $k] != [lindex $pattern [expr {$k - 1}]]} { incr expected }
+    }
     set decisions [crossings $times $latch $half]
-    if {[llength $decisions] < $expected} {
-        error "the latch output changed [llength $decisions] times, the pattern needs $expected"
+    if {[llength $decisions] != $expected} {
+        error "the latch output changed [llength $decisions] times where the pattern changes $expected times"
     }
     set result [dict create]
     dict set result cmp_delay [mean_delay [delays $edges $decisions]]
@@ -692,10 +708,12 @@ proc params::chain_timing {table vdd cycles levels current} {
     lassign $levels high low
     dict set result dac1_delay [mean_delay [delays $edges [crossings $times $difference [expr {0.5 * ($high + $low)}]]]]
 
-    # fs/4 content from the first fs/4 period that starts on a clock edge
-    set from [lindex [lsearch -all -inline -index 1 $edges 1] 0 0]
+    # one fs/4 period from the clock edge that puts decision first_pulse on the flop
+    set from [expr {(0.5 + $first_pulse + 1) * $period}]
     set index [lsearch -sorted -real -bisect $times $from]
-    dict set result dac1_fs4_ratio [fs4_ratio [lrange $times $index end] [lrange $difference $index end] $fs $current]
+    set stop [lsearch -sorted -real -bisect $times [expr {$from + 4 * $period}]]
+    dict set result dac1_fs4_ratio [fs4_ratio [lrange $times $index [expr {$stop + 1}]] \
+        [lrange $difference $index [expr {$stop + 1}]] $fs $current]
     return $result
 }
 
@@ -882,7 +900,9 @@ proc params::noise_runs {deck vdd trim code_a code_b groups} {
     spice::cmd "alter isumn acmag = 0"
     spice::cmd "alter vdrive acmag = 1"
 
-    spice::cmd "noise v(sump,sumn) vdrive lin 1 $f $f"
+    # The deck's .save would leave the plot without the generators.
+    spice::cmd "delete all"
+    spice::cmd "noise v(sump,sumn) vdrive lin 1 $f $f 1"
     spice::cmd "set filetype=ascii"
     set path [file join [file dirname $deck] noise.raw]
     spice::cmd "write $path"
@@ -945,7 +965,7 @@ proc params::run {path dir header netlist vdd temperature corner {fixed {}}} {
     set broken [file join $dir params_broken.spice]
     set loop [file join $dir params_loopgain.sp]
     loopgain::break_netlist $netlist $broken
-    loopgain::write_deck $loop $header $broken -q $code_a -trim $trim -cm 0
+    loopgain::write_deck $loop $header $broken -q $code_a -trim $trim -cm 0 -points 20
     set opamp [loopgain::run $loop [file join $dir params_loopgain.log]]
     foreach name {dc_gain_db unity_mhz pm_deg} {
         if {![dict exists $opamp $name]} { error "the loop-gain run printed no $name" }
@@ -955,20 +975,22 @@ proc params::run {path dir header netlist vdd temperature corner {fixed {}}} {
     dict set figures opamp_pm_deg [dict get $opamp pm_deg]
 
     # COMPARATOR, FLOP AND DAC
-    set cycles 14
     set blocks [file join $dir params_blocks.sp]
-    write_block_deck $blocks $header $netlist $cycles
-    lassign [block_runs $blocks $vdd $temperature $full_scale_code $has_vdet $cycles] block table
-    set timing [chain_timing $table $vdd $cycles [dict get $block dac1_levels] [dict get $block dac1_current_a]]
-    foreach key {r_unit_ohm dac1_current_a dac0_current_a kick_a_current_a kick_b_current_a} {
+    write_block_deck $blocks $header $netlist
+    lassign [block_runs $blocks $vdd $temperature $full_scale_code $has_vdet] block table
+    set timing [chain_timing $table $vdd [dict get $block dac1_levels] [dict get $block dac1_current_a]]
+    if {!$has_vdet} { dict set block vdet_current_a 0.0 }
+    foreach key {r_unit_ohm dac1_current_a dac0_current_a vdet_current_a kick_a_current_a kick_b_current_a} {
         dict set values $key [dict get $block $key]
     }
-    dict set values vdet_current_a [expr {$has_vdet ? [dict get $block vdet_current_a] : 0.0}]
     dict set values cmp_delay_s [lindex [dict get $timing cmp_delay] 0]
     dict set values flop_clk_q_s [lindex [dict get $timing flop_delay] 0]
     dict set values dac1_delay_s [lindex [dict get $timing dac1_delay] 0]
     dict set values dac1_fs4_ratio [dict get $timing dac1_fs4_ratio]
     dict set figures unit_noise_ratio [dict get $block unit_noise_ratio]
+    if {abs([dict get $block unit_noise_ratio] - 1.0) > 0.1} {
+        error "a res_high_po unit's noise is [dict get $block unit_noise_ratio] of 4kTR in .noise"
+    }
     dict set figures leg_ohm [dict get $block leg_ohm]
 
     # NOISE
@@ -992,11 +1014,13 @@ proc params::run {path dir header netlist vdd temperature corner {fixed {}}} {
     set source [expr {[dict size $fixed] ? "trim, codes and full-scale code of the converts transistor run" : "the trim and full-scale searches"}]
     set comments [list \
         "gorq model parameters at $corner, from scripts/params.tcl, with $source" \
-        "resonators extracted, other blocks schematic; currents a side, signed: DAC1 leaves vgap" \
-        "when out = 1, DAC0 and V_det enter sump (the core's eldn) when out = 1 and vdet = 1," \
-        "kicks enter vgap and vgbp; times from the clk pin's rising edge at vdd/2" \
+        "resonators extracted, other blocks schematic; currents a side, signed: DAC1 leaving vgap" \
+        "and DAC0 entering sump when out = 1, V_det entering sump when vdet = 1, the kicks entering" \
+        "vgap and vgbp; times from the clk pin's rising edge at vdd/2" \
+        "res_conv_a with B quenched at code_b, because the sum network couples B's pair into A's" \
         "a3 from the compression of a tone at A's output, A at code 0 (Q [format %.1f [dict get $resonators compression_q]])" \
-        "noise at [format %g $noise_frequency] Hz referred to the input pins through the summing node;" \
+        "noise at [format %g $noise_frequency] Hz referred to the input pins through the summing node," \
+        "the DAC's with the bias that feeds it;" \
         "outside the groups (resonator B, bias, sum resistors, source): [format %.3g [dict get $noise other]] V/rtHz"]
     if {!$has_vdet} {
         lappend comments "vdet_current_a is not measured: gorq_dac has no vdet pin, and 0 stands in for it"
