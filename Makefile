@@ -4,7 +4,7 @@ XSCHEM_CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(XSCHEM_CELLS:%=build/xschem/%.spice)
 XSCHEM_HOME := $(CURDIR)/build/xschem-home
 
-.PHONY: all netlists layout plot sim check test clean comparator crossed mismatch offset
+.PHONY: all netlists layout plot sim check test clean comparator crossed mismatch offset cosim
 
 all: netlists layout
 
@@ -113,4 +113,13 @@ mismatch: netlists layout
 
 offset: netlists
 	signoff run records/gorq_offset.toml -j $$(nproc) --out build/records/offset
+
+# TRANSISTOR CALIBRATION
+# gorq_qcal by d_cosim against the whole modulator at one corner, one job a resonator,
+# each within three hours: make cosim CORNER=ss_1v62_0c. Recorded in doc/records.md.
+CORNER ?= tt_1v80_27c
+
+cosim: netlists layout
+	signoff sim records/gorq_cosim.toml cosim_a cosim_b --corner $(CORNER) -j 2 \
+	  --out build/records/cosim_$(CORNER)
 

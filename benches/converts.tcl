@@ -66,7 +66,7 @@ set controls {}
 foreach bit {5 4 3 2 1 0} { lappend controls qa$bit qb$bit }
 foreach bit {6 5 4 3 2 1 0} { lappend controls t$bit }
 foreach bit {4 3 2 1 0} { lappend controls f$bit }
-lappend controls quencha quenchb kicka kickb
+lappend controls vdet quencha quenchb kicka kickb
 puts $chan "* CONTROL PINS"
 foreach pin $controls {
     puts $chan "v$pin ${pin}_s 0 dc 0"
@@ -95,7 +95,7 @@ iinjbn 0 xcore.vgbn dc 0 ac 1u 180
 .nodeset v(xcore.obp)={vdd/2} v(xcore.obn)={vdd/2} v(xcore.vgbp)={vdd/2} v(xcore.vgbn)={vdd/2} v(vcm)={vdd/2}
 
 * MODULATOR
-xcore vdd vss inp inn clk cal quencha quenchb kicka kickb qa5 qa4 qa3 qa2 qa1 qa0 qb5 qb4 qb3 qb2 qb1 qb0
+xcore vdd vss inp inn clk cal vdet quencha quenchb kicka kickb qa5 qa4 qa3 qa2 qa1 qa0 qb5 qb4 qb3 qb2 qb1 qb0
 + t6 t5 t4 t3 t2 t1 t0 f4 f3 f2 f1 f0 out vcm gorq_core
 "
 puts $chan ".end"

@@ -26,7 +26,7 @@ cline ibias vss 200f
 * the clock is stopped, neither resonator is quenched, the Q codes are 0 and the
 * trims near mid-scale.
 rcsupply supply cvdd 1
-xcore cvdd vss cvcm cvcm vss cvdd vss vss vss vss
+xcore cvdd vss cvcm cvcm vss cvdd vss vss vss vss vss
 + vss vss vss vss vss vss vss vss vss vss vss vss
 + cvdd vss vss vss vss vss vss cvdd vss vss vss vss cout cvcm gorq_core
 

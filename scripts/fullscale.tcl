@@ -29,7 +29,7 @@ vdd vdd 0 {vdd}
 vss vss 0 0
 vfsmid fsmid 0 {vdd/2}
 xbiasfs vdd vss fsibias fsvcm gorq_bias
-xdacfs vdd vss vdd vss vss vss vss [join $pins] fsibias fsp fsn fsmid fsmid fsmid fsmid fsmid fsmid gorq_dac
+xdacfs vdd vss vdd vss vss vss vss vss [join $pins] fsibias fsp fsn fsmid fsmid fsmid fsmid fsmid fsmid gorq_dac
 xlegp vdd vss fsmid fsrinp fsp vdd vss gorq_input
 xlegn vdd vss fsmid fsrinn fsn vdd vss gorq_input"
     foreach pin $pins { puts $chan "v$pin $pin 0 dc 0" }

@@ -1,6 +1,6 @@
 * gorq modulator core
 
-.subckt gorq_core vdd vss inp inn clk cal quencha quenchb kicka kickb
+.subckt gorq_core vdd vss inp inn clk cal vdet quencha quenchb kicka kickb
 + qa5 qa4 qa3 qa2 qa1 qa0 qb5 qb4 qb3 qb2 qb1 qb0 t6 t5 t4 t3 t2 t1 t0 f4 f3 f2 f1 f0 out vcm
 
 * BIAS
@@ -48,8 +48,11 @@ xflop clkc cq vss vss vdd vdd out sky130_fd_sc_hd__dfxtp_1
 xdinv out vss vss vdd vdd outb sky130_fd_sc_hd__inv_2
 
 * FEEDBACK DAC
-* out = 1 pulls current from A's vgp side, so a positive input gives ones
-xdac vdd vss out outb cal kicka kickb f4 f3 f2 f1 f0 ibias vgan vgap sumn sump
+* out = 1 pulls current from A's vgp side, so a positive input gives ones. In calibration
+* DAC0 is held at the level of vdet instead of following out: fed back, it would meet its
+* own output two decisions later and settle into 1,1,0,0, the fs/4 toggling that the
+* calibration logic looks for.
+xdac vdd vss out outb cal vdet kicka kickb f4 f3 f2 f1 f0 ibias vgan vgap sumn sump
 + vgap vgan vgbp vgbn gorq_dac
 
 * WIRE LOADS
