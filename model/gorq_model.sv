@@ -21,10 +21,8 @@ module gorq_model
 );
 
   // SIGNS
-  // out = 1 pulls DAC1 current out of A's vgp side, and DAC0, whose eldp sources for
-  // out = 1 and meets sumn, drives the sum down. vdet = 1 raises the sum.
-  localparam real DAC0_SIGN = -1.0;
-  localparam real VDET_SIGN = 1.0;
+  // The file's currents carry the circuit's signs: DAC1 leaves vgap when out = 1, DAC0
+  // and V_det enter sump when out = 1 and vdet = 1, and the kicks enter vgap and vgbp.
 
   // CONFIGURATION
   params_t         p;
@@ -221,8 +219,8 @@ module gorq_model
   // calibration it is static at the V_det current with vdet choosing its sign.
   function automatic real sum_node();
     real dac0;
-    if (cal) dac0 = VDET_SIGN * (vdet ? 1.0 : -1.0) * p.vdet_current_a;
-    else dac0 = DAC0_SIGN * (dac_bit ? 1.0 : -1.0) * p.dac0_current_a;
+    if (cal) dac0 = (vdet ? 1.0 : -1.0) * p.vdet_current_a;
+    else dac0 = (dac_bit ? 1.0 : -1.0) * p.dac0_current_a;
     return (out_a / r_sum_a - out_b / r_sum_b) * r_thevenin + 2.0 * dac0 * r_thevenin + offset_v;
   endfunction
 

@@ -50,7 +50,7 @@ grounds and empties C2 through R2 in about RC.
 | comparator | samples the sum at the rising clock edge, `sump > sumn` gives 1, SR latch output cmp_delay_s later |
 | flop | takes the latch at the next edge, `out` flop_clk_q_s later |
 | DAC1 | NRZ, dac1_current_a times dac1_fs4_ratio, switching dac1_delay_s after the clock edge; `out` = 1 pulls current out of A's vgp side |
-| DAC0 | follows `out` with DAC1's delay, dac0_current_a; `out` = 1 drives the sum down |
+| DAC0 | follows `out` with DAC1's delay, dac0_current_a into sump for `out` = 1 |
 | input leg | 0.25 V / sinc(1/4) / dac1_current_a, the full-scale trim's own definition |
 | noise | white, input-referred, noise_total_v_rthz at fs/4, seeded |
 
@@ -64,8 +64,7 @@ gives the density e at the band. The generator is xorshift64* with Box-Muller, s
 unless `+seed=N`.
 
 In calibration (`cal` high) A's input is parked, DAC1 puts no differential current into
-the virtual grounds, and DAC0 is static at vdet_current_a with `vdet` = 1 driving the sum
-up. The kicks inject kick_a_current_a or kick_b_current_a into the virtual grounds while
+the virtual grounds, and DAC0 is static, vdet_current_a into sump for `vdet` = 1. The kicks inject kick_a_current_a or kick_b_current_a into the virtual grounds while
 `kicka` or `kickb` is high. The offset `+offset_v` stands for the comparator's offset and
 the opamps' offsets together, referred to the summing node.
 
@@ -95,12 +94,12 @@ outside its range all stop the model with the file and line.
 | swing_v | 1 | differential amplitude at A's output at 1 dB compression |
 | cmp_delay_s | 1 | clock edge to the SR latch output for 1 mV |
 | flop_clk_q_s | 1 | clock edge to the flop's output, loaded as in the core |
-| dac1_current_a | 1 | DAC1 current per side at full_scale_code |
+| dac1_current_a | 1 | DAC1 current per side at full_scale_code, leaving vgap when `out` = 1 |
 | dac1_fs4_ratio | 1 | fs/4 content of the measured DAC1 pulse over an ideal NRZ pulse's |
 | dac1_delay_s | 1 | clock edge to DAC1's mid-transition, at least flop_clk_q_s |
-| dac0_current_a | 1 | DAC0 current per side in conversion |
-| vdet_current_a | 1 | DAC0's static current per side in calibration |
-| kick_a_current_a, kick_b_current_a | 1 each | kick currents per side, one cycle long |
+| dac0_current_a | 1 | DAC0 current per side in conversion, signed, entering sump when `out` = 1 |
+| vdet_current_a | 1 | DAC0's static current per side in calibration, signed, entering sump when `vdet` = 1 |
+| kick_a_current_a, kick_b_current_a | 1 each | kick currents per side, one cycle long, signed, entering vgap and vgbp |
 | noise_input_v_rthz, noise_network_v_rthz, noise_opamp_v_rthz, noise_dac_v_rthz | 1 each | .noise, input-referred differential density at 20 MHz by source |
 | noise_total_v_rthz | 1 | root sum of squares of the four, within 1% |
 
@@ -177,7 +176,8 @@ the tree of commit 2f86277.
 - The loop feeds DC back positively through both resonators: `out` = 1 pulls current out
   of A's vgp side, which raises A's output, lowers B's and so raises the sum through both
   weights, and only DAC0 opposes it. For a bit average of -0.5 the two give about -41 mV
-  at the sum against DAC0's +12 mV. At low levels the bits therefore hold a DC imbalance
+  at the sum against DAC0's +12 mV (dac0_current_a is -1.74 uA, as the core ties DAC0's
+  eldp, which sources for `out` = 1, to sumn). At low levels the bits therefore hold a DC imbalance
   (20% ones at -90 dBFS and 60% at -60 dBFS with seeds 1 and 2 in 16384 cycles, 49 to 52%
   from -40 dBFS up), and the in-band noise rises to -77.5 dBFS at -60 dBFS against
   -84 dBFS at -20 dBFS. In the 65536-cycle sweep the loop held the idle pattern
