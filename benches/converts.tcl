@@ -1,5 +1,6 @@
 # Whole modulator on transistors: trim search, full-scale trim, then 400 cycles of a
-# -6 dBFS tone at fs/4. Run by signoff as a command bench, from the project root.
+# -6 dBFS tone at fs/4, and the real-number model on the same stimulus with parameters
+# from block runs at the same codes. Run by signoff as a command bench, from the project root.
 
 set root [pwd]
 source [file join $root scripts spice.tcl]

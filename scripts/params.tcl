@@ -691,15 +691,19 @@ proc params::chain_timing {table vdd levels current} {
     foreach name {clock latch flop positive negative} { set $name [lrange [set $name] $first end] }
     set half [expr {$vdd / 2.0}]
 
+    # The window starts half a cycle before the edge of decision first_decision, and each
+    # decision is read from the latch just before the next edge.
     set edges [crossings $times $clock $half]
-    set expected 0
+    set rising [lmap edge $edges { if {![lindex $edge 1]} continue; lindex $edge 0 }]
     for {set k $first_decision} {$k < [llength $pattern]} {incr k} {
-        if {[lindex $pattern $k] != [lindex $pattern [expr {$k - 1}]]} { incr expected }
+        set edge [lindex $rising [expr {$k - $first_decision}]]
+        if {$edge eq {}} { error "no clock edge for decision $k" }
+        set index [lsearch -sorted -real -bisect $times [expr {$edge + 0.9 * $period}]]
+        if {([lindex $latch $index] > $half) != [lindex $pattern $k]} {
+            error "decision $k of the latch is not the pattern's [lindex $pattern $k]"
+        }
     }
     set decisions [crossings $times $latch $half]
-    if {[llength $decisions] != $expected} {
-        error "the latch output changed [llength $decisions] times where the pattern changes $expected times"
-    }
     set result [dict create]
     dict set result cmp_delay [mean_delay [delays $edges $decisions]]
     dict set result flop_delay [mean_delay [delays $edges [crossings $times $flop $half]]]

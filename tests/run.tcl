@@ -318,6 +318,46 @@ check params.fs4_ramped [near $ramped $expected 1e-3] "got $ramped, expected $ex
 check params.fs4_current [near [params::fs4_ratio $times [square $times 67e-6 0] 80e6 134e-6] 0.5 1e-3] "a doubled current was not seen"
 check params.fs4_short [catch {params::fs4_ratio [lrange $times 0 100] [lrange [square $times 67e-6 0] 0 100] 80e6 67e-6}] "a record shorter than a period was accepted"
 
+# clocked chain: decisions of the pattern with known delays, written as ngspice's wrdata
+proc chain_table {path skip} {
+    set period 12.5e-9
+    set pattern $params::pattern
+    set chan [open $path w]
+    for {set k 0} {$k <= 7500} {incr k} {
+        set time [expr {$k * 20e-12}]
+        set cycle [expr {int(floor(($time - 6.25e-9) / $period))}]
+        set clock [expr {$cycle >= 0 && $time - 6.25e-9 - $cycle * $period < 6.25e-9 ? 1.8 : 0.0}]
+        set latch 0
+        set flop 0
+        set dac 0
+        for {set n 0} {$n < [llength $pattern]} {incr n} {
+            set edge [expr {6.25e-9 + $n * $period}]
+            set bit [lindex $pattern $n]
+            if {$n == $skip} { set bit [lindex $pattern [expr {$n - 1}]] }
+            if {$time >= $edge + ($bit ? 0.9e-9 : 1.0e-9)} { set latch $bit }
+            if {$time >= $edge + $period + ($bit ? 0.5e-9 : 0.45e-9)} { set flop $bit }
+            if {$time >= $edge + $period + 0.7e-9} { set dac $bit }
+        }
+        set current [expr {$dac ? 60e-6 : -60e-6}]
+        puts $chan [format "%g %g %g %g %g %g %g %g %g %g" $time $clock $time [expr {1.8 * $latch}] \
+            $time [expr {1.8 * $flop}] $time $current $time [expr {-$current}]]
+    }
+    close $chan
+}
+set path [file join [pwd] build params_chain.txt]
+chain_table $path -1
+if {[catch {params::chain_timing $path 1.8 {60e-6 -60e-6} 60e-6} timing]} {
+    check params.chain 0 $timing
+} else {
+    check params.chain_comparator [near [lindex [dict get $timing cmp_delay] 0] 0.95e-9 0.03e-9] "got [dict get $timing cmp_delay]"
+    check params.chain_flop [near [lindex [dict get $timing flop_delay] 0] 0.475e-9 0.03e-9] "got [dict get $timing flop_delay]"
+    check params.chain_dac [near [lindex [dict get $timing dac1_delay] 0] 0.7e-9 0.03e-9] "got [dict get $timing dac1_delay]"
+    check params.chain_fs4 [near [dict get $timing dac1_fs4_ratio] 1.0 0.01] "got [dict get $timing dac1_fs4_ratio]"
+}
+chain_table $path 8
+check params.chain_missed_decision [catch {params::chain_timing $path 1.8 {60e-6 -60e-6} 60e-6}] "a decision against the pattern was accepted"
+file delete $path
+
 # noise groups of a flat resonator, and the generators of a noise plot summed by group
 set chan [open tests/cases/noise_resonator.spice]
 set text [read $chan]
