@@ -25,8 +25,8 @@ namespace eval params {
     variable levels {0.05 0.3 0.6 0.9 1.2 1.5}
 
     # Decisions of the clocked chain: toggling, then 1,1,0,0 for the DAC pulse's fs/4
-    # content. The run lasts two cycles longer, and the measurements start at decision 5
-    # and, for fs/4, at the flop's output of decision 6.
+    # content, one cycle each. The delays are read from decision 5 on, and the fs/4 content
+    # over the four cycles that hold decisions 6 to 9 at the flop.
     variable pattern {1 0 1 0 1 0 1 1 0 0 1 1}
     variable first_decision 5
     variable first_pulse 6
@@ -501,8 +501,7 @@ proc params::write_block_deck {path header netlist} {
         lappend negative $time "{vdd/2-$value}"
     }
 
-    set controls {cal kicka kickb f4 f3 f2 f1 f0 sd sdb scal skicka skickb}
-    if {"vdet" in $dac} { lappend controls vdet svdet }
+    set controls {cal vdet kicka kickb f4 f3 f2 f1 f0 sd sdb scal svdet skicka skickb}
     set dynamic [dict create vdd vdd vss vss d out db outb cal cal kicka kicka kickb kickb vdet vdet \
         f4 f4 f3 f3 f2 f2 f1 f1 f0 f0 ibias ibias outp dp outn dn eldp ep eldn en \
         kap kap kan kan kbp kbp kbn kbn]
@@ -591,7 +590,7 @@ xleg vdd vss lega legrin legb vdd vss gorq_input
 # BLOCK RUNS
 # Currents of the static DAC at each setting, its noise, the units, then a transient of
 # the clocked chain. Returns a dictionary of figures.
-proc params::block_runs {deck vdd temperature full_scale_code has_vdet} {
+proc params::block_runs {deck vdd temperature full_scale_code} {
     variable fs
     variable pattern
     variable noise_frequency
@@ -605,15 +604,13 @@ proc params::block_runs {deck vdd temperature full_scale_code has_vdet} {
     # DC CURRENTS
     # Each current is the one that leaves the DAC pin into its sense source. In the core
     # outp and outn feed vgan and vgap, eldn and eldp feed sump and sumn, kap and kbp feed
-    # vgap and vgbp.
-    set settings {conversion1 {sd 1 sdb 0} conversion0 {sd 0 sdb 1}
-        kicka {sd 1 sdb 0 skicka 1} kickb {sd 1 sdb 0 skickb 1}}
-    if {$has_vdet} {
-        lappend settings detect1 {sd 1 sdb 0 scal 1 svdet 1} detect0 {sd 1 sdb 0 scal 1 svdet 0}
-    }
+    # vgap and vgbp. The kicks and V_det act in calibration, so they are read against
+    # calibration with both kicks off and vdet low.
+    set settings {conversion1 {sd 1 sdb 0} conversion0 {sd 0 sdb 1} calibration {sd 1 sdb 0 scal 1}
+        kicka {sd 1 sdb 0 scal 1 skicka 1} kickb {sd 1 sdb 0 scal 1 skickb 1}
+        detect {sd 1 sdb 0 scal 1 svdet 1}}
     foreach {name setting} $settings {
         foreach pin {sd sdb scal skicka skickb svdet} {
-            if {$pin eq "svdet" && !$has_vdet} continue
             set level [expr {[dict exists $setting $pin] && [dict get $setting $pin] ? $vdd : 0.0}]
             spice::cmd "alter v$pin dc = $level"
         }
@@ -630,16 +627,13 @@ proc params::block_runs {deck vdd temperature full_scale_code has_vdet} {
         + $current(conversion0,sep) - $current(conversion1,sep))}]
     dict set result dac1_levels [list [expr {0.5 * ($current(conversion1,sdp) - $current(conversion1,sdn))}] \
         [expr {0.5 * ($current(conversion0,sdp) - $current(conversion0,sdn))}]]
-    dict set result kick_a_current_a [expr {0.5 * ($current(kicka,skap) - $current(conversion1,skap)
-        - $current(kicka,skan) + $current(conversion1,skan))}]
-    dict set result kick_b_current_a [expr {0.5 * ($current(kickb,skbp) - $current(conversion1,skbp)
-        - $current(kickb,skbn) + $current(conversion1,skbn))}]
-    if {$has_vdet} {
-        dict set result vdet_current_a [expr {0.25 * ($current(detect1,sen) - $current(detect0,sen)
-            + $current(detect0,sep) - $current(detect1,sep))}]
-    }
+    dict set result kick_a_current_a [expr {0.5 * ($current(kicka,skap) - $current(calibration,skap)
+        - $current(kicka,skan) + $current(calibration,skan))}]
+    dict set result kick_b_current_a [expr {0.5 * ($current(kickb,skbp) - $current(calibration,skbp)
+        - $current(kickb,skbn) + $current(calibration,skbn))}]
+    dict set result vdet_current_a [expr {0.25 * ($current(detect,sen) - $current(calibration,sen)
+        + $current(calibration,sep) - $current(detect,sep))}]
     foreach pin {sd scal skicka skickb svdet} {
-        if {$pin eq "svdet" && !$has_vdet} continue
         spice::cmd "alter v$pin dc = 0"
     }
     spice::cmd "alter vsd dc = $vdd"
@@ -665,7 +659,6 @@ proc params::block_runs {deck vdd temperature full_scale_code has_vdet} {
     dict set result unit_noise_ratio [expr {$density(unit) / $thermal}]
 
     # CLOCKED CHAIN
-    # The chain runs in conversion, and the last half of the cycles is measured.
     spice::cmd "save v(clk) v(cq) v(out) i(vdp) i(vdn)"
     spice::cmd "tran 20p [expr {[llength $pattern] * $period}] 0 100p"
     spice::cmd "linearize v(clk) v(cq) v(out) i(vdp) i(vdn)"
@@ -937,7 +930,6 @@ proc params::run {path dir header netlist vdd temperature corner {fixed {}}} {
     set text [read $chan]
     close $chan
     set groups [resonator_groups $text]
-    set has_vdet [expr {"vdet" in [ports $text gorq_dac]}]
 
     # FULL-SCALE TRIM
     if {[dict size $fixed]} {
@@ -981,9 +973,8 @@ proc params::run {path dir header netlist vdd temperature corner {fixed {}}} {
     # COMPARATOR, FLOP AND DAC
     set blocks [file join $dir params_blocks.sp]
     write_block_deck $blocks $header $netlist
-    lassign [block_runs $blocks $vdd $temperature $full_scale_code $has_vdet] block table
+    lassign [block_runs $blocks $vdd $temperature $full_scale_code] block table
     set timing [chain_timing $table $vdd [dict get $block dac1_levels] [dict get $block dac1_current_a]]
-    if {!$has_vdet} { dict set block vdet_current_a 0.0 }
     foreach key {r_unit_ohm dac1_current_a dac0_current_a vdet_current_a kick_a_current_a kick_b_current_a} {
         dict set values $key [dict get $block $key]
     }
@@ -1026,9 +1017,6 @@ proc params::run {path dir header netlist vdd temperature corner {fixed {}}} {
         "noise at [format %g $noise_frequency] Hz referred to the input pins through the summing node," \
         "the DAC's with the bias that feeds it;" \
         "outside the groups (resonator B, bias, sum resistors, source): [format %.3g [dict get $noise other]] V/rtHz"]
-    if {!$has_vdet} {
-        lappend comments "vdet_current_a is not measured: gorq_dac has no vdet pin, and 0 stands in for it"
-    }
     write_file $path $values $comments
     return [list $values $figures]
 }
