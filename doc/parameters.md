@@ -1,0 +1,108 @@
+# Block runs for the model
+
+The real-number model takes every figure from block simulations at the corner it models.
+`scripts/params.tcl` runs them through the header and netlist that signoff hands a bench
+(the resonators extracted, the other blocks as schematics) and writes one parameter file,
+whose keys are listed in `doc/model.md`. The model bench (`benches/model.tcl`) runs them
+with the chip's own searches and then the model's amplitude sweep and calibration. The
+converts bench runs them again after its transistor run, at that run's trim, Q codes and
+full-scale code, and compares the model with the transistors on the same stimulus.
+
+## Runs
+
+Each run is one ngspice session on one thread.
+
+| Run | Deck | Figures |
+|---|---|---|
+| full-scale trim | the replica of `scripts/fullscale.tcl` | full_scale_code |
+| resonators | `scripts/resonator.tcl` with `-core 1 -klu 1` | trim_code, thresholds and codes, res_cal_a, res_cal_b, res_conv_a, res_conv_b, res_a3_per_v2, swing_v |
+| opamp | `scripts/loopgain.tcl`, loop broken at A's output devices, at A's code and the trim | opamp_gain_db, opamp_gbw_hz |
+| blocks | comparator, flop and DAC1 as the core connects them; a static DAC; a lone unit and an input leg | r_unit_ohm, delays, currents, dac1_fs4_ratio, the DAC's noise |
+| noise | the resonator deck without KLU, in conversion at the chosen codes | the other noise groups |
+
+The resonator deck with `-core 1` loads A as `gorq_core` does: B's input leg one unit
+longer than A's, A to the summing node through 3 units and B crossed through 4. The
+resonator bench still uses the single-resonator deck of its rows (both sums through 4
+units, B not crossed and fed through 2 units).
+
+## How each figure is taken
+
+- **Q per code.** Each Q and f0 is the single-pair fit of 1/H of `scripts/trim.tcl`. The
+  trim search is the chip's: A in calibration with B quenched at code 0, then B with A
+  quenched at its result, and the trim again in conversion, until the trim moves by one
+  LSB at most. Both tables are then swept over all 64 codes at the final trim, and each
+  threshold is the lowest code with a right-half-plane pair in its table.
+- **Q in conversion.** A is read with B at code_b but quenched. With B live, B's pair
+  reaches A's outputs through the sum network, and no single-pair fit settles at B's code.
+  The coupling is not small: at tt, A's Q at code 41 read 1147 with B live at code 0
+  against 379 with B quenched. B is read from A's outputs to its own, with A live.
+- **a3 and swing.** A at code 0 (Q near 15, so its ring settles in about 0.2 us), with B
+  quenched, is driven at its damped frequency in levels whose linear outputs would be
+  0.05 to 1.5 V. Each level lasts 1.5 time constants, and its settled amplitude is the fit
+  Z + B exp(-t/tau) over its whole periods. Against the 0.05 V level, the gain of the
+  levels within 0.25 dB gives a3 by a least-squares fit of 3/4 a3 x^2, and swing_v is the
+  output amplitude 1 dB down, interpolated on a log scale. At code 0 the input needed for
+  an output amplitude is about 20 times that at the calibrated code, so the input switch's
+  share of a3 is overstated, but it is small beside the opamp's.
+- **Opamp.** The loaded gain is the loop gain over the network's own feedback factor, as
+  in the loop-gain bench. opamp_gain_db is its value at 1 kHz and opamp_gbw_hz the 0 dB
+  crossing of that gain. The product of DC gain and -3 dB frequency is far higher (608 MHz
+  against 349 MHz at tt in the loop-gain bench) and is not used.
+- **Timing.** Every time runs from the clk pin's rising edge at vdd/2, through the core's
+  clock buffers, to vdd/2 on the SR latch and flop outputs and to the midpoint of DAC1's
+  differential current. Each is the mean of rising and falling transitions. The summing
+  node is driven through the core's sum resistors at 1 mV either side, and every decision
+  is checked against the pattern.
+- **DAC pulse.** The fs/4 content is taken over one fs/4 period of the pattern 1,1,0,0 and
+  divided by 4 I / pi of the static current.
+- **Currents.** A second DAC with static inputs gives DC currents into sense sources at
+  vdd/2: DAC1 and DAC0 in conversion with out at 1 and 0, and the kicks and V_det against
+  calibration with both kicks off and vdet low.
+- **Noise.** `.noise` runs at the summing node at 20 MHz with A and B at their codes in
+  conversion, and each density is referred to the input pins by the gain from the pins to
+  the summing node. A's generators are grouped by the nets they touch: the opamp
+  (`xopamp_` nets), the network (R1, R2, trim, Q bank and quench switches) and the input
+  network (switches and Rin). The DAC's differential current noise comes from the static
+  DAC and is referred through the input leg's resistance (DAC1) or through the summing
+  node's impedance and gain (DAC0). It includes the bias that feeds the DAC.
+- **Unit.** r_unit_ohm is one unit at vdd/2 with 20 mV across it. Its `.noise` density
+  is printed against sqrt(4kTR) as `unit_noise_ratio`, and a ratio more than 10% from 1
+  stops the run, because the noise figures would then be wrong.
+
+## Results
+
+The model bench at each corner, `signoff sim signoff/gorq.toml model --corner NAME` on
+the tree of commit 3a8519f.
+
+| Figure | tt_1v80_27c | ss_1v62_0c | ff_1v98_85c |
+|---|---|---|---|
+| trim_code | 40 | 2 | 92 |
+| full_scale_code | 16 | 22 | 8 |
+| threshold_a, threshold_b | 42, 39 | 54, 50 | 38, 35 |
+| opamp_gain_db | 46.7 | 46.7 | 45.3 |
+| opamp_gbw_hz | 348 MHz | 288 MHz | 407 MHz |
+| res_a3_per_v2 | -0.039 | -0.011 | -0.059 |
+| swing_v | 1.16 V | 1.15 V | 1.03 V |
+| cmp_delay_s | 0.95 ns | 1.74 ns | 0.65 ns |
+| flop_clk_q_s | 0.52 ns | 0.83 ns | 0.42 ns |
+| dac1_delay_s | 0.75 ns | 1.23 ns | 0.58 ns |
+| dac1_current_a | 67.2 uA | 57.8 uA | 77.3 uA |
+| dac0_current_a | -1.66 uA | -1.21 uA | -2.55 uA |
+| vdet_current_a | -6.63 uA | -4.84 uA | -10.2 uA |
+| kick_a_current_a, kick_b_current_a | 36.7, 49.2 uA | 26.7, 35.8 uA | 56.6, 75.8 uA |
+| noise input, network, opamp, DAC (nV/rtHz) | 11.5, 32.8, 38.9, 57.5 | 11.8, 34.0, 40.6, 67.1 | 11.7, 33.9, 40.6, 50.7 |
+| noise_total_v_rthz | 77.6 nV/rtHz | 86.3 nV/rtHz | 74.2 nV/rtHz |
+| sndr_peak_db | 74.2 | 74.8 | 76.4 |
+| dr_db | 74.0 | 73.9 | 76.4 |
+| cal_code_offset | -2 | -2 | -2 |
+| bench time | 4.5 min | 4.3 min | 5.1 min |
+
+dac1_fs4_ratio lies within 0.03% of 1 at every corner.
+
+- The DAC's noise is the largest share. At tt, 35% of its power comes from gorq_bias and
+  46% from DAC1's reference and cascode-bias mirrors (`xmncasi`, `xmref`, `xmncas`,
+  `xmpref`), mirrored up to the full-scale current, and little from the output devices.
+  The budget gave DAC1 9 nV/rtHz. That noise holds the DR near 74 dB against the
+  specification's 80 dB.
+- The model's calibration lands two codes below the threshold less two at every corner,
+  at the edge of the calibration row.
