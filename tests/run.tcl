@@ -344,6 +344,7 @@ proc chain_table {path skip} {
     }
     close $chan
 }
+file mkdir build
 set path [file join [pwd] build params_chain.txt]
 chain_table $path -1
 if {[catch {params::chain_timing $path 1.8 {60e-6 -60e-6} 60e-6} timing]} {
@@ -399,7 +400,6 @@ set table {}
 for {set code 0} {$code < 64} {incr code} { lappend table [list $code [expr {100.0 - 3 * $code}] 2e7] }
 foreach name $params::tables { dict set values $name $table }
 set path [file join [pwd] build params_test.txt]
-file mkdir build
 if {[catch {params::write_file $path $values {case}} message]} {
     check params.file 0 $message
 } else {
