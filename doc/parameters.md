@@ -99,6 +99,12 @@ the tree of commit 3a8519f.
 
 dac1_fs4_ratio lies within 0.03% of 1 at every corner.
 
+The converts bench at tt_1v80_27c (`signoff sim signoff/gorq.toml converts --corner
+tt_1v80_27c`, commit 3a8519f, 35.6 minutes) recovered -6.050 dBFS from the transistors
+and -6.185 dBFS from the model on the same stimulus, so model_error_db was -0.13 dB. Its
+block runs at the transistor run's codes took 3.3 minutes of it. The recovered phase was
+131.2 degrees against the model's 127.2.
+
 - The DAC's noise is the largest share. At tt, 35% of its power comes from gorq_bias and
   46% from DAC1's reference and cascode-bias mirrors (`xmncasi`, `xmref`, `xmncas`,
   `xmpref`), mirrored up to the full-scale current, and little from the output devices.
