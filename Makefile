@@ -42,6 +42,11 @@ build/lvs/gorq_resonator.spice: spice/gorq_resonator.sp spice/gorq_input.sp $(RE
 
 build/layout/gorq_resonator.gds: $(RESONATOR_CHILDREN:%=build/layout/%.gds)
 
+# The resonator's schematic with its estimated wire loads, for the transistor calibration
+build/sim/gorq_resonator.spice: spice/gorq_resonator.sp spice/gorq_input.sp $(RESONATOR_CHILDREN:%=build/xschem/%.spice)
+	@mkdir -p build/sim
+	cat $^ > $@
+
 # SIMULATED NETLIST OF THE DRAWN RESONATOR
 # Magic's extraction, as signoff writes it, with each transistor's parallel fingers as one
 # instance (scripts/merge.tcl): the modulator's benches simulate this netlist.
@@ -115,11 +120,15 @@ offset: netlists
 	signoff run records/gorq_offset.toml -j $$(nproc) --out build/records/offset
 
 # TRANSISTOR CALIBRATION
-# gorq_qcal by d_cosim against the whole modulator at one corner, one job a resonator,
-# each within three hours: make cosim CORNER=ss_1v62_0c. Recorded in doc/records.md.
+# gorq_qcal by d_cosim against the whole modulator at one corner, a few trials a job, each
+# within three hours: make cosim CORNER=ss_1v62_0c COSIM_JOBS="cosim_a_early cosim_a_late".
+# Recorded in doc/records.md. The
+# resonators are simulated from their schematic with wire loads, at about 3.5 s a cycle
+# in calibration against 4.8 s for the extraction, which would take 2.9 hours a job.
 CORNER ?= tt_1v80_27c
+COSIM_JOBS ?= cosim_a_zero cosim_a_early cosim_a_late cosim_b_zero cosim_b_early cosim_b_late
 
-cosim: netlists layout
-	signoff sim records/gorq_cosim.toml cosim_a cosim_b --corner $(CORNER) -j 2 \
+cosim: netlists build/sim/gorq_resonator.spice
+	signoff sim records/gorq_cosim.toml $(COSIM_JOBS) --corner $(CORNER) -j $(words $(COSIM_JOBS)) \
 	  --out build/records/cosim_$(CORNER)
 

@@ -1,13 +1,21 @@
 # Transistor calibration: gorq_qcal run by ngspice's d_cosim against the whole modulator.
-# The argument names the resonator searched on transistors (a or b). Run by signoff as a
-# command bench of records/gorq_cosim.toml, from the project root.
+# The arguments are the trials run on transistors (0 to 6 search A, 7 to 13 search B, each
+# starting with the trial at code 0); the logic's other trials are answered from the Q
+# sweep's thresholds. Run by signoff as a command bench of records/gorq_cosim.toml.
 
 set root [pwd]
 foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_VDD} {
     if {![info exists env($name)]} { error "cosim: $name is not set" }
 }
-set which [lindex $argv 0]
-if {$which ni {a b}} { error "cosim: the argument must be a or b, not '$which'" }
+set trials [lsort -integer -unique $argv]
+if {[llength $trials] == 0} { error "cosim: no trial is named" }
+set mask 0
+foreach trial $trials {
+    if {![string is integer -strict $trial] || $trial < 0 || $trial > 13} {
+        error "cosim: a trial is a number from 0 to 13, not '$trial'"
+    }
+    set mask [expr {$mask | (1 << $trial)}]
+}
 set vdd $env(SIGNOFF_VDD)
 set dir $env(SIGNOFF_DIR)
 set period 12.5e-9
@@ -39,31 +47,43 @@ foreach name {trim full_scale_code threshold_a threshold_b code_a code_b} {
 }
 
 # LOGIC
-# One shared library a job. Without A's search on transistors, B's job answers A's trials
-# from the sweep's threshold at a fast clock inside the shell, in the first 120 ns.
+# One shared library a job, with its trials and the sweep's thresholds built in
 set build [file join $dir logic]
 file delete -force $build
 file mkdir $build
 file copy [file join $root benches cosim gorq_qcal_cosim.v] [file join $root rtl gorq_qcal.sv] $build
-set search_a [expr {$which eq "a" ? 1 : 0}]
+set chan [open [file join $root rtl gorq_qcal.sv]]
+set rtl [read $chan]
+close $chan
+foreach name {QUENCH OBSERVE OBSERVE_0} {
+    if {![regexp "parameter int $name\\s*=\\s*(\\d+)" $rtl -> value]} {
+        error "cosim: gorq_qcal has no parameter $name"
+    }
+    set length($name) $value
+}
 set vlnggen [file join [file dirname [file dirname [exec which ngspice]]] share ngspice scripts vlnggen]
 if {![file exists $vlnggen]} { error "cosim: no vlnggen at $vlnggen" }
-if {[catch {exec sh -c "cd $build && ngspice -b -- $vlnggen --timing -GSEARCH_A=$search_a \
-        -GTHRESHOLD_A=$threshold_a --top-module gorq_qcal_cosim \
+if {[catch {exec sh -c "cd $build && ngspice -b -- $vlnggen --timing -GTRIALS=$mask \
+        -GTHRESHOLD_A=$threshold_a -GTHRESHOLD_B=$threshold_b --top-module gorq_qcal_cosim \
         gorq_qcal_cosim.v gorq_qcal.sv > vlnggen.log 2>&1"} message]} {
     error "cosim: vlnggen failed: $message"
 }
 set library [file join $build gorq_qcal_cosim.so]
 if {![file exists $library]} { error "cosim: vlnggen left no $library" }
 
-# A search is 7 trials of 273 cycles; both end well inside this bound.
-set cycles 1990
-set stop [expr {($which eq "a" ? 0 : 120e-9) + $cycles * $period}]
+# Each trial on transistors is its quench, kick and watch; the answered ones take
+# nanoseconds. The run ends when the logic is done, well inside this bound.
+set cycles 40
+foreach trial $trials {
+    incr cycles [expr {$length(QUENCH) + 4 + ($trial % 7 == 0 ? $length(OBSERVE_0) : $length(OBSERVE))}]
+}
+set stop [expr {$cycles * $period}]
+report cycles_bound $cycles
 
 # DECK
 set deck [file join $dir cosim.sp]
 set chan [open $deck w]
-puts $chan "gorq transistor calibration, resonator $which searched
+puts $chan "gorq transistor calibration, trials $trials on transistors
 .include $env(SIGNOFF_HEADER)
 .include $env(SIGNOFF_NETLIST)
 .include [file join $root spice gorq_comparator.sp]
@@ -104,12 +124,12 @@ vstart start 0 pwl(0 0 30n 0 30.1n {vdd} 42.5n {vdd} 42.6n 0)
 alogicin \[clk reset start out\] \[dclk dreset dstart dout\] logic_in
 .model logic_in adc_bridge(in_low=[expr {$vdd / 2}] in_high=[expr {$vdd / 2}])
 alogic \[dclk dreset dstart dout\] \[dcal dvdet dquencha dquenchb dkicka dkickb
-+ dqa5 dqa4 dqa3 dqa2 dqa1 dqa0 dqb5 dqb4 dqb3 dqb2 dqb1 dqb0 dbusy ddone dfail dsearchb\] qcal
++ dqa5 dqa4 dqa3 dqa2 dqa1 dqa0 dqb5 dqb4 dqb3 dqb2 dqb1 dqb0 dbusy ddone dfail dtransistors drang\] qcal
 .model qcal d_cosim simulation=\"$library\"
 alogicout \[dcal dvdet dquencha dquenchb dkicka dkickb dqa5 dqa4 dqa3 dqa2 dqa1 dqa0
-+ dqb5 dqb4 dqb3 dqb2 dqb1 dqb0 ddone dfail dsearchb\]
++ dqb5 dqb4 dqb3 dqb2 dqb1 dqb0 ddone dfail drang\]
 + \[lcal lvdet lquencha lquenchb lkicka lkickb lqa5 lqa4 lqa3 lqa2 lqa1 lqa0
-+ lqb5 lqb4 lqb3 lqb2 lqb1 lqb0 done fail searchb\] logic_out
++ lqb5 lqb4 lqb3 lqb2 lqb1 lqb0 done fail rang\] logic_out
 .model logic_out dac_bridge(out_low=0 out_high=$vdd t_rise=100p t_fall=100p)"
 foreach pin {cal vdet quencha quenchb kicka kickb qa5 qa4 qa3 qa2 qa1 qa0 qb5 qb4 qb3 qb2 qb1 qb0} {
     puts $chan "r$pin l$pin $pin 100"
@@ -125,18 +145,16 @@ xcore vdd vss inp inn clk cal vdet quencha quenchb kicka kickb qa5 qa4 qa3 qa2 q
 
 .control
 set num_threads=1
-save v(out) v(kicka) v(kickb) v(done) v(fail) v(searchb) v(qa5) v(qa4) v(qa3) v(qa2) v(qa1) v(qa0)
+save v(out) v(kicka) v(kickb) v(done) v(fail) v(rang) v(qa5) v(qa4) v(qa3) v(qa2) v(qa1) v(qa0)
 + v(qb5) v(qb4) v(qb3) v(qb2) v(qb1) v(qb0)"
-# A's job ends when the logic moves on to B, B's when the logic is done.
-set last [expr {$which eq "a" ? "searchb" : "done"}]
-puts $chan "stop when v($last) > [expr {$vdd / 2}]
+puts $chan "stop when v(done) > [expr {$vdd / 2}]
 tran 1n $stop 0 250p
 rusage time
 let finish = length(time) - 1
 let finish_time = time\[finish\]
 echo \"finish_time = \$&finish_time\"
 linearize
-wrdata [file join $dir cosim.txt] v(out) v(kicka) v(kickb) v(done) v(fail) v(searchb)
+wrdata [file join $dir cosim.txt] v(out) v(kicka) v(kickb) v(done) v(fail) v(rang)
 + v(qa5) v(qa4) v(qa3) v(qa2) v(qa1) v(qa0) v(qb5) v(qb4) v(qb3) v(qb2) v(qb1) v(qb0)
 .endc
 .end"
@@ -158,12 +176,14 @@ if {![regexp {Total analysis time \(seconds\) = (\S+)} $text -> cpu]} { error "c
 report tran_cpu_s $cpu
 
 # TRIALS
-# Rows of the linearized run, one each nanosecond: time then value pairs.
+# Rows of the linearized run, one each nanosecond: time then value pairs. linearize
+# carries on to the stop time given to tran, past the stop at done.
 set chan [open [file join $dir cosim.txt]]
 set rows {}
 foreach line [split [read $chan] \n] {
     if {[llength $line] == 0} continue
     if {[llength $line] != 36} { error "cosim: unreadable line in cosim.txt: $line" }
+    if {[lindex $line 0] > $finish} break
     lappend rows $line
 }
 close $chan
@@ -185,45 +205,48 @@ proc at {time} {
     return [lindex $rows $index]
 }
 
-# A trial's kick is a one-cycle pulse; its toggles are counted, as the logic counts them,
-# in the last 64 of the 256 cycles after it, sampling the bit at k Ts between edges.
-set kick_column [expr {$which eq "a" ? 1 : 2}]
-set code_first [expr {$which eq "a" ? 6 : 12}]
+# A trial's kick is a one-cycle pulse. Its toggles are counted in the last 64 cycles of
+# its watch, sampling the bit at k Ts between edges, and the logic's own decision is read
+# at the next trial's kick or at the end. The sweep expects a ring from the threshold up.
 set table [open [file join $dir cosim_trials.txt] w]
-puts $table "# trial code toggles kick_time_us"
-set trial 0
-set previous 0
+puts $table "# resonator code toggles logic_rang sweep_rings kick_time_us"
+set found {}
+set previous {0 0}
 foreach row $rows {
-    set now [level $row $kick_column]
-    if {$now && !$previous} {
-        incr trial
-        set kick [lindex $row 0]
-        set first [expr {ceil($kick / $period) * $period}]
-        set toggles 0
-        set before {}
-        for {set k 192} {$k <= 256} {incr k} {
-            set time [expr {$first + $k * $period}]
-            if {$time > [lindex $rows end 0]} break
-            set bit [level [at $time] 0]
-            if {$before ne {} && $bit != $before} { incr toggles }
-            set before $bit
+    foreach column {1 2} resonator {a b} {
+        set now [level $row $column]
+        if {$now && ![lindex $previous $column-1]} {
+            lappend found [list $resonator [lindex $row 0] [code $row [expr {$resonator eq "a" ? 6 : 12}]]]
         }
-        puts $table [format "%d %d %d %.4f" $trial [code $row $code_first] $toggles [expr {$kick * 1e6}]]
     }
-    set previous $now
+    set previous [list [level $row 1] [level $row 2]]
+}
+set disagreements 0
+foreach entry $found {
+    lassign $entry resonator kick trial_code
+    set watch [expr {$trial_code == 0 ? $length(OBSERVE_0) : $length(OBSERVE)}]
+    set first [expr {ceil($kick / $period) * $period}]
+    set toggles 0
+    set before {}
+    for {set k [expr {max($watch - 64, 1)}]} {$k <= $watch} {incr k} {
+        set bit [level [at [expr {min($first + $k * $period, [lindex $rows end 0])}]] 0]
+        if {$before ne {} && $bit != $before} { incr toggles }
+        set before $bit
+    }
+    set rang [level [at [expr {min($first + ($watch + 2) * $period, [lindex $rows end 0])}]] 5]
+    set expected [expr {$trial_code >= ($resonator eq "a" ? $threshold_a : $threshold_b)}]
+    if {$rang != $expected} { incr disagreements }
+    puts $table [format "%s %d %d %d %d %.4f" $resonator $trial_code $toggles $rang $expected [expr {$kick * 1e6}]]
 }
 close $table
-report trials $trial
+report trials_on_transistors [llength $found]
+report disagreements $disagreements
+if {[llength $found] != [llength $trials]} {
+    error "cosim: [llength $found] kicks on transistors against [llength $trials] trials named"
+}
 
 set final [lindex $rows end]
+if {![level $final 3]} { error "cosim: the logic was not done by [expr {$stop * 1e6}] us" }
 report fail [level $final 4]
-if {$which eq "a"} {
-    if {![level $final 5]} { error "cosim: the logic did not reach B's search by [expr {$stop * 1e6}] us" }
-    report code_a [code $final 6]
-    report code_offset [expr {[code $final 6] - $code_a}]
-} else {
-    if {![level $final 3]} { error "cosim: the logic was not done by [expr {$stop * 1e6}] us" }
-    report code_a_given [code $final 6]
-    report code_b [code $final 12]
-    report code_offset [expr {[code $final 12] - $code_b}]
-}
+report code_a [code $final 6]
+report code_b [code $final 12]
