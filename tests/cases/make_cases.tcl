@@ -131,9 +131,10 @@ proc params_tt {} {
         "dac1_delay_s 0.65e-9" \
         "# units of 0.58 uA at tt (DAC schematic): 3 for DAC0, 12 for V_det, 68 and 91 for the kicks;" \
         "# signed: DAC1 leaves vgap when out = 1, DAC0 and V_det enter sump when out = 1 and vdet = 1" \
-        "# (DAC0's eldp sources for out = 1 and the core ties it to sumn), the kicks enter vgap and vgbp" \
+        "# (DAC0 and V_det source into eldp for out = 1 or vdet = 1, and the core ties eldp to sumn)," \
+        "# the kicks enter vgap and vgbp" \
         "dac0_current_a -1.74e-6" \
-        "vdet_current_a 6.96e-6" \
+        "vdet_current_a -6.96e-6" \
         "kick_a_current_a 39.4e-6" \
         "kick_b_current_a 52.8e-6" \
         "" \

@@ -177,7 +177,7 @@ the tree of commit 2f86277.
   of A's vgp side, which raises A's output, lowers B's and so raises the sum through both
   weights, and only DAC0 opposes it. For a bit average of -0.5 the two give about -41 mV
   at the sum against DAC0's +12 mV (dac0_current_a is -1.74 uA, as the core ties DAC0's
-  eldp, which sources for `out` = 1, to sumn). At low levels the bits therefore hold a DC imbalance
+  eldp, which sources for `out` = 1, to sumn; V_det drives the sum down the same way). At low levels the bits therefore hold a DC imbalance
   (20% ones at -90 dBFS and 60% at -60 dBFS with seeds 1 and 2 in 16384 cycles, 49 to 52%
   from -40 dBFS up), and the in-band noise rises to -77.5 dBFS at -60 dBFS against
   -84 dBFS at -20 dBFS. In the 65536-cycle sweep the loop held the idle pattern
