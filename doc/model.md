@@ -159,7 +159,7 @@ and write under `build/model/`.
 and the architecture's budgets, and is not a corner result. B sits 90 kHz above A there,
 as the records show, and A's Q in conversion is 156.6. The figures below are from
 `make model_sweep` and `make model_calibration` and from `scripts/model.tcl converts`, on
-the tree of commit 2f86277.
+the tree of commit 2224c2e.
 
 | Figure | Value |
 |---|---|
