@@ -72,43 +72,44 @@ units, B not crossed and fed through 2 units).
 ## Results
 
 The model bench at each corner, `signoff sim signoff/gorq.toml model --corner NAME` on
-the tree of commit 3a8519f.
+the tree of commit f35b479.
 
 | Figure | tt_1v80_27c | ss_1v62_0c | ff_1v98_85c |
 |---|---|---|---|
 | trim_code | 40 | 2 | 92 |
 | full_scale_code | 16 | 22 | 8 |
-| threshold_a, threshold_b | 42, 39 | 54, 50 | 38, 35 |
+| threshold_a, threshold_b | 42, 46 | 54, 60 | 38, 40 |
 | opamp_gain_db | 46.7 | 46.7 | 45.3 |
-| opamp_gbw_hz | 348 MHz | 288 MHz | 407 MHz |
+| opamp_gbw_hz | 349 MHz | 288 MHz | 407 MHz |
 | res_a3_per_v2 | -0.039 | -0.011 | -0.059 |
 | swing_v | 1.16 V | 1.15 V | 1.03 V |
 | cmp_delay_s | 0.95 ns | 1.74 ns | 0.65 ns |
 | flop_clk_q_s | 0.52 ns | 0.83 ns | 0.42 ns |
-| dac1_delay_s | 0.75 ns | 1.23 ns | 0.58 ns |
+| dac1_delay_s | 0.74 ns | 1.23 ns | 0.58 ns |
 | dac1_current_a | 67.2 uA | 57.8 uA | 77.3 uA |
 | dac0_current_a | -1.66 uA | -1.21 uA | -2.55 uA |
 | vdet_current_a | -6.63 uA | -4.84 uA | -10.2 uA |
-| kick_a_current_a, kick_b_current_a | 36.7, 49.2 uA | 26.7, 35.8 uA | 56.6, 75.8 uA |
-| noise input, network, opamp, DAC (nV/rtHz) | 11.5, 32.8, 38.9, 57.5 | 11.8, 34.0, 40.6, 67.1 | 11.7, 33.9, 40.6, 50.7 |
-| noise_total_v_rthz | 77.6 nV/rtHz | 86.3 nV/rtHz | 74.2 nV/rtHz |
-| sndr_peak_db | 74.2 | 74.8 | 76.4 |
-| dr_db | 74.0 | 73.9 | 76.4 |
-| cal_code_offset | -2 | -2 | -2 |
-| bench time | 4.5 min | 4.3 min | 5.1 min |
+| kick_a_current_a, kick_b_current_a | 25.9, 34.6 uA | 18.8, 25.1 uA | 39.9, 53.3 uA |
+| noise input, network, opamp, DAC (nV/rtHz) | 11.5, 33.0, 39.1, 55.1 | 11.8, 34.2, 40.9, 65.3 | 11.8, 34.0, 40.8, 48.1 |
+| noise_total_v_rthz | 76.0 nV/rtHz | 85.2 nV/rtHz | 72.6 nV/rtHz |
+| sndr_peak_db | 78.7 | 73.0 | 76.7 |
+| dr_db | 76.8 | 67.9 | 75.9 |
+| cal_code_offset | 0 | -1 | -1 |
+| bench time | 4.4 min | 3.9 min | 4.8 min |
 
 dac1_fs4_ratio lies within 0.03% of 1 at every corner.
 
 The converts bench at tt_1v80_27c (`signoff sim signoff/gorq.toml converts --corner
-tt_1v80_27c`, commit 3a8519f, 35.6 minutes) recovered -6.050 dBFS from the transistors
-and -6.185 dBFS from the model on the same stimulus, so model_error_db was -0.13 dB. Its
-block runs at the transistor run's codes took 3.3 minutes of it. The recovered phase was
-131.2 degrees against the model's 127.2.
+tt_1v80_27c` on commit 3a8519f, before B's extra C1 and the smaller kicks, 35.6 minutes)
+recovered -6.050 dBFS from the transistors and -6.185 dBFS from the model on the same
+stimulus, so model_error_db was -0.13 dB. Its block runs at the transistor run's codes
+took 3.3 minutes of it. The recovered phase was 131.2 degrees against the model's 127.2.
 
-- The DAC's noise is the largest share. At tt, 35% of its power comes from gorq_bias and
-  46% from DAC1's reference and cascode-bias mirrors (`xmncasi`, `xmref`, `xmncas`,
+- The DAC's noise is the largest share. At tt, 34% of its power comes from gorq_bias and
+  45% from DAC1's reference and cascode-bias mirrors (`xmncasi`, `xmref`, `xmncas`,
   `xmpref`), mirrored up to the full-scale current, and little from the output devices.
-  The budget gave DAC1 9 nV/rtHz. That noise holds the DR near 74 dB against the
-  specification's 80 dB.
-- The model's calibration lands two codes below the threshold less two at every corner,
-  at the edge of the calibration row.
+  The MOS capacitors on the mirror gates lowered it from 57.5 to 55.1 nV/rtHz at tt. The
+  budget gave DAC1 9 nV/rtHz, and this noise holds the DR under the specification's 80 dB.
+- At ss_1v62_0c B's threshold is code 60, three codes from the top of the range. On
+  commit 3a8519f, before B's extra C1, it was 50, and the DR there was 73.9 dB against
+  67.9 dB now.
