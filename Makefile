@@ -131,7 +131,7 @@ COSIM_JOBS ?= cosim_a_zero cosim_a_early cosim_a_late cosim_b_zero cosim_b_early
 
 cosim: netlists build/sim/gorq_resonator.spice
 	signoff sim records/gorq_cosim.toml $(COSIM_JOBS) --corner $(CORNER) -j $(words $(COSIM_JOBS)) \
-	  --out build/records/cosim_$(CORNER)
+	  --out build/records/cosim_$(CORNER)_$(firstword $(COSIM_JOBS))
 
 # MODEL
 # Sweeps of the real-number model on one parameter file: SNDR against input level and
