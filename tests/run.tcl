@@ -187,5 +187,59 @@ check merge.continued [catch {merge::text "X0 a g s vss sky130_fd_pr__nfet_01v8 
 check merge.multiplied [catch {merge::text "X0 a g s vss sky130_fd_pr__nfet_01v8 ad=1 pd=1 as=1 ps=1 w=1 l=1 m=2"}] "a multiplied device was accepted"
 check merge.unreadable [catch {merge::text "X0 a g s vss sky130_fd_pr__nfet_01v8 ad=1x pd=1 as=1 ps=1 w=1 l=1\nX1 a g s vss sky130_fd_pr__nfet_01v8 ad=1 pd=1 as=1 ps=1 w=1 l=1"}] "an unreadable area was accepted"
 
+# FLOW REPORTS
+# Routing violations come from the router's report, checked against its log, plus the
+# antenna nets of the last check; slack from report_worst_slack.
+source scripts/flowreport.tcl
+set cases tests/cases
+proc violations {log drc antenna} {
+    global cases
+    return [flowreport::violations $cases/$log $cases/$drc $cases/$antenna]
+}
+
+foreach {case log drc antenna expected} {
+    clean flow_route_clean.log flow_empty.rpt flow_empty.rpt 0
+    drc flow_route_drc.log flow_route_drc.rpt flow_empty.rpt 5
+    antenna flow_route_antenna.log flow_empty.rpt flow_antennas.rpt 2
+} {
+    if {[catch {violations $log $drc $antenna} count]} {
+        check flow.$case 0 $count
+    } else {
+        check flow.$case [expr {$count == $expected}] "got $count violations, expected $expected"
+    }
+}
+check flow.drc_disagrees [catch {violations flow_route_clean.log flow_route_drc.rpt flow_empty.rpt}] \
+    "a report with five entries was accepted beside a log that ends with none"
+check flow.antenna_disagrees [catch {violations flow_route_clean.log flow_empty.rpt flow_antennas.rpt}] \
+    "an antenna report was accepted beside a log that found none"
+check flow.garbled_drc [catch {violations flow_route_drc.log flow_timing.log flow_empty.rpt}] \
+    "a garbled DRC report was accepted"
+check flow.missing_drc [catch {violations flow_route_clean.log no_such.rpt flow_empty.rpt}] \
+    "a missing DRC report was accepted"
+check flow.missing_antenna [catch {violations flow_route_clean.log flow_empty.rpt no_such.rpt}] \
+    "a missing antenna report was accepted"
+check flow.no_count [catch {violations flow_timing.log flow_empty.rpt flow_empty.rpt}] \
+    "a log with no final violation count was accepted"
+
+if {[catch {flowreport::slack [flowreport::slurp $cases/flow_timing.log]} result]} {
+    check slack.report 0 $result
+} else {
+    lassign $result setup hold worst
+    check slack.report [expr {$setup == 2.3514 && $hold == 0.6331 && $worst == 0.6331}] \
+        "got setup $setup, hold $hold, worst $worst"
+}
+set swapped "worst slack min 0.4100\nworst slack max -0.2500\n"
+if {[catch {flowreport::slack $swapped} result]} {
+    check slack.setup_worst 0 $result
+} else {
+    check slack.setup_worst [expr {[lindex $result 2] == -0.25}] "got [lindex $result 2], expected -0.25"
+}
+check slack.missing_hold [catch {flowreport::slack "worst slack max 1.0\n"}] "a report with no hold slack was accepted"
+check slack.unconstrained [catch {flowreport::slack "worst slack max INF\nworst slack min INF\n"}] \
+    "a report with no constrained path was accepted"
+check slack.garbled [catch {flowreport::slack "worst slack max 1.0ns\nworst slack min 0.2\n"}] \
+    "an unreadable slack was accepted"
+check slack.missing_file [catch {flowreport::slurp $cases/no_such.log}] "a missing timing log was read"
+
 puts "$passed passed, $failed failed"
 exit [expr {$unlisted > 0}]
