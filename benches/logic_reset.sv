@@ -3,7 +3,7 @@
 module logic_reset;
   localparam real PERIOD_NS = 12.5;
   localparam int  IDLE_CYCLES = 64;
-  localparam int  LONGEST = 5000;          // both searches take 3,822 cycles
+  localparam int  LONGEST = 12000;         // both searches take 9,454 cycles
   localparam int  THRESHOLD_A = 30;
   localparam int  THRESHOLD_B = 41;
 

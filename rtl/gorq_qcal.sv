@@ -1,10 +1,11 @@
 // Start-up Q search of gorq's two resonators by successive approximation.
 module gorq_qcal #(
-    parameter int QUENCH      = 16,   // cycles of reset before each kick
-    parameter int OBSERVE     = 256,  // cycles from the kick to the decision
-    parameter int WINDOW      = 64,   // last cycles of OBSERVE in which toggles are counted
-    parameter int TOGGLES_MIN = 16,   // half the fs/4 rate
-    parameter int TOGGLES_MAX = 36    // fs/4 gives 32
+    parameter int QUENCH      = 16,    // cycles of reset before each kick
+    parameter int OBSERVE     = 512,   // cycles from the kick to the decision
+    parameter int OBSERVE_0   = 1536,  // the same for the trial at code 0
+    parameter int WINDOW      = 64,    // last cycles of a trial in which toggles are counted
+    parameter int TOGGLES_MIN = 6,     // a saturated ring slows to about 6 MHz
+    parameter int TOGGLES_MAX = 40     // fs/4 gives 32
 ) (
     input  logic       clk,
     input  logic       rst_n,
@@ -23,7 +24,8 @@ module gorq_qcal #(
     output logic       fail
 );
 
-  localparam int LONGEST     = (OBSERVE > QUENCH) ? OBSERVE : QUENCH;
+  localparam int OBSERVED    = (OBSERVE_0 > OBSERVE) ? OBSERVE_0 : OBSERVE;
+  localparam int LONGEST     = (OBSERVED > QUENCH) ? OBSERVED : QUENCH;
   localparam int COUNT_BITS  = $clog2(LONGEST);
   localparam int TOGGLE_BITS = $clog2(WINDOW + 2);
 
@@ -42,12 +44,17 @@ module gorq_qcal #(
   logic                   cmp_now, cmp_before;
 
   // DETECTOR
-  logic                   toggled, in_window, ringing;
+  // The trial at code 0 watches longer. A stable code just below the threshold still rings
+  // above V_det after OBSERVE cycles, and taking code 0 for a ring fails the whole search.
+  logic                   toggled, in_window, last, ringing;
+  logic [COUNT_BITS-1:0]  length;
   logic [TOGGLE_BITS-1:0] toggles_total;
   logic [5:0]             quiet, result;
 
   assign toggled       = cmp_now ^ cmp_before;
-  assign in_window     = count >= COUNT_BITS'(OBSERVE - WINDOW);
+  assign length        = first ? COUNT_BITS'(OBSERVE_0 - 1) : COUNT_BITS'(OBSERVE - 1);
+  assign last          = count == length;
+  assign in_window     = count > length - COUNT_BITS'(WINDOW);
   assign toggles_total = toggles + TOGGLE_BITS'(toggled);
   assign ringing       = toggles_total >= TOGGLE_BITS'(TOGGLES_MIN)
                       && toggles_total <= TOGGLE_BITS'(TOGGLES_MAX);
@@ -103,7 +110,7 @@ module gorq_qcal #(
       OBSERVING: begin
         if (in_window && toggled) toggles_d = toggles_total;
 
-        if (count == COUNT_BITS'(OBSERVE - 1)) begin
+        if (last) begin
           phase_d = QUENCHING;
           count_d = '0;
 
