@@ -21,10 +21,8 @@ module gorq_model
 );
 
   // SIGNS
-  // out = 1 pulls DAC1 current out of A's vgp side. DAC0 drives eldp into sump;
-  // vdet = 1 raises sump.
-  localparam real DAC0_SIGN = -1.0;
-  localparam real VDET_SIGN = 1.0;
+  // The file's currents carry the circuit's signs: DAC1 leaves vgap when out = 1, DAC0
+  // and V_det enter sump when out = 1 and vdet = 1, and the kicks enter vgap and vgbp.
 
   // CONFIGURATION
   params_t         p;
@@ -90,6 +88,8 @@ module gorq_model
     res_b.tau = network_tau(network_b, p.res_cal_b[0].q, p.res_cal_b[0].f0_hz);
     res_a.smoothing = 8.0 / p.fs_hz;
     res_b.smoothing = 8.0 / p.fs_hz;
+    hold_inputs();
+    held_cal = cal;
     set_poles();
 
     step_ns = 1.0e9 / p.fs_hz / SUBSTEPS;
@@ -175,21 +175,32 @@ module gorq_model
   endfunction
 
   always @(tick) begin
+    real radius;
     settle();
     noise_state = next_random(noise_state);
-    held_noise = uniform(noise_state);
+    radius = $sqrt(-2.0 * $ln(uniform(noise_state)));
     noise_state = next_random(noise_state);
-    held_noise = noise_sigma_v * $sqrt(-2.0 * $ln(held_noise)) * $cos(2.0 * PI * uniform(noise_state));
+    held_noise = noise_sigma_v * radius * $cos(2.0 * PI * uniform(noise_state));
   end
 
-  always @(vin, cal, quencha, quenchb, kicka, kickb, qa, qb, dac_bit) begin
+  function automatic void hold_inputs();
+    held_vin = vin;
+    held_quencha = quencha;
+    held_quenchb = quenchb;
+    held_kicka = kicka;
+    held_kickb = kickb;
+  endfunction
+
+  always @(vin, quencha, quenchb, kicka, kickb, dac_bit) begin
     if (ready) begin
       settle();
-      held_vin = vin;
-      held_quencha = quencha;
-      held_quenchb = quenchb;
-      held_kicka = kicka;
-      held_kickb = kickb;
+      hold_inputs();
+    end
+  end
+
+  always @(cal, qa, qb) begin
+    if (ready) begin
+      settle();
       held_cal = cal;
       set_poles();
     end
@@ -208,8 +219,8 @@ module gorq_model
   // calibration it is static at the V_det current with vdet choosing its sign.
   function automatic real sum_node();
     real dac0;
-    if (cal) dac0 = VDET_SIGN * (vdet ? 1.0 : -1.0) * p.vdet_current_a;
-    else dac0 = DAC0_SIGN * (dac_bit ? 1.0 : -1.0) * p.dac0_current_a;
+    if (cal) dac0 = (vdet ? 1.0 : -1.0) * p.vdet_current_a;
+    else dac0 = (dac_bit ? 1.0 : -1.0) * p.dac0_current_a;
     return (out_a / r_sum_a - out_b / r_sum_b) * r_thevenin + 2.0 * dac0 * r_thevenin + offset_v;
   endfunction
 
