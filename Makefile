@@ -5,7 +5,7 @@ NETLISTS := $(XSCHEM_CELLS:%=build/xschem/%.spice)
 XSCHEM_HOME := $(CURDIR)/build/xschem-home
 
 .PHONY: all netlists layout plot sim check test clean comparator crossed mismatch offset cosim \
-  model_sweep model_spectrum model_calibration
+  model_sweep model_spectrum model_calibration qcal_sweep
 
 all: netlists layout
 
@@ -141,3 +141,14 @@ model_spectrum:
 
 model_calibration:
 	tclsh scripts/model.tcl calsweep $(PARAMS) build/model/calibration
+
+# CALIBRATION DETECTOR
+# The logic bench's cases at every threshold, on the model, for each detector setting
+# that doc/calibration.md compares: QUENCH OBSERVE OBSERVE_0 WINDOW TOGGLES_MIN TOGGLES_MAX.
+QCAL_SETTINGS := 16,256,256,64,16,36 16,256,256,64,6,40 16,512,512,64,16,40 16,512,512,64,6,40 \
+  16,384,1536,64,6,40 16,512,1536,64,16,40 16,512,1536,64,6,40
+
+qcal_sweep:
+	@for setting in $(QCAL_SETTINGS); do \
+	  tclsh scripts/qcal_sweep.tcl build/qcal/$$setting $$(echo $$setting | tr , ' ') || exit 1; \
+	done

@@ -412,5 +412,65 @@ if {[catch {model::build build/tests/model} binary]} {
     check params.missing_file.fails $status $output
 }
 
+# SYNTHETIC Q TABLES
+# The zero of 1/Q lies half a code below the threshold, one step 1/440, and f0 at the
+# threshold takes the base file's f0 at its own threshold (A's 43 in params_tt).
+source scripts/calcases.tcl
+set chan [open tests/cases/params_tt.txt]
+set base_lines [split [read $chan] \n]
+close $chan
+proc row {lines key code} {
+    foreach line $lines {
+        if {[regexp "^$key $code (\\S+) (\\S+)\$" $line -> q f0]} { return [list $q $f0] }
+    }
+    return {none none}
+}
+if {[catch {calcases::rewrite $base_lines {a 31 b never}} lines]} {
+    check calcases.rewrite 0 $lines
+} else {
+    lassign [row $base_lines res_cal_a 43] - base_f0
+    lassign [row $lines res_cal_a 30] q_below
+    lassign [row $lines res_cal_a 31] q_at f0_at
+    lassign [row $lines res_cal_b 63] q_top
+    check calcases.sign [expr {[near $q_below 880 0.5] && [near $q_at -880 0.5]}] \
+        "Q at codes 30 and 31: $q_below and $q_at, expected 880 and -880"
+    check calcases.never [near $q_top [expr {440 / 7.5}] 0.01] "Q at B's code 63: $q_top"
+    check calcases.f0 [near $f0_at $base_f0 1.0] "f0 at the threshold $f0_at, expected $base_f0"
+    check calcases.keys [expr {"threshold_a 31" in $lines && "code_a 29" in $lines
+        && "threshold_b 63" in $lines && [lindex [row $lines res_conv_a 29] 0] ne "none"
+        && [llength [lsearch -all -regexp $lines {^res_cal_a }]] == 64
+        && [llength [lsearch -all -regexp $lines {^res_conv_a }]] == 1}] "keys or rows wrong"
+}
+set garbled [lreplace $base_lines 30 30 "res_cal_a 7 11.x"]
+check calcases.garbled [catch {calcases::rewrite $garbled {a 31 b 41}}] "a garbled table row was accepted"
+set chan [open tests/cases/params_short_table.txt]
+set short [split [read $chan] \n]
+close $chan
+check calcases.short [catch {calcases::rewrite $short {a 31 b 41}}] "a short table was accepted"
+check calcases.no_threshold [catch {calcases::rewrite [lsearch -all -inline -not -regexp $base_lines {^threshold_b }] {a 31 b 41}}] \
+    "a file with no threshold_b was accepted"
+check calcases.bad_threshold [catch {calcases::rewrite $base_lines {a 64 b 41}}] "threshold 64 was accepted"
+check calcases.missing [catch {calcases::write tests/cases/no_such.txt build/no_such.txt {a 31 b 41}}] \
+    "a missing base file was accepted"
+
+# RULE OF THE LOGIC BENCH
+foreach {thresholds result expected} {
+    {a 31 b 41} {28 39 0} 1
+    {a 31 b 41} {30 40 0} 1
+    {a 31 b 41} {27 39 0} 0
+    {a 31 b 41} {29 36 0} 0
+    {a 31 b 41} {29 39 1} 0
+    {a 1 b 41} {0 39 0} 1
+    {a 1 b 41} {1 39 0} 0
+    {a 2 b 41} {0 39 1} 0
+    {a 0 b 41} {0 0 1} 1
+    {a 41 b never} {0 0 1} 1
+    {a 41 b never} {39 0 1} 0
+    {a 41 b never} {39 61 0} 0
+} {
+    set got [calcases::judge $thresholds {*}$result]
+    check "judge.[join $thresholds {}].[join $result /]" [expr {$got == $expected}] "got $got, expected $expected"
+}
+
 puts "$passed passed, $failed failed"
 exit [expr {$unlisted > 0}]
