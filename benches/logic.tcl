@@ -1,7 +1,6 @@
 source scripts/model.tcl
 source scripts/calcases.tcl
 
-set root [pwd]
 if {[info exists env(SIGNOFF_DIR)]} {
     set dir $env(SIGNOFF_DIR)
 } else {

@@ -113,6 +113,12 @@ corner block figures: `tclsh scripts/model.tcl sweep PARAMS DIR` builds it with 
 and prints its peak SNDR and DR, and `make model_sweep`, `make model_spectrum` and
 `make model_calibration` run the long sweeps on `PARAMS` into `build/model/`.
 
+The start-up calibration logic (`rtl/gorq_qcal.sv`, doc/calibration.md) has two
+command benches: `logic` runs its reset test in Icarus and its cases against the model,
+and `flow` takes it through the stock OpenROAD flow (`flow/run.sh`) and times the routed
+design at the slow and fast libraries. `make qcal_sweep` compares detector settings on
+the model.
+
 `make` alone builds the xschem netlists, the layouts, the resonator's LVS netlist and its
 simulated extraction into `build/`. `make check` runs the measurement scripts' tests
 (`tests/run.tcl`) and then `signoff run` on every configuration in `signoff/` at once,
@@ -131,6 +137,8 @@ mismatch. These last three are outside CI, and their results are in `doc/`.
   `$PDK_ROOT`.
 - tclsh 8.6 and GNU make (Debian packages tcl and make, which `.ci/run` installs).
 - Verilator 5 for the real-number model and its tests.
+- Icarus Verilog 13 for the logic's reset test, and Yosys with the OpenROAD flow scripts
+  under `$FLOW_HOME` (platform sky130hd) for its flow.
 
 ## Ports
 
@@ -157,6 +165,7 @@ mismatch. These last three are outside CI, and their results are in `doc/`.
 | `layout/` | Magic Tcl scripts of the drawn resonator and its three leaf cells |
 | `model/` | timed real-number model of the core and its testbench (SystemVerilog) |
 | `rtl/` | calibration logic |
+| `flow/` | stock OpenROAD flow script, its configuration and SDC, and the timing script of the routed logic |
 | `benches/` | ngspice decks and Tcl command benches |
 | `scripts/` | Tcl: ngspice session driver, trim search, full-scale sweep, loop break, fs/4 demodulation, SNDR and the model's sweeps |
 | `tests/` | tests of the Tcl measurements, inputs in `tests/cases/`, planted faults in `tests/faults/` |
