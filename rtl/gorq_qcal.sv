@@ -4,7 +4,7 @@ module gorq_qcal #(
     parameter int OBSERVE     = 512,   // cycles from the kick to the decision
     parameter int OBSERVE_0   = 1536,  // the same for the trial at code 0
     parameter int WINDOW      = 64,    // last cycles of a trial in which toggles are counted
-    parameter int TOGGLES_MIN = 6,     // a saturated ring slows to about 6 MHz
+    parameter int TOGGLES_MIN = 6,     // a saturated ring slows far below fs/4
     parameter int TOGGLES_MAX = 40     // fs/4 gives 32
 ) (
     input  logic       clk,
