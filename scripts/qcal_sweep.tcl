@@ -66,7 +66,7 @@ proc sweep {dir values kick} {
     puts "parameters = [join $values { }], kick x$kick, step 1/[expr {round(1.0 / $calcases::step)}]"
     puts "cases = $cases"
     puts "failures = $failures"
-    if {$failures} { puts "missed = [join [lrange $missed 0 11] { }]" }
+    if {$failures} { puts "missed = [join $missed { }]" }
 }
 
 proc scale_kicks {path scale} {

@@ -79,11 +79,11 @@ made on the tree of commit 0c74416 and took 18.5 minutes.
 |---|---|---|
 | 16, 256, 256, 64, 16, 36 | 265 | two codes low at most thresholds, false fail at the lowest |
 | 16, 256, 256, 64, 6, 40 | 254 | two codes low at most thresholds |
-| 16, 512, 512, 64, 16, 40 | 48 | thresholds 1 to 4, where deep codes ring slowly |
+| 16, 512, 512, 64, 16, 40 | 48 | thresholds 1 to 8, where deep codes ring slowly |
 | 16, 512, 512, 64, 6, 40 | 5 | false fail at threshold 1 |
 | 16, 384, 1536, 64, 6, 40 | 0 | |
 | 16, 320, 1536, 64, 6, 40 | 126 | two codes low at +10.5 mV |
-| 16, 512, 1536, 64, 16, 40 | 48 | thresholds 1 to 4 |
+| 16, 512, 1536, 64, 16, 40 | 48 | thresholds 1 to 8 |
 | 16, 512, 1536, 64, 6, 40 | 0 | |
 | the same, kicks 20% larger | 0 | |
 | the same, 1/Q step 1/400 | 0 | |
@@ -99,7 +99,7 @@ From these runs:
   the whole calibration. The longer trial costs 1,024 cycles a search.
 - TOGGLES_MIN is 6, well under half the fs/4 rate. Codes far above the threshold saturate
   the opamp and the model's ring slows far below fs/4, so with a bound of 16 the search
-  reads those codes as quiet and fails at thresholds 1 to 4.
+  reads those codes as quiet and goes wrong at thresholds 1 to 8.
 - TOGGLES_MAX is 40, which rejects fs/2 toggling (64 transitions).
 
 The transistor run by d_cosim (`benches/cosim.tcl`) reads these parameters from the RTL and
