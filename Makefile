@@ -154,7 +154,7 @@ model_calibration:
 # CALIBRATION DETECTOR
 # The logic bench's cases at every threshold, on the model, for each detector setting
 # that doc/calibration.md compares: QUENCH OBSERVE OBSERVE_0 WINDOW TOGGLES_MIN TOGGLES_MAX,
-# then the chosen one with larger kicks and finer and coarser 1/Q steps.
+# then the chosen one with larger and smaller kicks and finer and coarser 1/Q steps.
 QCAL_SETTINGS := 16,256,256,64,16,36 16,256,256,64,6,40 16,512,512,64,16,40 16,512,512,64,6,40 \
   16,384,1536,64,6,40 16,320,1536,64,6,40 16,512,1536,64,16,40 16,512,1536,64,6,40
 QCAL_CHOSEN := 16 512 1536 64 6 40
@@ -164,5 +164,6 @@ qcal_sweep:
 	  tclsh scripts/qcal_sweep.tcl build/qcal/$$setting $$(echo $$setting | tr , ' ') || exit 1; \
 	done
 	tclsh scripts/qcal_sweep.tcl build/qcal/kick $(QCAL_CHOSEN) -kick 1.2
+	tclsh scripts/qcal_sweep.tcl build/qcal/kick48 $(QCAL_CHOSEN) -kick 0.706
 	tclsh scripts/qcal_sweep.tcl build/qcal/step400 $(QCAL_CHOSEN) -step 400
 	tclsh scripts/qcal_sweep.tcl build/qcal/step480 $(QCAL_CHOSEN) -step 480

@@ -73,7 +73,9 @@ already fall below V_det before the last window. The result then lands two codes
 `make qcal_sweep` runs every threshold from 0 to 63 and none, on both resonators, at
 offsets of +10.5, 0 and -10.5 mV (390 cases) for each setting below, then the chosen
 setting with both kicks 20% larger and with 1/Q steps of 1/400 and 1/480. The run was
-made on the tree of commit 0c74416 and took 18.5 minutes.
+made on the tree of commit 0c74416 and took 18.5 minutes. The row with smaller kicks,
+which the DAC now draws for a ratio near 1.3, was added and run alone on the tree of
+commit 9d2ceaa.
 
 | QUENCH, OBSERVE, OBSERVE_0, WINDOW, TOGGLES_MIN, TOGGLES_MAX | Failed cases of 390 | Where |
 |---|---|---|
@@ -86,14 +88,16 @@ made on the tree of commit 0c74416 and took 18.5 minutes.
 | 16, 512, 1536, 64, 16, 40 | 48 | thresholds 1 to 8 |
 | 16, 512, 1536, 64, 6, 40 | 0 | |
 | the same, kicks 20% larger | 0 | |
+| the same, kicks of 48 and 64 units (0.706 times) | 0 | |
 | the same, 1/Q step 1/400 | 0 | |
 | the same, 1/Q step 1/480 | 0 | |
 
 From these runs:
 
 - OBSERVE is 512. At 384 every case passes at the typical kick, but 320 lands two codes
-  low at +10.5 mV, so 384 leaves little margin. At 512 the cases also pass with larger
-  kicks and with other 1/Q steps.
+  low at +10.5 mV, so 384 leaves little margin. At 512 the cases also pass with kicks
+  from 0.7 to 1.2 times those of the parameter file (K from 1.3 to 2.2) and with other
+  1/Q steps.
 - The trial at code 0 watches for 1536 cycles. A die whose threshold is code 1 has a Q near
   880 at code 0, which is still above V_det after 512 cycles, and a ring read there fails
   the whole calibration. The longer trial costs 1,024 cycles a search.
