@@ -60,11 +60,12 @@ as the capacitor trim would leave it. The other resonator keeps its typical thre
 both codes at 0, that thresholds 1 and 2 give code 0, and that any other threshold gives
 a code within one of the threshold less two.
 
-The kick is larger against V_det than planned. In the model's ring mode (24 cycles, A at
-code 30 and B at code 40 of a case with thresholds 31 and 41, built by the same sweep),
-one cycle of kick leaves 153 mV at A's output and 206 mV at B's, which reach the summing
-node as 87 and 88 mV against a V_det of 47.7 mV. That is a ratio K of 1.84 where the plan
-assumed 1.3. With three sigma of comparator offset (10.5 mV) K lies between 1.5 and 2.3. A stable
+The kicks of `tests/cases/params_tt.txt` (68 and 91 units) are large against V_det. In
+the model's ring mode (24 cycles, A at code 30 and B at code 40 of a case with thresholds
+31 and 41, built by the same sweep), one cycle of kick leaves 153 mV at A's output and
+206 mV at B's, which reach the summing node as 87 and 88 mV against a V_det of 47.7 mV.
+That is a ratio K of 1.84 where the plan assumed 1.3, and the DAC has since been redrawn
+with kicks of 48 and 64 units for a ratio near 1.3. With three sigma of comparator offset (10.5 mV) K lies between 1.5 and 2.3. A stable
 code still reads as ringing while its envelope, which falls by exp(-pi N / (4 Q)), stays
 above 1/K, so the detection point sits about 4 ln(K) / (pi N) in 1/Q on the stable side.
 At N = 256 that is 0.9 to 1.8 codes (1.3 with no offset), and more because the ring must
