@@ -187,6 +187,59 @@ check merge.continued [catch {merge::text "X0 a g s vss sky130_fd_pr__nfet_01v8 
 check merge.multiplied [catch {merge::text "X0 a g s vss sky130_fd_pr__nfet_01v8 ad=1 pd=1 as=1 ps=1 w=1 l=1 m=2"}] "a multiplied device was accepted"
 check merge.unreadable [catch {merge::text "X0 a g s vss sky130_fd_pr__nfet_01v8 ad=1x pd=1 as=1 ps=1 w=1 l=1\nX1 a g s vss sky130_fd_pr__nfet_01v8 ad=1 pd=1 as=1 ps=1 w=1 l=1"}] "an unreadable area was accepted"
 
+# FLOW REPORTS
+# Routing violations come from the router's report, checked against its log, plus the
+# antenna nets of the last check; slack from report_worst_slack.
+source scripts/flowreport.tcl
+set cases tests/cases
+proc violations {log drc antenna} {
+    global cases
+    return [flowreport::violations $cases/$log $cases/$drc $cases/$antenna]
+}
+
+foreach {case log drc antenna expected} {
+    clean flow_route_clean.log flow_empty.rpt flow_empty.rpt 0
+    drc flow_route_drc.log flow_route_drc.rpt flow_empty.rpt 5
+    antenna flow_route_antenna.log flow_empty.rpt flow_antennas.rpt 2
+} {
+    if {[catch {violations $log $drc $antenna} count]} {
+        check flow.$case 0 $count
+    } else {
+        check flow.$case [expr {$count == $expected}] "got $count violations, expected $expected"
+    }
+}
+check flow.drc_disagrees [catch {violations flow_route_clean.log flow_route_drc.rpt flow_empty.rpt}] \
+    "a report with five entries was accepted beside a log that ends with none"
+check flow.antenna_disagrees [catch {violations flow_route_clean.log flow_empty.rpt flow_antennas.rpt}] \
+    "an antenna report was accepted beside a log that found none"
+check flow.garbled_drc [catch {violations flow_route_drc.log flow_timing.log flow_empty.rpt}] \
+    "a garbled DRC report was accepted"
+check flow.missing_drc [catch {violations flow_route_clean.log no_such.rpt flow_empty.rpt}] \
+    "a missing DRC report was accepted"
+check flow.missing_antenna [catch {violations flow_route_clean.log flow_empty.rpt no_such.rpt}] \
+    "a missing antenna report was accepted"
+check flow.no_count [catch {violations flow_timing.log flow_empty.rpt flow_empty.rpt}] \
+    "a log with no final violation count was accepted"
+
+if {[catch {flowreport::slack [flowreport::slurp $cases/flow_timing.log]} result]} {
+    check slack.report 0 $result
+} else {
+    lassign $result setup hold worst
+    check slack.report [expr {$setup == 2.3514 && $hold == 0.6331 && $worst == 0.6331}] \
+        "got setup $setup, hold $hold, worst $worst"
+}
+set swapped "worst slack min 0.4100\nworst slack max -0.2500\n"
+if {[catch {flowreport::slack $swapped} result]} {
+    check slack.setup_worst 0 $result
+} else {
+    check slack.setup_worst [expr {[lindex $result 2] == -0.25}] "got [lindex $result 2], expected -0.25"
+}
+check slack.missing_hold [catch {flowreport::slack "worst slack max 1.0\n"}] "a report with no hold slack was accepted"
+check slack.unconstrained [catch {flowreport::slack "worst slack max INF\nworst slack min INF\n"}] \
+    "a report with no constrained path was accepted"
+check slack.garbled [catch {flowreport::slack "worst slack max 1.0ns\nworst slack min 0.2\n"}] \
+    "an unreadable slack was accepted"
+check slack.missing_file [catch {flowreport::slurp $cases/no_such.log}] "a missing timing log was read"
 
 # MODEL PARAMETERS
 source scripts/params.tcl
@@ -587,6 +640,66 @@ if {[catch {model::build build/tests/model} binary]} {
     }
     lassign [model_run tests/cases/no_such_params.txt +mode=tone] status output
     check params.missing_file.fails $status $output
+}
+
+# SYNTHETIC Q TABLES
+# The zero of 1/Q lies half a code below the threshold, one step 1/440, and f0 at the
+# threshold takes the base file's f0 at its own threshold (A's 43 in params_tt).
+source scripts/calcases.tcl
+set chan [open tests/cases/params_tt.txt]
+set base_lines [split [read $chan] \n]
+close $chan
+proc row {lines key code} {
+    foreach line $lines {
+        if {[regexp "^$key $code (\\S+) (\\S+)\$" $line -> q f0]} { return [list $q $f0] }
+    }
+    return {none none}
+}
+if {[catch {calcases::rewrite $base_lines {a 31 b never}} lines]} {
+    check calcases.rewrite 0 $lines
+} else {
+    lassign [row $base_lines res_cal_a 43] - base_f0
+    lassign [row $lines res_cal_a 30] q_below
+    lassign [row $lines res_cal_a 31] q_at f0_at
+    lassign [row $lines res_cal_b 63] q_top
+    check calcases.sign [expr {[near $q_below 880 0.5] && [near $q_at -880 0.5]}] \
+        "Q at codes 30 and 31: $q_below and $q_at, expected 880 and -880"
+    check calcases.never [near $q_top [expr {440 / 7.5}] 0.01] "Q at B's code 63: $q_top"
+    check calcases.f0 [near $f0_at $base_f0 1.0] "f0 at the threshold $f0_at, expected $base_f0"
+    check calcases.keys [expr {"threshold_a 31" in $lines && "code_a 29" in $lines
+        && "threshold_b 63" in $lines && [lindex [row $lines res_conv_a 29] 0] ne "none"
+        && [llength [lsearch -all -regexp $lines {^res_cal_a }]] == 64
+        && [llength [lsearch -all -regexp $lines {^res_conv_a }]] == 1}] "keys or rows wrong"
+}
+set garbled [lreplace $base_lines 30 30 "res_cal_a 7 11.x"]
+check calcases.garbled [catch {calcases::rewrite $garbled {a 31 b 41}}] "a garbled table row was accepted"
+set chan [open tests/cases/params_short_table.txt]
+set short [split [read $chan] \n]
+close $chan
+check calcases.short [catch {calcases::rewrite $short {a 31 b 41}}] "a short table was accepted"
+check calcases.no_threshold [catch {calcases::rewrite [lsearch -all -inline -not -regexp $base_lines {^threshold_b }] {a 31 b 41}}] \
+    "a file with no threshold_b was accepted"
+check calcases.bad_threshold [catch {calcases::rewrite $base_lines {a 64 b 41}}] "threshold 64 was accepted"
+check calcases.missing [catch {calcases::write tests/cases/no_such.txt build/no_such.txt {a 31 b 41}}] \
+    "a missing base file was accepted"
+
+# RULE OF THE LOGIC BENCH
+foreach {thresholds result expected} {
+    {a 31 b 41} {28 39 0} 1
+    {a 31 b 41} {30 40 0} 1
+    {a 31 b 41} {27 39 0} 0
+    {a 31 b 41} {29 36 0} 0
+    {a 31 b 41} {29 39 1} 0
+    {a 1 b 41} {0 39 0} 1
+    {a 1 b 41} {1 39 0} 0
+    {a 2 b 41} {0 39 1} 0
+    {a 0 b 41} {0 0 1} 1
+    {a 41 b never} {0 0 1} 1
+    {a 41 b never} {39 0 1} 0
+    {a 41 b never} {39 61 0} 0
+} {
+    set got [calcases::judge $thresholds {*}$result]
+    check "judge.[join $thresholds {}].[join $result /]" [expr {$got == $expected}] "got $got, expected $expected"
 }
 
 puts "$passed passed, $failed failed"
