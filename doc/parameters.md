@@ -110,6 +110,6 @@ took 3.3 minutes of it. The recovered phase was 131.2 degrees against the model'
   `xmpref`), mirrored up to the full-scale current, and little from the output devices.
   The MOS capacitors on the mirror gates lowered it from 57.5 to 55.1 nV/rtHz at tt. The
   budget gave DAC1 9 nV/rtHz, and this noise holds the DR under the specification's 80 dB.
-- At ss_1v62_0c B's threshold is code 60, three codes from the top of the range. On
-  commit 3a8519f, before B's extra C1, it was 50, and the DR there was 73.9 dB against
-  67.9 dB now.
+- In the run of the table, B's threshold at ss_1v62_0c is code 60, three codes from the
+  top of the range, with B's C1 raised by two trim LSBs. On commit 3a8519f, before that
+  capacitor, it was 50, and the DR there was 73.9 dB against 67.9 dB.
