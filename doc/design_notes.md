@@ -241,6 +241,47 @@ name the bench and corner that showed them.
   default reltol, a 100 ps step limit and the replica in its own short session,
   40 cycles take about 30 s.
 
+## Calibration
+
+- **DAC0 in calibration.** DAC0 followed the flop in calibration too, so the comparator
+  met its own decision two cycles later and settled into 1,1,0,0 at every code. DAC0 is
+  now held in calibration at the level of a new pin, vdet, through transmission gates in
+  front of its switch drivers, and nine more units (off in conversion) join it, so V_det
+  is 12 units (about 48 mV differential at the sum) against a three-sigma comparator
+  offset of 9.5 mV. The calidle bench holds the bit still at code 0 with no kick, and
+  after a kick at code 0, at every corner (rows calibration_idle and calibration_kicked).
+- **Kick sized twice.** The kicks were first scaled with V_det to 68 and 91 units, from a
+  hand estimate of the ring a one-cycle kick leaves. On the model that gave a
+  kick-to-threshold ratio near 3, and the search landed two codes low at tt (model code 38
+  against 40). At 48 and 64 units the model lands on the sweep's code at tt and within
+  one code over offsets of plus and minus 10.5 mV (scripts/model.tcl cal, 2026-12-20).
+- **Detector length.** With the first model figures the kick was 1.84 times V_det, and at
+  256 cycles a trial the search landed two codes low in most cases, so the watch is 512
+  cycles and the trial at code 0 1536 (doc/calibration.md). A search is then 4,727 cycles,
+  which no transistor run covers in three hours, so the d_cosim bench runs a few trials a
+  job and answers the others from the Q sweep (doc/records.md).
+- **A planted fault that the design shrugs off.** The first model fault tied the V_det
+  branch's enable to calb, which leaves only DAC0's three units in calibration. The block
+  runs read V_det 37% lower, not 75%, and the model's code moved by less than one code at
+  ss (cal_code_offset -1, signoff sim model, 2026-12-20), so the calibration row still
+  held. That robustness is what the larger V_det was for. The fault now planted is a
+  tenfold kick A.
+
+## Model and dynamic range
+
+- **B above A.** On the shared trim B rang 90 to 170 kHz above A. On the model this alone
+  cost about 9 dB of quantization-limited DR at tt (77.7 dB against 86.8 dB with B moved
+  onto A, thermal noise off). Two trim LSBs more of C1 on B overshot to 140 kHz below A,
+  because the first-order term they add raises B's threshold by seven codes and the Q
+  bank pulls f0 down about 23 kHz a code; one LSB lands B within 35 kHz of A at every
+  corner, and the model's DR at tt rose from 72.4 to 78.2 dB (signoff sim model,
+  commits e7f8afe and f11bcb0).
+- **Thermal noise over budget.** The block runs read 73 to 85 nV/rtHz at the input against
+  the budget's 41. DAC1 gives 48 to 65 (budget 9), most of it from gorq_bias and DAC1's
+  reference and cascode-bias mirrors, and the opamp 39 to 41 (budget 20). MOS capacitors
+  of about 0.8 pF on the DAC's mirror gates took the DAC's share at tt from 57.5 to 52.4
+  nV/rtHz only. The DR row stays pending; doc/parameters.md has the breakdown.
+
 ## Crossed corners
 
 Each short bench ran once at six crossings of process, supply, temperature and passives
