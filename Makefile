@@ -4,7 +4,7 @@ XSCHEM_CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(XSCHEM_CELLS:%=build/xschem/%.spice)
 XSCHEM_HOME := $(CURDIR)/build/xschem-home
 
-.PHONY: all netlists layout plot sim check test clean comparator crossed mismatch offset cosim \
+.PHONY: all netlists layout plot figures sim check test clean comparator crossed mismatch offset cosim \
   model_sweep model_spectrum model_calibration qcal_sweep
 
 all: netlists layout
@@ -21,6 +21,11 @@ build/xschem:
 	mkdir -p $@
 
 layout: build/layout/gorq_resonator.gds build/lvs/gorq_resonator.spice build/merged/gorq_resonator.spice
+
+# The datasheet's plots, from the recorded tables in doc/data (doc/figures.tcl collect
+# fills them from a signoff run and a model sweep).
+figures:
+	tclsh doc/figures.tcl plot
 
 # The committed layout plot, made from the GDS with the kit's layer colours.
 plot: build/layout/gorq_resonator.gds

@@ -34,20 +34,20 @@ made the figure.
      - With both resonators in the sum during calibration, a kick on A drives B at its resonance and every code with Q above about 30 reads as oscillating.
      - blocks
      - cal parks both resonators' inputs at vcm; each resonator has its own code and is searched alone.
-     - Park switches are in gorq_resonator and driven by cal in gorq_core. The logic bench, the calibration row and the d_cosim run are not built yet.
-     - open (logic not built)
+     - The logic bench around the model (thresholds 0, 1, 2, 31, 62, 63 and none on each resonator); the calibration row; the d_cosim runs (doc/records.md).
+     - met: each resonator is searched alone; logic bench 0 failures of 28 cases, calibration row 0, -1 and -1 codes at tt, ss and ff (signoff sim logic and model, commit f11bcb0 and later, 2026-12-20)
    * - R4
      - The envelope exponent was twice too large, a full DAC1 kick saturated A, and a long quench left the last trial's ring in place.
      - blocks
      - A small one-cycle kick branch with K near 1.3 set by unit ratios, a reset switch across each C1, N and the window chosen on the model.
-     - Kick branches are in gorq_dac and quench switches in gorq_resonator. The model's calibration sweep is not built yet.
-     - open (model not built)
+     - The model's detector sweep (make qcal_sweep, doc/calibration.md) and its calibration runs over offsets; the calibration row.
+     - met on the model: kicks of 48 and 64 units give a kick-to-threshold ratio near 1.3, and with a 512-cycle watch the search lands within one code of the sweep's threshold less two over plus and minus 10.5 mV of offset at tt (scripts/model.tcl cal, 2026-12-20); the quench is 16 cycles
    * - R5
      - The search never tried code 0, so "two below" wrapped to 63 or gave 62, both right-half-plane codes, and done rose anyway.
      - blocks
      - Saturate at 0, trial at code 0, fail when code 0 oscillates or code 63 does not, release with codes at 0.
-     - Logic bench cases with thresholds at 0, 1, 2, 63 and never; not built yet.
-     - open (logic not built)
+     - Logic bench cases with thresholds at 0, 1, 2, 62, 63 and never; the planted fault result_no_saturation.
+     - met: all cases pass, and the planted wrap of the result to 63 is caught by the logic bench (signoff sim logic on a patched copy, 6 failures, 2026-12-20)
    * - R6
      - The recovered magnitude reads +0.91 dB high from the NRZ pulse's fs/4 content, and full scale follows the constant-gm bias by -1.9 to +2.7 dB over corners.
      - blocks
@@ -76,8 +76,8 @@ made the figure.
      - The noise budget left out R2 and the opamp's noise gain, so the thermal DR is 85.7 dB, not 94 dB.
      - loses margin
      - Budget rewritten with a 1.7 nV/rtHz opamp.
-     - Model DR row with .noise at every corner; not built yet.
-     - open (model not built)
+     - Model DR row with .noise at every corner.
+     - measured, missed: the block runs read 73 to 85 nV/rtHz against the rewritten budget's 41 (DAC 48 to 65, opamp 39 to 41), and the model's DR is 72.3 to 78.2 dB against 80 (signoff sim model, commit f11bcb0, 2026-12-20); pending
    * - R11
      - With the scaled network 1/Q at code 0 is only 0.018 to 0.025, so three sigma of mismatch pushes the threshold to code 0.
      - loses margin
@@ -94,14 +94,14 @@ made the figure.
      - A strongly oscillating trial saturates, its ring slows to about 17 MHz and gives fewer transitions than a 10% window around fs/4 accepts, so the search reads it as stable and fails.
      - blocks
      - The detector accepts sustained toggling down to about half the nominal rate, and the model's calibration bench includes the frequency drop at saturation.
-     - Calibration logic and model; not built yet, kept on the pending list.
-     - open (logic not built)
+     - The model limits a clipped ring and slows it with its amplitude; the logic bench's thresholds at 1 and 2 make every code above them saturate.
+     - closed: the detector counts 6 to 40 transitions in the last 64 cycles (down to about a fifth of the fs/4 rate, because the model's saturated rings slow to 16 MHz and below), and the logic bench passes its 28 cases (signoff sim logic, 2026-12-20)
    * - S3
      - Comparator and opamp offsets add to V_det, so the detection ratio K is not set by units and the result can land several codes low.
      - blocks
      - V_det of several times the three-sigma total offset with the kick scaled to match, or each trial run with both signs of V_det; the model's calibration bench includes the offset.
-     - Calibration logic and model; not built yet, kept on the pending list. The comparator's offset is recorded over 40 samples at tt and ss: 3.1 mV sigma, 9.5 mV at three sigma (make offset, 2026-12-20).
-     - open (logic not built)
+     - The logic bench's cases at plus and minus 10.5 mV; the model's calibration over offsets.
+     - closed: V_det is 12 units (48 mV differential at tt) against 9.5 mV of three-sigma comparator offset, and the model's code moves by at most one code between -10.5 and +10.5 mV at tt (scripts/model.tcl cal, 2026-12-20); the logic bench passes its offset cases
    * - V1
      - 246 res_high_po units were 3 um wide, a width the kit cannot draw, so LVS would miss every one by 5%.
      - blocks
@@ -142,8 +142,8 @@ made the figure.
      - DAC0 follows the flop in calibration too, so the comparator settles into 1,1,0,0, which reads as fs/4 toggling at every code.
      - blocks
      - DAC0 held static in calibration at a level the logic sets.
-     - A calibration transient at code 0 with no kick; the logic bench and the d_cosim run.
-     - open (calibration logic not built)
+     - The calidle bench at every corner (rows calibration_idle and calibration_kicked); the logic bench and the d_cosim runs.
+     - met: in calibration at code 0 the bit holds still with no kick and after a kick at tt and ss (signoff sim calidle, 2026-12-20); every corner in CI
    * - V8
      - The chip searches in calibration but converts in conversion, and the rows read Q in conversion at a code found in conversion.
      - loses margin
@@ -161,5 +161,5 @@ made the figure.
      - loses margin
      - Choose the detection scheme first, then one job per resonator and corner.
      - The recorded d_cosim runs.
-     - open (calibration logic not built)
+     - partly: the detection scheme is fixed first (static V_det of 12 units), but the watch grew to 512 cycles (1536 at code 0), so a search is 4,727 cycles. The d_cosim bench runs chosen trials on transistors and answers the others from the sweep, in jobs of three trials (about 1,600 cycles) each within three hours; see doc/records.md for what ran
 

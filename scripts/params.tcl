@@ -775,29 +775,21 @@ proc params::resonator_runs {deck vdd fixed} {
     # Q PER CODE IN CALIBRATION
     # A with B quenched at code 0, then B with A quenched at A's code
     trim::set_bits vqb 0 6
-    resonator::calibration a $vdd 1
-    set table [trim::sweep vqa [resonator::transfer a calibration]]
-    dict set result res_cal_a $table
-    set threshold [threshold $table]
-    set code_a [expr {max($threshold - 2, 0)}]
-    if {[dict size $fixed]} {
-        set code_a [dict get $fixed code_a]
-        set threshold [dict get $fixed threshold_a]
+    foreach side {a b} {
+        resonator::calibration $side $vdd 1
+        set table [trim::sweep vq$side [resonator::transfer $side calibration]]
+        dict set result res_cal_$side $table
+        set threshold [threshold $table]
+        set code [expr {max($threshold - 2, 0)}]
+        if {[dict size $fixed]} {
+            set code [dict get $fixed code_$side]
+            set threshold [dict get $fixed threshold_$side]
+        }
+        dict set result threshold_$side $threshold
+        dict set result code_$side $code
+        set code_$side $code
+        if {$side eq "a"} { trim::set_bits vqa $code 6 }
     }
-    dict set result threshold_a $threshold
-    dict set result code_a $code_a
-    trim::set_bits vqa $code_a 6
-    resonator::calibration b $vdd 1
-    set table [trim::sweep vqb [resonator::transfer b calibration]]
-    dict set result res_cal_b $table
-    set threshold [threshold $table]
-    set code_b [expr {max($threshold - 2, 0)}]
-    if {[dict size $fixed]} {
-        set code_b [dict get $fixed code_b]
-        set threshold [dict get $fixed threshold_b]
-    }
-    dict set result threshold_b $threshold
-    dict set result code_b $code_b
 
     # Q IN CONVERSION
     # Two codes either side of each chosen code. A is read with B at its code but quenched,

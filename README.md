@@ -125,7 +125,10 @@ simulated extraction into `build/`. `make check` runs the measurement scripts' t
 printing each log as its run ends. `make crossed` runs every short bench at
 six crossings of process, supply, temperature and passives; `make mismatch` and
 `make offset` record both resonators' calibration and the comparator's offset over
-mismatch. These last three are outside CI, and their results are in `doc/`.
+mismatch; `make cosim CORNER=... COSIM_JOBS=...` runs the calibration logic against the
+transistor circuit by ngspice's d_cosim (`benches/cosim.tcl`), a few trials a job. These
+are outside CI, and their results are in `doc/records.md`. `make figures` redraws the
+datasheet's plots (doc/datasheet.md) from the tables in `doc/data/`.
 
 ## Tools
 
@@ -148,7 +151,8 @@ mismatch. These last three are outside CI, and their results are in `doc/`.
 | inp, inn | input | differential input, common mode vdd/2, 1 Vpp differential full scale |
 | clk | input | 80 MHz sampling clock |
 | out | output | bitstream, retimed by one clock, 1 for a positive input |
-| cal | input | calibration: parks resonator A's input, splits DAC1 equally to both sides |
+| cal | input | calibration: parks resonator A's input, splits DAC1 equally to both sides, holds DAC0 static |
+| vdet | input | sign of DAC0's static level (V_det, 12 units) in calibration |
 | quencha, quenchb | input | resets resonator A or B (switch across each C1); each is held quenched while the other is searched |
 | kicka, kickb | input | one-cycle kick into resonator A or B during calibration |
 | qa[5:0], qb[5:0] | input | Q codes of resonators A and B |
@@ -170,5 +174,5 @@ mismatch. These last three are outside CI, and their results are in `doc/`.
 | `scripts/` | Tcl: ngspice session driver, trim search, full-scale sweep, loop break, fs/4 demodulation, SNDR and the model's sweeps |
 | `tests/` | tests of the Tcl measurements, inputs in `tests/cases/`, planted faults in `tests/faults/` |
 | `signoff/` | configurations (modulator, drawn resonator, crossed corners), locked limits, pending list |
-| `records/` | configurations of the recorded mismatch runs outside CI |
-| `doc/` | design review table, design notes, records and the layout plot |
+| `records/` | configurations of the recorded runs outside CI (mismatch, offset, d_cosim) |
+| `doc/` | datasheet, design review table, design notes, notes on the model, its block runs and the calibration, records, plots and their tables |
