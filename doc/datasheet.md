@@ -1,0 +1,164 @@
+# gorq datasheet
+
+gorq is a 4th-order band-pass continuous-time delta-sigma modulator for the
+continuous-wave Doppler receiver of a 20 MHz ultrasound pencil probe, in SKY130. It samples
+at fs = 80 MHz and converts a 200 kHz band centred on fs/4 = 20 MHz into a 1-bit stream,
+which the receiver mixes to baseband by the sequences 1,0,-1,0 and 0,1,0,-1. Full scale is
+1 Vpp differential.
+
+The loop filter is two single-opamp active-RC resonators, each with its own 6-bit
+positive-feedback Q bank, and a shared 7-bit capacitor trim. A resistive feedforward sum
+drives a StrongARM comparator with an SR latch, retimed by a kit flop. An NRZ complementary
+current DAC (DAC1) feeds resonator A, and a small branch (DAC0) into the summing node
+compensates the loop delay of one clock. A constant-gm bias feeds every block. At start-up
+the calibration logic `gorq_qcal` searches each resonator's Q code by watching the
+comparator for fs/4 toggling after a one-cycle kick, and sets each code two below its
+oscillation threshold.
+
+```
+ inp/inn --Rin--+-----------+               +-----------+
+                | resonator |---Rin+R------>| resonator |---4R--+
+     DAC1 ----->|     A     |               |     B     |       |
+     kick A --->+-----------+               +-----------+       v
+                      |                        ^ kick B       (sum) --> StrongARM + SR latch --> flop --> out
+                      +-------------3R---------------------------^          ^                       |
+                                                   DAC0 (loop delay, V_det) +                       |
+     DAC1 (NRZ, cascoded, complementary) <------------------------------------------------------------+
+
+ out --> gorq_qcal --> cal, vdet, quencha, quenchb, kicka, kickb, qa[5:0], qb[5:0]
+```
+
+## Ports
+
+The modulator core (`gorq_core`) and the calibration logic (`gorq_qcal`) are delivered as
+separate blocks. The logic's outputs drive the core's pins of the same names, and its
+`cmp` input takes the core's `out`.
+
+| Port | Block | Direction | Function |
+|---|---|---|---|
+| vdd, vss | core | supply | 1.62 to 1.98 V |
+| inp, inn | core | input | differential input, common mode vdd/2, 1 Vpp differential full scale |
+| clk | both | input | 80 MHz sampling clock |
+| out | core | output | bitstream, retimed by one clock, 1 for a positive input |
+| vcm | core | output | vdd/2 reference |
+| t[6:0] | core | input | capacitor trim, shared by both resonators, set per part |
+| f[4:0] | core | input | full-scale trim, 47% to 144% of the nominal DAC current in steps of 3.1% |
+| cal | core, logic out | input | calibration: parks A's input, splits DAC1 equally to both sides, holds DAC0 static |
+| vdet | core, logic out | input | sign of DAC0's static level (V_det) in calibration |
+| quencha, quenchb | core, logic out | input | reset switch across each C1 of resonator A or B |
+| kicka, kickb | core, logic out | input | one-cycle kick into resonator A or B |
+| qa[5:0], qb[5:0] | core, logic out | input | Q codes of resonators A and B |
+| rst_n | logic | input | asynchronous reset, active low |
+| start | logic | input | one-cycle pulse that starts a calibration |
+| busy, done, fail | logic | output | calibration running, finished, and failed (code 0 rang or code 63 stayed quiet; both codes are then 0) |
+
+## Operating conditions
+
+| Parameter | Value |
+|---|---|
+| supply | 1.62 to 1.98 V |
+| temperature | 0 to 85 C |
+| clock | 80 MHz, edges of 100 ps or faster |
+| input common mode | vdd/2, driven through 50 Ohm a side or less |
+| full scale | 1 Vpp differential (0 dBFS is a 0.5 V peak sine) |
+| signal band | 20 MHz +- 100 kHz |
+| supply power while converting | 16.6 mW at 1.8 V, 27 C, typical |
+| calibration time | 9,454 clock cycles (118 us) for both searches |
+
+## Start-up
+
+After the supply and the clock are up, the part is trimmed and calibrated in this order:
+
+1. The capacitor trim `t` and the full-scale trim `f` are applied. Both are static per
+   part. The benches choose them per corner from a sweep (`scripts/trim.tcl`,
+   `scripts/fullscale.tcl`); a production part takes them from its own test.
+2. `start` is pulsed. `gorq_qcal` raises `cal` and searches A (B quenched), then B (A
+   quenched at its result). Each search tries code 0 and then six codes by successive
+   approximation. A trial quenches the resonator for 16 cycles, kicks it for one cycle
+   and counts bit transitions in the last 64 of 512 cycles (1536 at code 0). A ring of 6
+   to 40 transitions counts as oscillating. The result is the lowest oscillating code
+   less two.
+3. `done` rises with `cal` low and both codes applied. `fail` with `done` means that
+   code 0 rang or code 63 stayed quiet; both codes are then 0 and the part must not be
+   used.
+
+The trim is set before the search because the threshold moves with f0. With the codes
+two below the threshold, each resonator's Q in conversion is about 300 to 550 at the
+three corners.
+
+## Performance
+
+Every row below is a row of `signoff/gorq.toml` (the specification's rows and the
+project's own), from `bash .ci/run` in a clean clone of commit 1bdaed7 on 2026-12-20 with
+an empty HOME, unless the row says otherwise. Corners are tt_1v80_27c (typical, 1.8 V,
+27 C), ss_1v62_0c (slow, 1.62 V, 0 C, passives high) and ff_1v98_85c (fast, 1.98 V, 85 C,
+passives low). Margin is the distance from the worst value to the limit. "Extracted"
+means that both resonators were simulated from the drawn resonator's extraction; every
+other block is its schematic with estimated wire loads. The model takes every parameter
+from block runs at the same corner (doc/parameters.md).
+
+| Row | Condition | Limit | Worst | Corner | Margin | Source |
+|---|---|---|---|---|---|---|
+| Recovered -6 dBFS tone magnitude, typical | 400 cycles, last 256 demodulated | within 1 dB | +0.05 dB | tt | 0.95 dB | transistors, extracted |
+| Recovered -6 dBFS tone magnitude | as above, every corner | within 1 dB | -0.17 dB | ss | 0.83 dB | transistors, extracted |
+| Supply power while converting | 1.8 V, 27 C, typical | at most 20 mW | 16.7 mW | tt | 3.3 mW | transistors, extracted |
+| Model minus transistors, recovered magnitude | same stimulus, codes and trims | within 0.5 dB | +0.30 dB | tt | 0.20 dB | model against transistors |
+| Resonator Q after calibration | code two below the threshold | at least 100 | 157 | tt | 57 | extracted |
+| Right-half-plane poles after calibration | as above | 0 | 0 | all | | extracted |
+| Centre frequency after trim | minus 20 MHz | within 100 kHz | +59.6 kHz | ss | 40 kHz | extracted |
+| Samples with a stable code of Q 100 or more | 40 mismatch samples, ss | at least 0.95 | 1 (40 of 40) | ss | | extracted |
+| Opamp phase margin in its network | Q bank off | at least 55 deg | 58.1 deg | ff | 3.1 deg | extracted |
+| CM feedback phase margin in the network | Q bank off | at least 55 deg | 66.4 deg | ff | 11.4 deg | extracted |
+| Bias start-up | supply ramp of 200 ns | at most 2 us | 0.61 us | ss | 1.39 us | schematic bias, extracted resonators |
+| Peak SNDR in 200 kHz | amplitude sweep, 16384 cycles a level | at least 60 dB | 75.2 dB | ss | 15.2 dB | model |
+| DR in 200 kHz | thermal noise estimated from .noise | at least 80 dB | 72.3 dB | ss | missed by 7.7 dB (pending) | model |
+| DR in 200 kHz, stretch | as above | at least 85 dB | 72.3 dB | ss | stretch, not met | model |
+| Model calibration code minus the sweep's threshold less two | worst of A and B | within 2 codes | -1 | ss | 1 code | model against a schematic-level sweep of the extracted resonators |
+| Calibration logic bench failures | 28 cases on the model | 0 | 0 | one run | | RTL and model |
+| Outputs unknown after reset | Icarus | 0 | 0 | one run | | RTL |
+| Routing and DRC violations of the logic | stock flow, sky130hd | 0 | 0 | one run | | layout |
+| Worst slack, slow library, 5% derate | routed, extracted RC | at least 0 | 0.635 ns (hold) | ss_100C_1v60 | 0.635 ns | layout |
+| Worst slack, fast library, 5% derate | as above | at least 0 | 0.128 ns (hold) | ff_n40C_1v95 | 0.128 ns | layout |
+| Resonator outputs settled after a supply ramp in calibration | within 20 mV of the common mode | at most 2 us | 0.52 us | ss | 1.48 us | schematic bias, extracted resonators |
+| Full-scale trim codes to the nearer end | chosen code | at least 2 | 8 | ff | 6 codes | schematic |
+| Comparator and SR latch decision | 1 mV, from the clock edge | at most 3 ns | 1.65 ns | ss | 1.35 ns | schematic |
+| Largest 1/Q step up to the threshold | adjacent Q codes | at most 0.0025 | 0.00235 | ff | 0.00015 | extracted |
+| 1/Q falls at every step up to the threshold | | 1 | 1 | all | | extracted |
+| Bit transitions in calibration at code 0, no kick | 24 cycles | 0 | 0 | all | | transistors, extracted |
+| Bit transitions 32 to 60 cycles after a kick at code 0 | 28 cycles | 0 | 0 | all | | transistors, extracted |
+
+The DR row is not met. The block runs read 73 to 85 nV/rtHz of thermal noise at the input
+against the architecture's budget of 41, most of it from DAC1 and its bias (48 to 65) and
+the opamp (39 to 41), and the resonators settle at Q of 300 to 550. The thermal noise is
+an estimate from `.noise` of each block at the corner (ngspice has no periodic noise
+analysis and its devices are silent in transient), injected into the model as white noise
+at the input. Meeting 80 dB needs a lower-impedance network or a multi-bit quantizer.
+
+The crossed corners of `signoff/gorq_crossed.toml` (each short bench at six crossings of
+process, supply, temperature and passives) hold except two pending rows: at ff 1.98 V 85 C
+with high passives the capacitor trim runs out (f0 687 kHz low at code 0), and at ff
+1.62 V 85 C with low passives 1/Q rises by 0.38e-3 at the carry into Q code 32. The drawn
+resonator alone (`signoff/gorq_resonator.toml`) passes DRC, LVS and its trim-reach rows.
+
+## Curves
+
+1/Q against the Q code in calibration mode at the final trim, both resonators at the three
+corners (model bench block runs of the CI run above). The oscillation threshold is the
+first code below zero.
+
+![Q against code](q_code.png)
+
+Output spectrum of the model at tt for a -2 dBFS tone a few bins off fs/4, 65536 cycles,
+4-term Blackman-Harris window, and SNDR in 200 kHz against the input level (`make
+model_sweep` on the tt parameter file of the CI run above: peak 78.4 dB at -2 dBFS, DR
+77.8 dB in that longer sweep). The tables are in `doc/data/` and `doc/figures.tcl` draws
+the plots (`make figures`).
+
+![Spectrum](spectrum.png)
+
+![SNDR against level](sndr.png)
+
+The drawn resonator, 457 x 683 um: opamp, capacitor array with its trim, Q bank, network
+resistors and switches. Both resonators of the modulator are instances of it.
+
+![Drawn resonator](layout.png)
