@@ -35,7 +35,7 @@ made the figure.
      - blocks
      - cal parks both resonators' inputs at vcm; each resonator has its own code and is searched alone.
      - The logic bench around the model (thresholds 0, 1, 2, 31, 62, 63 and none on each resonator); the calibration row; the d_cosim runs (doc/records.md).
-     - met: each resonator is searched alone; logic bench 0 failures of 28 cases, calibration row 0, -1 and -1 codes at tt, ss and ff (signoff sim logic and model, commit f11bcb0 and later, 2026-12-20)
+     - met on the model: each resonator is searched alone; logic bench 0 failures of 28 cases, calibration row 0, -1 and 0 codes at tt, ss and ff (clean-clone CI of commit 1bdaed7, 2026-12-20); the transistor runs are in doc/records.md
    * - R4
      - The envelope exponent was twice too large, a full DAC1 kick saturated A, and a long quench left the last trial's ring in place.
      - blocks
@@ -77,7 +77,7 @@ made the figure.
      - loses margin
      - Budget rewritten with a 1.7 nV/rtHz opamp.
      - Model DR row with .noise at every corner.
-     - measured, missed: the block runs read 73 to 85 nV/rtHz against the rewritten budget's 41 (DAC 48 to 65, opamp 39 to 41), and the model's DR is 72.3 to 78.2 dB against 80 (signoff sim model, commit f11bcb0, 2026-12-20); pending
+     - measured, missed: the block runs read 73 to 85 nV/rtHz against the rewritten budget's 41 (DAC 48 to 65, opamp 39 to 41), and the model's DR is 72.3 to 78.2 dB against 80 (clean-clone CI of commit 1bdaed7, 2026-12-20); pending
    * - R11
      - With the scaled network 1/Q at code 0 is only 0.018 to 0.025, so three sigma of mismatch pushes the threshold to code 0.
      - loses margin
@@ -143,7 +143,7 @@ made the figure.
      - blocks
      - DAC0 held static in calibration at a level the logic sets.
      - The calidle bench at every corner (rows calibration_idle and calibration_kicked); the logic bench and the d_cosim runs.
-     - met: in calibration at code 0 the bit holds still with no kick and after a kick at tt and ss (signoff sim calidle, 2026-12-20); every corner in CI
+     - met: in calibration at code 0 the bit holds still with no kick and 32 to 60 cycles after a kick, at the three corners (rows calibration_idle and calibration_kicked, clean-clone CI of commit 1bdaed7, 2026-12-20)
    * - V8
      - The chip searches in calibration but converts in conversion, and the rows read Q in conversion at a code found in conversion.
      - loses margin

@@ -28,53 +28,53 @@ every block.
 ## Results
 
 The table is the specification table of `signoff run signoff/gorq.toml`, made by
-`bash .ci/run` in a clean clone of commit eb6ba5f on 2026-12-20 with an empty HOME (37
-minutes on 8 cores, 127 CPU-minutes; the converts bench took 24 to 26 minutes of transient
-at each corner). Its verdict was SIGNOFF OPEN: everything
-that failed is on `signoff/pending`. signoff prints every row's status as met "on the
-schematic", because the other cells of each bench are schematics; the last column says what
-the resonators were in that run. Every bench that holds a resonator simulated both
-resonators from the drawn one's extraction. The model, the calibration logic and its flow
-are not built, so their rows are not measured. The last five rows are the project's own.
+`bash .ci/run` in a clean clone of commit 1bdaed7 on 2026-12-20 with an empty HOME (66
+minutes on 8 cores shared with eight recorded co-simulation jobs, 186 CPU-minutes; the
+converts bench took 39 to 40 minutes of transient at each corner). Its verdict was SIGNOFF
+OPEN: 25 of 26 rows met, and the one that failed, DR, is on `signoff/pending`. signoff
+prints every row's status as met "on the schematic", because the other cells of each bench
+are schematics; the last column says what the resonators were in that run. Every bench
+that holds a resonator simulated both resonators from the drawn one's extraction. The last
+seven rows are the project's own. doc/datasheet.md has the same rows with their margins.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Resonators simulated as |
 |---|---|---|---|---|---|---|---|---|
-| Recovered -6 dBFS tone magnitude, transistors, typical corner | at least -1, at most 1 | 0.053993 | dB | tt_1v80_27c | 0.053993 | 0.053993 | met | extracted |
-| Recovered -6 dBFS tone magnitude, transistors, every corner | at least -1, at most 1 | 0.21866 | dB | ss_1v62_0c | -0.10982 | 0.21866 | met | extracted |
-| Supply power while converting, schematic | at most 20 | 16.584 | mW | tt_1v80_27c | 16.584 | 16.584 | met | extracted |
-| Model minus transistors, recovered tone magnitude, same stimulus | at least -0.5, at most 0.5 |  | dB |  |  |  | not measured | (not built) |
-| Resonator Q after calibration, extracted | at least 100 | 156.61 |  | tt_1v80_27c | 156.61 | 218.8 | met | extracted |
-| Right-half-plane poles after calibration, extracted | at most 0 | 0 |  | tt_1v80_27c | 0 | 0 | met | extracted |
+| Recovered -6 dBFS tone magnitude, transistors, typical corner | at least -1, at most 1 | 0.054 | dB | tt_1v80_27c | 0.054 | 0.054 | met | extracted |
+| Recovered -6 dBFS tone magnitude, transistors, every corner | at least -1, at most 1 | -0.167 | dB | ss_1v62_0c | -0.167 | 0.054 | met | extracted |
+| Supply power while converting, schematic | at most 20 | 16.75 | mW | tt_1v80_27c | 16.75 | 16.75 | met | extracted |
+| Model minus transistors, recovered tone magnitude, same stimulus | at least -0.5, at most 0.5 | 0.301 | dB | tt_1v80_27c | 0.240 | 0.301 | met | extracted (model from block runs) |
+| Resonator Q after calibration, extracted | at least 100 | 156.6 | | tt_1v80_27c | 156.6 | 218.8 | met | extracted |
+| Right-half-plane poles after calibration, extracted | at most 0 | 0 | | tt_1v80_27c | 0 | 0 | met | extracted |
 | Centre frequency minus 20 MHz after trim, extracted | at least -100, at most 100 | 59.6 | kHz | ss_1v62_0c | -26.7 | 59.6 | met | extracted |
-| Share of mismatch samples in which a code gives Q of 100 or more with no right-half-plane pole | at least 0.95 | 1 |  | ss_1v62_0c, mean of 40 samples | 1 | 1 | met | extracted |
-| Opamp differential phase margin in its resonator network, Q bank off, extracted | at least 55 | 58.148 | deg | ff_1v98_85c | 58.148 | 61.917 | met | extracted |
-| Common-mode feedback loop phase margin in the resonator network, Q bank off, extracted | at least 55 | 66.352 | deg | ff_1v98_85c | 66.352 | 75.587 | met | extracted |
-| Bias start-up from a supply ramp, schematic | at most 2 | 0.60574 | us | ss_1v62_0c | 0.43029 | 0.60574 | met | extracted resonators, schematic bias |
-| Peak SNDR in 200 kHz, model | at least 60 |  | dB |  |  |  | not measured | (not built) |
-| Dynamic range in 200 kHz, model, thermal noise estimated from .noise | at least 80 |  | dB |  |  |  | not measured | (not built) |
-| Dynamic range in 200 kHz, model (stretch) | at least 85 |  | dB |  |  |  | not measured (stretch) | (not built) |
-| Model calibration code minus the schematic Q-per-code sweep's threshold less two | at least -2, at most 2 |  | codes |  |  |  | not measured | (not built) |
-| Self-checking calibration bench around the model, failures | at most 0 |  |  |  |  |  | not measured | (not built) |
-| Outputs unknown after reset in Icarus | at most 0 |  |  |  |  |  | not measured | (not built) |
-| Routing and DRC violations of the calibration logic in the stock flow | at most 0 |  |  |  |  |  | not measured | (not built) |
-| Worst setup or hold slack at the slow library corner, 5% derate | at least 0 |  | ns |  |  |  | not measured | (not built) |
-| Worst setup or hold slack at the fast library corner, 5% derate | at least 0 |  | ns |  |  |  | not measured | (not built) |
-| Resonator outputs within 20 mV of the common mode after a supply ramp in calibration, extracted resonators | at most 2 | 0.52266 | us | ss_1v62_0c | 0.43161 | 0.52266 | met | extracted resonators, schematic bias |
+| Share of mismatch samples in which a code gives Q of 100 or more with no right-half-plane pole | at least 0.95 | 1 | | ss_1v62_0c, mean of 40 samples | 1 | 1 | met | extracted |
+| Opamp differential phase margin in its resonator network, Q bank off, extracted | at least 55 | 58.15 | deg | ff_1v98_85c | 58.15 | 61.92 | met | extracted |
+| Common-mode feedback loop phase margin in the resonator network, Q bank off, extracted | at least 55 | 66.35 | deg | ff_1v98_85c | 66.35 | 75.59 | met | extracted |
+| Bias start-up from a supply ramp, schematic | at most 2 | 0.606 | us | ss_1v62_0c | 0.430 | 0.606 | met | extracted resonators, schematic bias |
+| Peak SNDR in 200 kHz, model | at least 60 | 75.19 | dB | ss_1v62_0c | 75.19 | 76.61 | met | extracted (model from block runs) |
+| Dynamic range in 200 kHz, model, thermal noise estimated from .noise | at least 80 | 72.35 | dB | ss_1v62_0c | 72.35 | 78.17 | missed, pending | extracted (model from block runs) |
+| Dynamic range in 200 kHz, model (stretch) | at least 85 | 72.35 | dB | ss_1v62_0c | 72.35 | 78.17 | missed (stretch) | extracted (model from block runs) |
+| Model calibration code minus the schematic Q-per-code sweep's threshold less two | at least -2, at most 2 | -1 | codes | ss_1v62_0c | -1 | 0 | met | extracted (model from block runs) |
+| Self-checking calibration bench around the model, failures | at most 0 | 0 | | one run | 0 | 0 | met | (RTL and model) |
+| Outputs unknown after reset in Icarus | at most 0 | 0 | | one run | 0 | 0 | met | (RTL) |
+| Routing and DRC violations of the calibration logic in the stock flow | at most 0 | 0 | | one run | 0 | 0 | met | (routed logic) |
+| Worst setup or hold slack at the slow library corner, 5% derate | at least 0 | 0.635 | ns | one run | 0.635 | 0.635 | met | (routed logic) |
+| Worst setup or hold slack at the fast library corner, 5% derate | at least 0 | 0.128 | ns | one run | 0.128 | 0.128 | met | (routed logic) |
+| Resonator outputs within 20 mV of the common mode after a supply ramp in calibration, extracted resonators | at most 2 | 0.518 | us | ss_1v62_0c | 0.432 | 0.518 | met | extracted resonators, schematic bias |
 | Codes between the chosen full-scale trim code and the nearer end of its range, schematic | at least 2 | 8 | codes | ff_1v98_85c | 8 | 15 | met | (none in the bench) |
-| Comparator and SR latch decision for a 1 mV input, from the clock edge, schematic | at most 3 | 1.6516 | ns | ss_1v62_0c | 0.90008 | 1.6516 | met | (none in the bench) |
-| Largest change of 1/Q between adjacent Q codes up to the threshold, extracted | at most 0.0025 | 0.00235 |  | ff_1v98_85c | 0.00221 | 0.00235 | met | extracted |
-| 1/Q falls at every Q-code step up to the threshold (1) or not (0), extracted | at least 1 | 1 |  | tt_1v80_27c | 1 | 1 | met | extracted |
+| Comparator and SR latch decision for a 1 mV input, from the clock edge, schematic | at most 3 | 1.652 | ns | ss_1v62_0c | 0.900 | 1.652 | met | (none in the bench) |
+| Largest change of 1/Q between adjacent Q codes up to the threshold, extracted | at most 0.0025 | 0.00235 | | ff_1v98_85c | 0.00221 | 0.00235 | met | extracted |
+| 1/Q falls at every Q-code step up to the threshold (1) or not (0), extracted | at least 1 | 1 | | tt_1v80_27c | 1 | 1 | met | extracted |
+| Bit transitions in calibration at Q code 0 with no kick | at most 0 | 0 | | tt_1v80_27c | 0 | 0 | met | extracted |
+| Bit transitions 32 to 60 cycles after a kick at Q code 0 in calibration | at most 0 | 0 | | tt_1v80_27c | 0 | 0 | met | extracted |
 
-The same run gave SIGNOFF PASS for the drawn resonator alone (`signoff/gorq_resonator.toml`:
-zero DRC errors in KLayout and Magic, an LVS match, the trim reaching 21.8 MHz or more at
-code 0 and 18.0 MHz or less at code 127, and the planted layout fault caught by LVS), and
-SIGNOFF OPEN for the crossed corners (`signoff/gorq_crossed.toml`: the full-scale trim 7
-and 8 codes inside its range at the two crossings that once ran it out, 1/Q monotonic at
-ss 1.62 V 0 C with low passives, and not at ff 1.62 V 85 C with low passives, which is
-pending). The planted start-up fault was caught by the bias start-up row. At
-ff 1.98 V 85 C with high passives the capacitor trim runs out of range on the extracted
-resonator (`make crossed`, doc/design_notes.md); that crossing is a row of
-`signoff/gorq_crossed.toml` added after this run, and it is pending.
+The three planted faults were caught: the start-up pull-up tied off by the bias start-up
+row, a tenfold kick A by the model's calibration row (the model's code moved three codes
+low at ss), and the calibration result without saturation by the logic bench. The same run
+gave SIGNOFF PASS for the drawn resonator alone (`signoff/gorq_resonator.toml`: zero DRC
+errors in KLayout and Magic, an LVS match, the trim-reach rows, and the planted layout
+fault caught by LVS), and SIGNOFF OPEN for the crossed corners (`signoff/gorq_crossed.toml`:
+3 of 5 rows met; 1/Q rises at the carry into Q code 32 at ff 1.62 V 85 C with low passives,
+and the capacitor trim runs out at ff 1.98 V 85 C with high passives, both pending).
 
 The converts bench calibrates the transistor circuit as the start-up calibration will:
 it sets the full-scale trim from a DC run of DAC1 through a replica input path, trims the
