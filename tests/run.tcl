@@ -425,14 +425,55 @@ dict for {device group} $expected {
 }
 check params.groups [expr {$wrong eq {}}] "wrong groups for $wrong: $groups"
 check params.groups_missing [catch {params::resonator_groups ".subckt gorq_opamp a b\n.ends"}] "a netlist without the resonator was accepted"
-if {[catch {params::noise_by_group [params::read_raw_point tests/cases/noise.raw] xa $groups} sums]} {
+# NOISE FILE
+# A one-point noise file in ngspice's ASCII raw format, written here with known densities
+# and then cut short, so no simulator output is kept in the tree.
+file mkdir build/tests
+set raw_text {Title: params noise case
+Date: none
+Plotname: Noise Spectral Density Curves
+Flags: real
+No. Variables: 11
+No. Points: 1
+Variables:
+	0	frequency	frequency
+	1	inoise_spectrum	voltage-density
+	2	onoise.m.xa.x1.msky130_fd_pr__nfet_01v8	voltage-density
+	3	onoise.m.xa.x1.msky130_fd_pr__nfet_01v8.1overf	voltage-density
+	4	onoise.m.xa.x1.msky130_fd_pr__nfet_01v8.id	voltage-density
+	5	onoise_r.xa.x2.x0.rbody	voltage-density
+	6	onoise_r.xa.x2.x0.rbody_thermal	voltage-density
+	7	onoise_r.xa.x3.x0.rbody_thermal	voltage-density
+	8	onoise_r.xa.x4.x0.rbody_thermal	voltage-density
+	9	onoise_r.xb.x2.x0.rbody_thermal	voltage-density
+	10	onoise_spectrum	voltage-density
+Values:
+ 0	2.000000e+07
+	1.0e-08
+	5.0e-09
+	0.0e+00
+	5.0e-09
+	3.0e-09
+	3.0e-09
+	4.0e-09
+	1.2e-08
+	2.0e-09
+	1.407e-08
+}
+set chan [open build/tests/noise.raw w]
+puts -nonewline $chan $raw_text
+close $chan
+set chan [open build/tests/noise_truncated.raw w]
+puts -nonewline $chan [string range $raw_text 0 599]
+close $chan
+if {[catch {params::noise_by_group [params::read_raw_point build/tests/noise.raw] xa $groups} sums]} {
     check params.noise_groups 0 $sums
 } else {
     check params.noise_groups [expr {[near [dict get $sums opamp] 5e-9 1e-15] && [near [dict get $sums input] 4e-9 1e-15]
         && [near [dict get $sums network] [expr {hypot(3e-9, 12e-9)}] 1e-15] && [near [dict get $sums other] 2e-9 1e-15]}] "got $sums"
 }
-check params.noise_truncated [catch {params::read_raw_point tests/cases/noise_truncated.raw}] "a truncated noise file was accepted"
-set vectors [params::read_raw_point tests/cases/noise.raw]
+check params.noise_truncated [catch {params::read_raw_point build/tests/noise_truncated.raw}] "a truncated noise file was accepted"
+set vectors [params::read_raw_point build/tests/noise.raw]
 dict set vectors onoise_spectrum 2.8e-8
 check params.noise_sum [catch {params::noise_by_group $vectors xa $groups}] "generators that do not add up to the total were accepted"
 dict set vectors onoise_spectrum 1.407e-8
