@@ -245,8 +245,9 @@ if {[llength $found] != [llength $trials]} {
     error "cosim: [llength $found] kicks on transistors against [llength $trials] trials named"
 }
 
+# The run stops on done's rising edge, where the last sample may still sit below vdd/2.
 set final [lindex $rows end]
-if {![level $final 3]} { error "cosim: the logic was not done by [expr {$stop * 1e6}] us" }
+if {$finish >= $stop - $period} { error "cosim: the logic was not done by [expr {$stop * 1e6}] us" }
 report fail [level $final 4]
 report code_a [code $final 6]
 report code_b [code $final 12]

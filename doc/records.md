@@ -59,3 +59,55 @@ Two things stand out for the model and the datasheet:
 - The trim landed on code 1 to 3 of 127 in every sample: at the slow corner with high
   passives the extracted resonator needs nearly the least trim capacitance, so only one to
   three codes (about 0.15 MHz each) stand between this corner and the end of the range.
+
+These samples predate B's extra C1 (one trim LSB, commit f11bcb0), which the model bench
+shows landing B within 35 kHz of A at the three locked corners; the mismatch run has not
+been repeated on it.
+
+## Model sweeps
+
+`make model_sweep PARAMS=...` on the tt parameter file that the model bench wrote in the
+clean-clone CI run of commit 1bdaed7 (2026-12-20) ran 35 levels of 65536 cycles each, in
+about 3 minutes: peak SNDR 78.4 dB at -2 dBFS, the SNDR line crossing 0 dB at -79.8 dBFS,
+so DR 77.8 dB, and overload from -1.5 dBFS. The CI bench's shorter sweep (16384 cycles a
+level) gave 76.0 and 78.2 dB on the same file. The tables are `doc/data/model_sweep.txt`
+and `doc/data/model_spectrum.txt`. `make qcal_sweep`, the detector sweep that chose the
+logic's watch length and toggle bounds, is recorded in doc/calibration.md.
+
+## Calibration logic on transistors
+
+`make cosim` runs gorq_qcal (`rtl/gorq_qcal.sv`) by ngspice's d_cosim against the whole
+modulator (`benches/cosim.tcl`, `benches/cosim/gorq_qcal_cosim.v`, `records/gorq_cosim.toml`).
+Each job first runs the converts bench's searches at its corner for the trims and the
+Q-per-code thresholds, then runs the named trials of the logic on transistors; the shell
+answers the other trials at a fast clock from those thresholds. The resonators are their
+schematic with wire loads (3.5 s a cycle against 4.8 s for the extraction), so the
+thresholds are the schematic's, well below the extracted ones (16 against 42 for A at tt).
+A trial on transistors is 16 cycles of quench, one of kick and 512 of watch.
+
+The runs below were started on 2026-12-20 on the tree of commit e7f8afe with the logic of
+the calibration branch (512-cycle watch), with eight jobs side by side on 8 cores.
+
+| Corner | Job | Trials on transistors (code, transitions in the last 64 cycles, logic's decision, sweep's) | Final A code, sweep's | CPU |
+|---|---|---|---|---|
+| tt_1v80_27c | cosim_a_late (A's trials 4 to 6) | 12: 0, quiet, quiet; 14: 0, quiet, quiet; 15: 0, quiet, quiet | 14, 14 (threshold 16) | 8,618 s |
+| ss_1v62_0c | cosim_a_late (A's trials 4 to 6) | 20: 0, quiet, quiet; 22: 32, ring, ring; 21: 32, ring, ring | 19, 19 (threshold 21) | 8,585 s |
+
+Every trial on transistors agreed with the sweep, and A's code equals the sweep's threshold
+less two at both corners. Two faults of the record itself:
+
+- Both jobs ended with an error after their figures, because the bench read `done` on the
+  sample at which the run stopped, which linearize leaves below mid-supply. The bench now
+  takes the stop before the bound as the logic's done, and the table above was read from
+  each job's own output (`cosim_trials.txt` and the last sample before the stop).
+- In both jobs B's search was answered by the shell, not by transistors, and it ended one
+  code (tt, 19 against 18) and two codes (ss, 27 against 25) above the sweep's code. The
+  logic bench lands B within one code on the model, so the fault is in the shell's answered
+  trials for B; it is not found yet.
+
+What did not complete: A's trials 1 to 3 (cosim_a_early) at tt and ss were still running
+when the session ended, the same at ff was stopped after 70 CPU-minutes to give the other
+jobs the cores, B's trials 8 to 13 at tt were stopped after 78 CPU-minutes, and the trials
+at code 0 (1,553 cycles each) and B at ss and ff were not started. A job of three trials
+took 2.4 CPU-hours, not the 1.6 estimated from a quiet calibration run, so at most two
+jobs a corner fit in the three hours of a session's background work.
