@@ -161,5 +161,5 @@ made the figure.
      - loses margin
      - Choose the detection scheme first, then one job per resonator and corner.
      - The recorded d_cosim runs.
-     - partly: the detection scheme is fixed first (static V_det of 12 units), but the watch grew to 512 cycles (1536 at code 0), so a search is 4,727 cycles. The d_cosim bench runs chosen trials on transistors and answers the others from the sweep, in jobs of three trials (about 1,600 cycles) each within three hours; see doc/records.md for what ran
+     - partly: the detection scheme is fixed first (static V_det of 12 units), but the watch grew to 512 cycles (1536 at code 0), so a search is 4,727 cycles. The d_cosim bench runs chosen trials on transistors and answers the others from the sweep, in jobs of three trials (about 1,600 cycles, 2.4 CPU-hours) each within three hours. All six of A's successive-approximation trials ran on transistors at tt and ss and agreed with the sweep; ff, B and the trials at code 0 did not complete (make cosim, 2026-12-20, doc/records.md)
 

@@ -90,11 +90,14 @@ the calibration branch (512-cycle watch), with eight jobs side by side on 8 core
 
 | Corner | Job | Trials on transistors (code, transitions in the last 64 cycles, logic's decision, sweep's) | Final A code, sweep's | CPU |
 |---|---|---|---|---|
+| tt_1v80_27c | cosim_a_early (A's trials 1 to 3) | 32: 31, ring, ring; 16: 30, ring, ring; 8: 0, quiet, quiet | 14, 14 (threshold 16) | 8,844 s |
 | tt_1v80_27c | cosim_a_late (A's trials 4 to 6) | 12: 0, quiet, quiet; 14: 0, quiet, quiet; 15: 0, quiet, quiet | 14, 14 (threshold 16) | 8,618 s |
+| ss_1v62_0c | cosim_a_early (A's trials 1 to 3) | 32: 31, ring, ring; 16: 0, quiet, quiet; 24: 32, ring, ring | 19, 19 (threshold 21) | 8,785 s |
 | ss_1v62_0c | cosim_a_late (A's trials 4 to 6) | 20: 0, quiet, quiet; 22: 32, ring, ring; 21: 32, ring, ring | 19, 19 (threshold 21) | 8,585 s |
 
-Every trial on transistors agreed with the sweep, and A's code equals the sweep's threshold
-less two at both corners. Two faults of the record itself:
+So every successive-approximation trial of A ran on transistors at tt and at ss, split over
+two jobs, and each of the twelve agreed with the sweep; A's code equals the sweep's
+threshold less two at both corners. Two faults of the record itself:
 
 - Both jobs ended with an error after their figures, because the bench read `done` on the
   sample at which the run stopped, which linearize leaves below mid-supply. The bench now
@@ -105,8 +108,7 @@ less two at both corners. Two faults of the record itself:
   logic bench lands B within one code on the model, so the fault is in the shell's answered
   trials for B; it is not found yet.
 
-What did not complete: A's trials 1 to 3 (cosim_a_early) at tt and ss were still running
-when the session ended, the same at ff was stopped after 70 CPU-minutes to give the other
+What did not complete: A's jobs at ff were stopped after 70 CPU-minutes to give the other
 jobs the cores, B's trials 8 to 13 at tt were stopped after 78 CPU-minutes, and the trials
 at code 0 (1,553 cycles each) and B at ss and ff were not started. A job of three trials
 took 2.4 CPU-hours, not the 1.6 estimated from a quiet calibration run, so at most two
