@@ -23,18 +23,31 @@ if {[catch {
 }
 lassign $result values figures
 foreach key {trim_code full_scale_code threshold_a threshold_b code_a code_b opamp_gain_db
-    res_a3_per_v2 swing_v noise_total_v_rthz} {
+    res_a3_per_v2 swing_v dac1_delay_s lfdac_current_a noise_input_v_rthz noise_network_v_rthz
+    noise_opamp_v_rthz noise_dac_v_rthz noise_total_v_rthz} {
     model::report $key [dict get $values $key]
 }
 dict for {name value} $figures { model::report $name $value }
 
 # MODEL
-# The amplitude sweep prints sndr_peak_db and dr_db. The calibration search runs with no
-# offset, and each resonator's code is compared with the threshold less two of the block
-# runs' sweep; the larger distance is printed with its sign.
+# The amplitude sweep prints sndr_peak_db, dr_db, the level of the peak and both
+# resonators' peaks there. The same sweep with the thermal noise off prints the rise of
+# the in-band noise at low levels, and the open loop's pulse response its gain on the
+# real axis. The calibration search runs with no offset, and each resonator's code is
+# compared with the threshold less two of the block runs' sweep; the larger distance is
+# printed with its sign.
 if {[catch {
-    model::sweep $params [file join $dir model] 16384 $model::levels
     set binary [model::build [file join $dir model]]
+    model::report_all [model::sweep $params [file join $dir model] 16384 $model::levels $binary]
+    set quiet [model::quiet $params [file join $dir quiet_params.txt]]
+    file mkdir [file join $dir quiet]
+    set figures [model::sweep $quiet [file join $dir quiet] 16384 $model::levels $binary]
+    foreach name {dr_db sndr_peak_db noise_rise_db} {
+        if {![dict exists $figures $name]} { error "the quiet sweep gave no $name" }
+        model::report quiet_$name [dict get $figures $name]
+    }
+    file mkdir [file join $dir loop]
+    model::loop $params [file join $dir loop] 4096 $binary
     set search [model::run $binary $params +mode=cal +offset_v=0]
     foreach name {code_a code_b fail} {
         if {![dict exists $search $name]} { error "the calibration run printed no $name" }

@@ -22,7 +22,8 @@ module gorq_model
 
   // SIGNS
   // The file's currents carry the circuit's signs: DAC1 leaves vgap when out = 1, DAC0
-  // and V_det enter sump when out = 1 and vdet = 1, and the kicks enter vgap and vgbp.
+  // and V_det enter sump when out = 1 and vdet = 1, the low-frequency path enters sump
+  // when its four taps are 1, and the kicks enter vgap and vgbp.
 
   // CONFIGURATION
   params_t         p;
@@ -35,6 +36,9 @@ module gorq_model
   real             r_sum_b;
   real             r_thevenin;
   real             offset_v;         // comparator and opamp offsets at the sum
+  bit              open_loop = 0;
+  int              open_edge = -1;   // the inverted decision in an open loop
+  int              edges = 0;
   real             step_ns;
   real             cmp_delay_ns;
   real             clk_q_ns;
@@ -54,7 +58,11 @@ module gorq_model
   logic            held_quenchb = 0;
   logic            held_kicka = 0;
   logic            held_kickb = 0;
+  logic            held_bit = 0;
+  logic [2:0]      held_taps = 0;
   logic            dac_bit = 0;      // out as DAC1 and DAC0 switch it
+  logic [2:0]      taps = 0;         // out delayed one to three cycles by the tap flops
+  logic [2:0]      tap_bits = 0;     // the taps as their current cells switch them
   logic            latch = 0;        // SR latch after the StrongARM
   logic            tick = 0;
 
@@ -67,6 +75,7 @@ module gorq_model
     void'($value$plusargs("seed=%d", seed));
     offset_v = 0.0;
     void'($value$plusargs("offset_v=%f", offset_v));
+    open_loop = $value$plusargs("open_loop_edge=%d", open_edge);
     p = read_params(path);
 
     r_leg_a = input_leg_ohm(p);
@@ -150,10 +159,12 @@ module gorq_model
 
   // SOLVER
   // Every input of the resonators is held between events, so each step is exact for
-  // its own resonator. B is driven by A's output averaged over the same step.
+  // its own resonator. B is driven by A's output averaged over the same step. DAC1 is
+  // read from its held copy too: read live, a switch between two steps acted from the
+  // earlier step, up to 0.78 ns before the DAC's own delay.
   function automatic void settle();
     real h = ($realtime - t_last) * 1.0e-9;
-    real sign = dac_bit ? 1.0 : -1.0;
+    real sign = held_bit ? 1.0 : -1.0;
     real u_a;
     real u_b;
 
@@ -189,9 +200,11 @@ module gorq_model
     held_quenchb = quenchb;
     held_kicka = kicka;
     held_kickb = kickb;
+    held_bit = dac_bit;
+    held_taps = tap_bits;
   endfunction
 
-  always @(vin, quencha, quenchb, kicka, kickb, dac_bit) begin
+  always @(vin, quencha, quenchb, kicka, kickb, dac_bit, tap_bits) begin
     if (ready) begin
       settle();
       hold_inputs();
@@ -215,26 +228,41 @@ module gorq_model
   end
 
   // SUMMING NODE AND COMPARATOR
-  // A through 3 units, B crossed through 4. DAC0 follows the flop in conversion; in
-  // calibration it is static at the V_det current with vdet choosing its sign.
+  // With +open_loop_edge=N the latch ignores the sum and takes 0, 1, 0, 1 from the first
+  // clock edge, with the decision at edge N inverted, for the loop's pulse response. The
+  // pattern at fs/2 keeps the resonators near rest, where a constant one would ring
+  // them into their limit. A through 3 units, B crossed through 4. DAC0 follows the flop in conversion; in
+  // calibration it is static at the V_det current with vdet choosing its sign. The
+  // low-frequency path is the mean of out and its three delayed taps,
+  // (1 + z^-1)(1 + z^-2) / 4, and is held at zero in calibration.
   function automatic real sum_node();
     real dac0;
+    real lowpass = 0.0;
     if (cal) dac0 = (vdet ? 1.0 : -1.0) * p.vdet_current_a;
-    else dac0 = (dac_bit ? 1.0 : -1.0) * p.dac0_current_a;
-    return (out_a / r_sum_a - out_b / r_sum_b) * r_thevenin + 2.0 * dac0 * r_thevenin + offset_v;
+    else begin
+      dac0 = (dac_bit ? 1.0 : -1.0) * p.dac0_current_a;
+      lowpass = (real'($countones({dac_bit, tap_bits})) - 2.0) / 2.0 * p.lfdac_current_a;
+    end
+    return (out_a / r_sum_a - out_b / r_sum_b) * r_thevenin
+           + 2.0 * (dac0 + lowpass) * r_thevenin + offset_v;
   endfunction
 
   always @(posedge clk) begin
     if (ready) begin
       settle();
       sum = sum_node();
-      latch <= #(cmp_delay_ns) sum > 0.0;
+      latch <= #(cmp_delay_ns) open_loop ? (edges % 2 == 1) != (edges == open_edge) : sum > 0.0;
+      edges++;
     end
   end
 
-  // RETIMING FLOP AND DAC SWITCHING
+  // RETIMING FLOP, TAP FLOPS AND DAC SWITCHING
   always @(posedge clk) out <= #(clk_q_ns) latch;
 
+  always @(posedge clk) taps <= #(clk_q_ns) {taps[1:0], out};
+
   always @(out) dac_bit <= #(dac_after_out_ns) out;
+
+  always @(taps) tap_bits <= #(dac_after_out_ns) taps;
 
 endmodule

@@ -41,6 +41,7 @@ package gorq_model_pkg;
     real   dac1_fs4_ratio;
     real   dac1_delay_s;
     real   dac0_current_a;
+    real   lfdac_current_a;
     real   vdet_current_a;
     real   kick_a_current_a;
     real   kick_b_current_a;
@@ -142,7 +143,7 @@ package gorq_model_pkg;
     return is_count(key) || key inside {
       "fs_hz", "vdd_v", "r_unit_ohm", "opamp_gain_db", "opamp_gbw_hz", "res_a3_per_v2",
       "swing_v", "cmp_delay_s", "flop_clk_q_s", "dac1_current_a", "dac1_fs4_ratio",
-      "dac1_delay_s", "dac0_current_a", "vdet_current_a", "kick_a_current_a",
+      "dac1_delay_s", "dac0_current_a", "lfdac_current_a", "vdet_current_a", "kick_a_current_a",
       "kick_b_current_a", "noise_input_v_rthz", "noise_network_v_rthz",
       "noise_opamp_v_rthz", "noise_dac_v_rthz", "noise_total_v_rthz"};
   endfunction
@@ -247,6 +248,7 @@ package gorq_model_pkg;
     p.dac1_fs4_ratio       = scalar("dac1_fs4_ratio", path);
     p.dac1_delay_s         = scalar("dac1_delay_s", path);
     p.dac0_current_a       = scalar("dac0_current_a", path);
+    p.lfdac_current_a      = scalar("lfdac_current_a", path);
     p.vdet_current_a       = scalar("vdet_current_a", path);
     p.kick_a_current_a     = scalar("kick_a_current_a", path);
     p.kick_b_current_a     = scalar("kick_b_current_a", path);
@@ -276,6 +278,7 @@ package gorq_model_pkg;
     check_range(path, "dac1_fs4_ratio", p.dac1_fs4_ratio, 0.5, 1.5);
     check_range(path, "dac1_delay_s", p.dac1_delay_s, p.flop_clk_q_s, 1.0e-6);
     check_range(path, "dac0_current_a", p.dac0_current_a, -1.0e-2, 1.0e-2);
+    check_range(path, "lfdac_current_a", p.lfdac_current_a, -1.0e-2, 1.0e-2);
     check_range(path, "vdet_current_a", p.vdet_current_a, -1.0e-2, 1.0e-2);
     check_range(path, "kick_a_current_a", p.kick_a_current_a, -1.0e-2, 1.0e-2);
     check_range(path, "kick_b_current_a", p.kick_b_current_a, -1.0e-2, 1.0e-2);

@@ -1,5 +1,7 @@
 #!/usr/bin/env tclsh
 # usage: tclsh scripts/model.tcl sweep PARAMS DIR ?-cycles N? ?-levels {L ...}?
+#        tclsh scripts/model.tcl quiet PARAMS DIR ?-cycles N? ?-levels {L ...}?
+#        tclsh scripts/model.tcl loop PARAMS DIR ?-cycles N?
 #        tclsh scripts/model.tcl spectrum PARAMS DIR ?-cycles N? ?-level L?
 #        tclsh scripts/model.tcl converts PARAMS DIR
 #        tclsh scripts/model.tcl cal PARAMS DIR ?-offset-v V?
@@ -83,9 +85,12 @@ proc model::tone {binary params dir level cycles} {
 
 # SWEEP
 # SNDR against input level, one tone record per level, and the spectrum at the peak.
-proc model::sweep {params dir cycles levels} {
-    set binary [build $dir]
+# Returns the figures: the peak, its level and both resonators' peaks there, DR, and the
+# largest rise of in-band noise over its lowest value between -80 and -20 dBFS.
+proc model::sweep {params dir cycles levels {binary {}}} {
+    if {$binary eq {}} { set binary [build $dir] }
     set points {}
+    set noise {}
     set chan [open [file join $dir sweep.txt] w]
     puts $chan "# level_dbfs sndr_db signal_dbfs noise_dbfs peak_a_v peak_b_v ($cycles cycles, [file tail $params])"
     foreach level $levels {
@@ -95,18 +100,131 @@ proc model::sweep {params dir cycles levels} {
             [dict get $figures peak_a_v] [dict get $figures peak_b_v]]
         flush $chan
         lappend points [list $level [dict get $figures sndr_db]]
+        lappend noise [list $level [dict get $figures noise_dbfs]]
         if {![info exists best] || [dict get $figures sndr_db] > [lindex $best 0]} {
-            set best [list [dict get $figures sndr_db] $samples $fs_hz]
+            set best [list [dict get $figures sndr_db] $samples $fs_hz $figures]
         }
         file delete [file join $dir [format "tone_%+g.bits" $level]]
     }
     close $chan
     sndr::write_spectrum [file join $dir spectrum.txt] [lindex $best 1] [lindex $best 2]
     lassign [sndr::dynamic_range $points] peak peak_level zero_level dr
-    report sndr_peak_db $peak
-    report sndr_peak_level_dbfs $peak_level
-    report sndr_zero_level_dbfs $zero_level
-    report dr_db $dr
+    set result [dict create sndr_peak_db $peak sndr_peak_level_dbfs $peak_level \
+        sndr_zero_level_dbfs $zero_level dr_db $dr \
+        peak_a_v [dict get [lindex $best 3] peak_a_v] peak_b_v [dict get [lindex $best 3] peak_b_v]]
+    if {![catch {noise_rise $noise} rise]} { dict set result noise_rise_db $rise }
+    return $result
+}
+
+# The largest rise of the in-band noise over its lowest value among the levels from -80
+# to -20 dBFS; points are {level noise_dbfs}.
+proc model::noise_rise {points} {
+    set values {}
+    foreach point $points {
+        lassign $point level noise
+        if {![string is double -strict $level] || ![string is double -strict $noise] || [llength $point] != 2} {
+            error "unreadable noise point '$point'"
+        }
+        if {$level >= -80.0 && $level <= -20.0} { lappend values $noise }
+    }
+    if {[llength $values] < 2} { error "fewer than two levels from -80 to -20 dBFS" }
+    return [expr {[tcl::mathfunc::max {*}$values] - [tcl::mathfunc::min {*}$values]}]
+}
+
+proc model::report_all {figures {prefix {}}} {
+    dict for {name value} $figures { report $prefix$name $value }
+}
+
+# QUIET AND LINEAR COPIES
+# The parameter file with every thermal noise group at zero, and for the loop's pulse
+# response also with no third-order term and the widest output limit, so that the
+# response is the small-signal one.
+proc model::quiet {params path {linear 0}} {
+    set chan [open $params]
+    set text [read $chan]
+    close $chan
+    set count 0
+    set lines {}
+    foreach line [split $text \n] {
+        if {[regexp {^(noise_\w+_v_rthz)\s} $line -> key]} {
+            set line "$key 0"
+            incr count
+        }
+        if {$linear && [regexp {^res_a3_per_v2\s} $line]} { set line "res_a3_per_v2 0" }
+        if {$linear && [regexp {^swing_v\s} $line]} { set line "swing_v 5" }
+        lappend lines $line
+    }
+    if {$count != 5} { error "$params: expected 5 noise keys, found $count" }
+    set chan [open $path w]
+    puts -nonewline $chan [join $lines \n]
+    close $chan
+    return $path
+}
+
+# LOOP
+# The open loop's response h[k] at the summing node to one decision, from a linear copy
+# of the file once the start of its 0, 1, 0, 1 pattern has rung out, and its transform T(x) = sum h[k] x^-k on the real axis outside the
+# unit circle. Closed by a quantizer of gain g (bits per volt), the loop has a real pole
+# outside the unit circle where g T(x) = 1, so the loop has none for any gain where T
+# stays at or below zero. Prints T(1), the largest T for x from 1 to 8 and from -8 to -1,
+# and the least gain that closes a real pole (0 where there is none).
+proc model::loop {params dir cycles {binary {}}} {
+    if {$binary eq {}} { set binary [build $dir] }
+    set quiet [quiet $params [file join $dir linear_params.txt] 1]
+    set first 8192
+    foreach {name edge} [list base -1 pulse $first] {
+        set path [file join $dir sums_$name.txt]
+        run $binary $quiet +mode=pulse +open_loop_edge=$edge +cycles=[expr {$first + $cycles}] +sums=$path
+        set chan [open $path]
+        set values {}
+        foreach line [split [read $chan] \n] {
+            if {$line eq {} || [string index $line 0] eq "#"} continue
+            if {![string is double -strict $line]} { error "$path: unreadable sum '$line'" }
+            lappend values $line
+        }
+        close $chan
+        if {[llength $values] != $first + $cycles} { error "$path holds [llength $values] sums" }
+        set sums($name) $values
+    }
+    set response {}
+    for {set k 0} {$k < $cycles} {incr k} {
+        set index [expr {$first + $k}]
+        lappend response [expr {([lindex $sums(pulse) $index] - [lindex $sums(base) $index]) / 2.0}]
+    }
+    set chan [open [file join $dir response.txt] w]
+    puts $chan "# k h_v (sum per unit decision, [file tail $params], thermal noise off)"
+    set k 0
+    foreach value $response { puts $chan "$k $value"; incr k }
+    close $chan
+    set positive 0.0
+    set negative 0.0
+    for {set i 0} {$i <= 700} {incr i} {
+        set x [expr {1.0 + $i * 0.01}]
+        set plus [transform $response $x]
+        set minus [transform $response [expr {-$x}]]
+        if {$i == 0} {
+            set dc $plus
+            set positive $plus
+            set negative $minus
+        }
+        if {$plus > $positive} { set positive $plus }
+        if {$minus > $negative} { set negative $minus }
+    }
+    set largest [expr {max($positive, $negative)}]
+    report loop_dc_v $dc
+    report loop_real_max_v $positive
+    report loop_real_negative_max_v $negative
+    report loop_real_pole_gain [expr {$largest > 0.0 ? 1.0 / $largest : 0.0}]
+}
+
+proc model::transform {response x} {
+    set total 0.0
+    set power 1.0
+    foreach value $response {
+        set total [expr {$total + $value * $power}]
+        set power [expr {$power / $x}]
+    }
+    return $total
 }
 
 # SPECTRUM
@@ -190,7 +308,7 @@ proc model::parameter {params key} {
 proc model::main {argv} {
     variable levels
     variable offsets
-    set usage "usage: model.tcl sweep|spectrum|converts|cal|calsweep PARAMS DIR ?options?"
+    set usage "usage: model.tcl sweep|quiet|loop|spectrum|converts|cal|calsweep PARAMS DIR ?options?"
     if {[llength $argv] < 3} { error $usage }
     set argv [lassign $argv action params dir]
     set cycles 16384
@@ -213,7 +331,13 @@ proc model::main {argv} {
     if {![string is integer -strict $cycles]} { error "unreadable cycle count '$cycles'" }
     set dir [file normalize $dir]
     switch -- $action {
-        sweep { sweep $params $dir $cycles $levels }
+        sweep { report_all [sweep $params $dir $cycles $levels] }
+        quiet {
+            file mkdir $dir
+            set copy [quiet $params [file join $dir quiet_params.txt]]
+            report_all [sweep $copy $dir $cycles $levels] quiet_
+        }
+        loop { loop $params $dir [expr {$cycles == 16384 ? 4096 : $cycles}] }
         spectrum { spectrum $params $dir $cycles $level }
         converts { converts $params $dir }
         cal { calibrate $params $dir $offset }

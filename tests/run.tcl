@@ -603,6 +603,53 @@ check dr.empty [catch {sndr::dynamic_range {}}] "an empty sweep was accepted"
 check dr.garbled [catch {sndr::dynamic_range {{-60 25} {-50 x} {-6 71}}}] "a garbled point was accepted"
 check dr.few [catch {sndr::dynamic_range {{-60 25} {-20 62} {-6 71}}}] "a fit on one point was accepted"
 
+# NOISE RISE
+# The in-band noise of a sweep: the largest rise over the lowest value between -80 and
+# -20 dBFS, whatever the order, with the levels outside that span left out.
+source scripts/model.tcl
+set noise {{-100 -60} {-80 -95} {-60 -83} {-40 -91} {-20 -97} {-6 -70}}
+check rise.known [near [model::noise_rise $noise] 14.0 1e-9] "rise [model::noise_rise $noise] dB, expected 14"
+check rise.reversed [near [model::noise_rise [lreverse $noise]] 14.0 1e-9] "reversed order gave another rise"
+check rise.few [catch {model::noise_rise {{-100 -60} {-60 -83} {-6 -70}}}] "a rise from one point was accepted"
+check rise.garbled [catch {model::noise_rise {{-80 -95} {-60 x} {-40 -91}}}] "a garbled point was accepted"
+
+# LOOP TRANSFORM
+# T(x) of the response 1, 0.5, 0.25 is 1 + 0.25 + 0.0625 at x = 2 and 1 - 0.25 + 0.0625
+# at x = -2.
+check transform.positive [near [model::transform {1 0.5 0.25} 2.0] 1.3125 1e-12] "T(2) [model::transform {1 0.5 0.25} 2.0]"
+check transform.negative [near [model::transform {1 0.5 0.25} -2.0] 0.8125 1e-12] "T(-2) [model::transform {1 0.5 0.25} -2.0]"
+
+# QUIET COPY
+# Every noise group at zero and nothing else changed; a file without its five noise keys
+# is refused.
+file mkdir build/tests
+set copy [model::quiet tests/cases/params_tt.txt build/tests/params_quiet_copy.txt]
+set chan [open tests/cases/params_tt.txt]
+set original [split [read $chan] \n]
+close $chan
+set chan [open $copy]
+set quieted [split [read $chan] \n]
+close $chan
+set changed 0
+foreach before $original after $quieted {
+    if {$before ne $after} {
+        incr changed
+        if {![regexp {^noise_\w+_v_rthz 0$} $after]} { set changed 99 }
+    }
+}
+check quiet.copy [expr {$changed == 5}] "$changed lines changed"
+set linear [model::quiet tests/cases/params_tt.txt build/tests/params_linear_copy.txt 1]
+set chan [open $linear]
+set text [read $chan]
+close $chan
+check quiet.linear [expr {[regexp -line {^res_a3_per_v2 0$} $text] && [regexp -line {^swing_v 5$} $text]}] \
+    "the linear copy keeps its third-order term or limit"
+set chan [open build/tests/params_short_noise.txt w]
+puts $chan [join [lsearch -all -inline -not -regexp $original {^noise_dac_v_rthz }] \n]
+close $chan
+check quiet.missing [catch {model::quiet build/tests/params_short_noise.txt build/tests/params_none.txt}] \
+    "a file short of a noise key was accepted"
+
 # REAL-NUMBER MODEL
 # Built once into build/tests/model. With the quiet parameters (no thermal noise) a
 # kicked resonator's peaks fall as exp(-pi f0 t / Q), exp(-pi n / (4 Q)) over n cycles at

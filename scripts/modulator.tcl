@@ -1,0 +1,260 @@
+# Whole modulator on transistors, for the converts and low-level benches: the deck with a
+# phase-locked fs/4 tone through 50 Ohm, the start-up calibration as the chip runs it, and
+# one conversion read back as bits and input samples.
+
+set modulator_dir [file dirname [file normalize [info script]]]
+source [file join $modulator_dir spice.tcl]
+source [file join $modulator_dir trim.tcl]
+source [file join $modulator_dir fullscale.tcl]
+unset modulator_dir
+
+namespace eval modulator {
+    variable fs 80e6
+    variable full_scale 0.5                 ;# V peak, differential
+    variable tone_phase 35.0
+    variable transfer [dict create a "v(xcore.oap,xcore.oan)" b "v(xcore.obp,xcore.obn)"]
+    variable prefix [dict create a vqa b vqb]
+}
+
+proc modulator::report {name value} {
+    puts [format "%s = %.6g" $name $value]
+    flush stdout
+}
+
+# DECK
+# The core with every control pin behind 100 Ohm, the tone at level_dbfs, and cal rising
+# after the last of the cycles, to read the virtual grounds in calibration.
+proc modulator::write_deck {path root header netlist title level_dbfs cycles} {
+    variable fs
+    variable full_scale
+    variable tone_phase
+    set period [expr {1.0 / $fs}]
+    set tone [expr {$full_scale * pow(10.0, $level_dbfs / 20.0) / 2.0}]
+
+    set source [open $netlist]
+    set text [read $source]
+    close $source
+    if {![regexp -nocase {\.subckt\s+gorq_resonator\s} $text]} {
+        error "the configuration lists no gorq_resonator among the bench's cells"
+    }
+
+    set chan [open $path w]
+    puts $chan $title
+    puts $chan ".include $header"
+    puts $chan ".include $netlist"
+    foreach level {gorq_comparator gorq_core} {
+        puts $chan ".include [file join $root spice $level.sp]"
+    }
+    puts $chan "
+* SOLVER
+* KLU factors the two extracted resonators' matrix in two thirds of Sparse's time
+* (no .noise is run here).
+.options klu
+
+* SUPPLIES
+vdd vdd 0 {vdd}
+vss vss 0 0
+
+* INPUT
+* 50 Ohm per side at vdd/2, phase-locked to the clock
+vip ips 0 dc {vdd/2} sin({vdd/2} $tone 20e6 0 0 $tone_phase)
+vin ins 0 dc {vdd/2} sin({vdd/2} $tone 20e6 0 0 [expr {$tone_phase + 180.0}])
+rip ips inp 50
+rin ins inn 50
+
+* CLOCK
+* 100 ps edges through 50 Ohm, rising at 6.25 ns + k Ts
+vclk cks 0 pulse(0 {vdd} 6.25n 100p 100p 6.15n 12.5n)
+rclk cks clk 50
+"
+    set controls {}
+    foreach bit {5 4 3 2 1 0} { lappend controls qa$bit qb$bit }
+    foreach bit {6 5 4 3 2 1 0} { lappend controls t$bit }
+    foreach bit {4 3 2 1 0} { lappend controls f$bit }
+    lappend controls vdet quencha quenchb kicka kickb
+    puts $chan "* CONTROL PINS"
+    foreach pin $controls {
+        puts $chan "v$pin ${pin}_s 0 dc 0"
+        puts $chan "r$pin ${pin}_s $pin 100"
+    }
+    puts $chan "
+* CALIBRATION MODE
+* The searches run in calibration (dc value), as the calibration logic sees each
+* resonator. In the transient cal rises after the last conversion cycle, to read
+* the virtual grounds in calibration.
+vcal cal_s 0 dc {vdd} pwl(0 0 [expr {($cycles + 2) * $period}] 0 [expr {($cycles + 2) * $period + 1e-10}] {vdd})
+rcal cal_s cal 100
+
+* AC INJECTION
+* A differential current into each resonator's virtual grounds; the search turns
+* on one pair at a time.
+iinjap 0 xcore.vgap dc 0 ac 1u
+iinjan 0 xcore.vgan dc 0 ac 1u 180
+iinjbp 0 xcore.vgbp dc 0 ac 1u
+iinjbn 0 xcore.vgbn dc 0 ac 1u 180
+
+* OPERATING POINT GUESS
+* Parked, resonator A also has a state with every output low, and from a cold start the
+* extracted netlist needed true gmin stepping, 20 s an operating point, to leave it.
+.nodeset v(xcore.oap)={vdd/2} v(xcore.oan)={vdd/2} v(xcore.vgap)={vdd/2} v(xcore.vgan)={vdd/2}
+.nodeset v(xcore.obp)={vdd/2} v(xcore.obn)={vdd/2} v(xcore.vgbp)={vdd/2} v(xcore.vgbn)={vdd/2} v(vcm)={vdd/2}
+
+* MODULATOR
+xcore vdd vss inp inn clk cal vdet quencha quenchb kicka kickb qa5 qa4 qa3 qa2 qa1 qa0 qb5 qb4 qb3 qb2 qb1 qb0
++ t6 t5 t4 t3 t2 t1 t0 f4 f3 f2 f1 f0 out vcm gorq_core
+"
+    puts $chan ".end"
+    close $chan
+}
+
+# MODES
+# Calibration as the chip runs it: A's input parked, B quenched while A is searched,
+# and A quenched, at its result, while B is searched. Left to ring, A is a second
+# high-Q pair near 20 MHz coupled to B through the sum network, and B's pole fit
+# fails. The trim is a static pin set from a sweep in conversion, where A is fitted
+# with B at code 0, because two coupled pairs at one frequency defeat the single-pole
+# fit.
+proc modulator::inject {which} {
+    foreach source {ap an bp bn} {
+        set magnitude [expr {[string index $source 0] eq $which ? 1e-6 : 0.0}]
+        spice::cmd "alter iinj$source acmag = $magnitude"
+    }
+}
+
+proc modulator::calibration_mode {which vdd} {
+    spice::cmd "alter vcal dc = $vdd"
+    spice::cmd "alter vquenchb dc = [expr {$which eq "a" ? $vdd : 0}]"
+    spice::cmd "alter vquencha dc = [expr {$which eq "b" ? $vdd : 0}]"
+    inject $which
+}
+
+proc modulator::conversion_mode {} {
+    spice::cmd "alter vcal dc = 0"
+    spice::cmd "alter vquenchb dc = 0"
+    spice::cmd "alter vquencha dc = 0"
+    inject a
+}
+
+# CALIBRATION
+# The full-scale trim from its replica deck, then, in one ngspice session on the deck:
+# trim at an estimated code, search A and B in turn, set both two below, re-trim, and
+# repeat until the trim holds. The session stays open for the conversion. Returns the
+# codes, thresholds and iterations.
+proc modulator::calibrate {deck replica vdd} {
+    variable transfer
+    variable prefix
+    trim::configure -vdd $vdd
+    lassign [fullscale::search $replica $vdd] full_scale_code full_scale_error_db full_scale_margin
+    set result [dict create full_scale_code $full_scale_code \
+        full_scale_error_db $full_scale_error_db full_scale_margin $full_scale_margin]
+
+    spice::start $deck
+    trim::set_bits vf $full_scale_code 5
+    set estimate 30
+    trim::set_bits vqa $estimate 6
+    trim::set_bits vqb 0 6
+    conversion_mode
+    set trim_code [lindex [trim::retrim [dict get $transfer a] 73] 0]
+    set guess [dict create a $estimate b $estimate]
+    set converged 0
+    for {set iteration 1} {$iteration <= 6} {incr iteration} {
+        foreach which {a b} {
+            calibration_mode $which $vdd
+            set threshold($which) [trim::threshold [dict get $prefix $which] [dict get $transfer $which] \
+                [dict get $guess $which]]
+            set chosen($which) [expr {max($threshold($which) - 2, 0)}]
+            trim::set_bits [dict get $prefix $which] [expr {min($chosen($which), 63)}] 6
+            dict set guess $which $threshold($which)
+        }
+        conversion_mode
+        trim::set_bits vqb 0 6
+        set previous $trim_code
+        set trim_code [lindex [trim::retrim [dict get $transfer a] $trim_code] 0]
+        trim::set_bits vqb $chosen(b) 6
+        if {abs($trim_code - $previous) <= 1} {
+            set converged 1
+            break
+        }
+    }
+    dict set result trim_iterations [expr {min($iteration, 6)}]
+    if {!$converged} { error "the trim search did not settle within its iteration count" }
+    dict set result code_a $chosen(a)
+    dict set result code_b $chosen(b)
+    dict set result threshold_a $threshold(a)
+    dict set result threshold_b $threshold(b)
+    dict set result trim $trim_code
+    return $result
+}
+
+# Q and f0 of each resonator in calibration at its code, as it was searched.
+proc modulator::resonances {vdd} {
+    variable transfer
+    set result {}
+    foreach which {a b} {
+        calibration_mode $which $vdd
+        lassign [trim::resonance [dict get $transfer $which]] q f0
+        dict set result q_$which $q
+        dict set result f0_$which $f0
+    }
+    conversion_mode
+    return $result
+}
+
+# CONVERSION
+# cycles of conversion and then calibration to the end, saving extra nodes besides the
+# bits and pins. The session stays open for the caller's measurements.
+proc modulator::convert {vdd cycles extra} {
+    variable fs
+    set period [expr {1.0 / $fs}]
+    set end [expr {($cycles + 22) * $period}]
+    spice::cmd "save v(out) v(inp) v(inn) $extra"
+    set started [clock milliseconds]
+    # The step is bounded at 250 ps, 50 points a resonator period; the comparator's edges
+    # are resolved by the truncation-error control.
+    spice::cmd "tran [expr {$period / 4}] $end 0 250p"
+    report tran_wall_s [expr {([clock milliseconds] - $started) / 1000.0}]
+}
+
+# Decision k is taken at the clock edge near 6.25 ns + k Ts and held at the flop's output
+# from the next edge, so it is read at (k + 2) Ts. Returns the bits and the differential
+# input at each edge. linearize makes a new plot, so measurements on the transient come
+# first.
+proc modulator::read_bits {dir vdd cycles} {
+    variable fs
+    set period [expr {1.0 / $fs}]
+    set table [file join $dir conversion.txt]
+    spice::cmd "linearize v(out) v(inp) v(inn)"
+    spice::cmd "wrdata $table v(out) v(inp) v(inn)"
+    set chan [open $table]
+    set rows {}
+    foreach line [split [read $chan] \n] {
+        if {[llength $line] == 0} continue
+        if {[llength $line] != 6} { error "unreadable line in $table: $line" }
+        lappend rows $line
+    }
+    close $chan
+    set step [expr {$period / 4}]
+    set bits {}
+    set pins {}
+    for {set k 0} {$k < $cycles} {incr k} {
+        set level [sample $rows [expr {($k + 2) * $period}] $step 1]
+        lappend bits [expr {$level > $vdd / 2.0 ? 1 : 0}]
+        set edge [expr {6.25e-9 + $k * $period}]
+        lappend pins [expr {[sample $rows $edge $step 3] - [sample $rows $edge $step 5]}]
+    }
+    return [list $bits $pins]
+}
+
+proc modulator::sample {rows time step column} {
+    set index [expr {round($time / $step)}]
+    if {$index >= [llength $rows]} { error "no sample at $time s" }
+    return [lindex $rows $index $column]
+}
+
+proc modulator::write_bits {path title bits} {
+    set chan [open $path w]
+    puts $chan "# $title"
+    puts $chan "# bits [llength $bits]"
+    foreach bit $bits { puts $chan $bit }
+    close $chan
+}
