@@ -214,6 +214,46 @@ name the bench and corner that showed them.
   ss_1v62_0c.
 - **Bias mismatch.** The bias current had about 10% sigma. The core devices are now four
   times the area (L = 2), for about 6%.
+- **DAC noise from the gate lines.** The DAC gave 65 nV/rtHz at the input at
+  ss_1v62_0c and 55 at tt, and about 79% of it came from gorq_bias and the reference and
+  cascode-bias mirrors. Each gate line was driven straight from its diode, so the noise
+  of the diode, its reference and the bias reached the units up to the diode's own pole.
+  A MOS capacitor on pg and ng only moved that pole, because the diodes' 1/gm is a few
+  kOhm. The cascode lines weighed as much as pg and ng, because their diodes run at a few
+  uA and at 20 MHz their noise reaches the output through the capacitance at the cascode
+  sources. Every line into the units (ibias inside the DAC, pg, ng, pcas, ncas) is now
+  split into a diode node and the line proper, joined by 30 kOhm of res_high_po, with 1.5
+  to 2.3 pF of MOS capacitance in L = 2 fingers on the line. With the unit gates the
+  corners are 0.7 to 1.4 MHz at ss and 1.1 to 1.8 MHz at ff.
+- **Start-up of the filtered lines.** In a supply ramp of gorq_bias and gorq_dac alone at
+  ss, a first filter with about 5 pF a line left ng 2.9 us from its final value (to
+  2 mV), against 0.56 us without filters. Each line slews on its diode's current, and ng
+  waited for pg and ncas. The copies that feed other diodes (MPNREF, MNCASI) and the
+  reference cascodes now take their gates from the diode nodes, the capacitors are
+  smaller, and the reference and cascode-bias branches run at twice their current (mult,
+  about 47 uA or 85 uW more at tt). The lines then settle within 1.6 us at ss. The
+  startup rows did not move (outputs 0.49 us at ss).
+- **Trim pass gates after the filter.** The nmos gates that pass pg to the trim units add
+  their channel noise after the filter, and with W = 0.42 bit 4's gate alone was 16% of
+  what was left at ss. They are W = 4. The ng pass gates stay W = 0.42, because at ss
+  they are nearly off and the unit gates filter their noise, and a wider gate only moves
+  that pole up.
+
+  The model bench (`signoff sim signoff/gorq.toml model --corner NAME`) gave these input
+  noise figures in nV/rtHz on commit 36522aa before and 580896a after. DAC1, DAC0, V_det
+  and kick currents moved by less than 0.02%, and the full-scale codes and Q thresholds
+  did not move.
+
+  | Corner | DAC before | DAC after | Total before | Total after |
+  |---|---|---|---|---|
+  | ss_1v62_0c | 65.3 | 22.8 | 85.1 | 59.1 |
+  | tt_1v80_27c | 55.1 | 22.7 | 75.9 | 57.0 |
+  | ff_1v98_85c | 48.1 | 21.7 | 72.6 | 58.5 |
+
+  What is left is mostly the units' own channel noise. A `.noise` of the block run's
+  static DAC, referred through the input leg, splits it at ss into the DAC1 units 20.7,
+  their cascodes 6.7, the filter resistors 3.5, the trim pass gates 3.1, the reference
+  mirrors 3.1, the cascode-bias mirrors 1.6 and gorq_bias 0.4 nV/rtHz.
 
 ## Modulator
 
