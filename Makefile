@@ -4,7 +4,7 @@ XSCHEM_CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(XSCHEM_CELLS:%=build/xschem/%.spice)
 XSCHEM_HOME := $(CURDIR)/build/xschem-home
 
-.PHONY: all netlists layout plot figures sim check test clean comparator crossed mismatch offset cosim \
+.PHONY: all netlists layout plot figures sim check test clean comparator crossed mismatch offset cosim lowlevel \
   model_sweep model_spectrum model_calibration qcal_sweep
 
 all: netlists layout
@@ -117,13 +117,17 @@ crossed: netlists layout
 	  --corner $(CROSSINGS) -j $$(nproc) --out build/crossed
 
 # RECORDED RUNS
-# Both searches of the whole modulator over mismatch, and the comparator's offset over
-# mismatch; their results are recorded in doc/records.md.
+# Both searches of the whole modulator over mismatch, the comparator's offset over
+# mismatch and the modulator at a low level; their results are recorded in doc/records.md.
 mismatch: netlists layout
 	signoff run records/gorq_mismatch.toml -j $$(nproc) --out build/records/mismatch
 
 offset: netlists
 	signoff run records/gorq_offset.toml -j $$(nproc) --out build/records/offset
+
+# The whole modulator at -60 dBFS at the three corners (share of ones at a low level).
+lowlevel: netlists layout
+	signoff run records/gorq_lowlevel.toml -j $$(nproc) --out build/records/lowlevel
 
 # TRANSISTOR CALIBRATION
 # gorq_qcal by d_cosim against the whole modulator at one corner, a few trials a job, each

@@ -32,8 +32,7 @@ dict for {name value} $figures { model::report $name $value }
 # MODEL
 # The amplitude sweep prints sndr_peak_db, dr_db, the level of the peak and both
 # resonators' peaks there. The same sweep with the thermal noise off prints the rise of
-# the in-band noise at low levels, and the open loop's pulse response its gain on the
-# real axis. The calibration search runs with no offset, and each resonator's code is
+# the in-band noise at low levels. The calibration search runs with no offset, and each resonator's code is
 # compared with the threshold less two of the block runs' sweep; the larger distance is
 # printed with its sign.
 if {[catch {
@@ -46,8 +45,6 @@ if {[catch {
         if {![dict exists $figures $name]} { error "the quiet sweep gave no $name" }
         model::report quiet_$name [dict get $figures $name]
     }
-    file mkdir [file join $dir loop]
-    model::loop $params [file join $dir loop] 4096 $binary
     set search [model::run $binary $params +mode=cal +offset_v=0]
     foreach name {code_a code_b fail} {
         if {![dict exists $search $name]} { error "the calibration run printed no $name" }

@@ -4,7 +4,9 @@ Design review
 The plan was reviewed before design work by reviewers who had no part in it.
 Each row is a fault they could show, with its failing case, the fix taken into
 the plan and the test or run that covers it. A second reading of the plan
-added rows S1 to S3, and the review of the first landing rows V1 to V10. The
+added rows S1 to S3, the review of the first landing rows V1 to V10, and the
+review of the third landing and a reading of its dynamic-range plan rows W1 to W7
+and X1 to X5. The
 status column says what has been run so far; a run named there is the one that
 made the figure.
 
@@ -163,3 +165,75 @@ made the figure.
      - The recorded d_cosim runs.
      - partly: the detection scheme is fixed first (static V_det of 12 units), but the watch grew to 512 cycles (1536 at code 0), so a search is 4,727 cycles. The d_cosim bench runs chosen trials on transistors and answers the others from the sweep, in jobs of three trials (about 1,600 cycles, 2.4 CPU-hours) each within three hours. All six of A's successive-approximation trials ran on transistors at tt and ss and agreed with the sweep; ff, B and the trials at code 0 did not complete (make cosim, 2026-12-20, doc/records.md)
 
+   * - W1
+     - The resonators' f0 is read three ways with three answers: converts at A's and B's codes in conversion, the resonator bench on a deck that loads A unlike the core, and the model's file. At ss the file has A at -51 and B at -83 kHz, which costs the model's DR several dB.
+     - blocks (DR)
+     - One definition of each resonator's f0 (in the core, in conversion, at the calibrated codes) for the trim search, the f0 row, converts and the model, with both within 30 kHz of 20 MHz.
+     - f0 of A and B printed by converts and the model bench at every corner; resonator_f0.
+     - open
+   * - W2
+     - The trim sits at code 1 or 2 of 127 at ss, where its step is coarsest, and runs out at ff 1.98 V 85 C with high passives (-687 kHz at code 0).
+     - blocks
+     - Re-centre the trim on the extracted resonator at its calibrated code.
+     - Trim code at every corner and crossing; resonator_f0_fast_hot_high.
+     - open
+   * - W3
+     - Input noise 85 nV/rtHz at ss against a budget of 41: DAC 65 (79% from the bias and the DAC's reference and cascode-bias mirrors), opamp A 41, network 34, input 11.8.
+     - blocks (DR)
+     - Low-pass every DAC gate line and raise the reference current; scale the states to the opamps' swing; more gm in A's input pair.
+     - Each noise group printed by the model bench at every corner; dr.
+     - partly: every DAC gate line has a 30 kOhm and 1.5 to 2.3 pF filter, and the DAC gives 22.7, 22.8 and 21.7 nV/rtHz at tt, ss and ff, 57.0, 59.1 and 58.5 in all (signoff sim model on the filtered tree, 2026-12-21). Scaling and opamp A are open
+   * - W4
+     - At ss the SNDR peaks at -4 dBFS and collapses at -2 dBFS, where B reaches the model's limit.
+     - loses margin
+     - Scale B's input (and A's) so that neither limits before -2 dBFS.
+     - The model bench prints the level of peak SNDR and both resonators' peaks there.
+     - open: the peak is at -5, -4 and -3 dBFS at tt, ss and ff. A longer B leg with a matching sum weight took B off the limit in the model but the loop still overloaded at -3 dBFS at ss (design notes)
+   * - W5
+     - At low input the loop latches at DC: 19% ones at -60 dBFS on transistors at tt, in runs of 20 to 40 zeros.
+     - blocks (DR, low-level signals)
+     - Make the loop stable at low frequencies without moving the fs/4 coefficients.
+     - A transistor bench at a low level (share of ones); the model's sweep with the thermal noise off.
+     - open: the record at tt gives 0.148 ones in the last 256 of 300 decisions. A four-tap path from the bit into the sum removes the latch on transistors but leaves a limit cycle whose swing costs 2.6 to 6 dB of the model's DR, so it is not built (design notes). make lowlevel records the share at each corner, and the model bench prints the noise rise with the thermal noise off (12.4 to 15.7 dB)
+   * - W6
+     - The calibration on transistors by d_cosim is incomplete: B's trials were answered by the bench and ended 1 and 2 codes off the sweep, and nothing ran at ff or at code 0.
+     - blocks (specification)
+     - Every trial of both searches on transistors at least once at one corner; find the fault in the answered trials.
+     - Recorded make cosim.
+     - open
+   * - W7
+     - The mismatch record predates B's extra C1.
+     - loses margin
+     - Re-run make mismatch on the final circuit with B's margin to code 63.
+     - Recorded make mismatch.
+     - open
+   * - X1
+     - The 7-bit trim cannot place f0 within 30 kHz: its step is 170 kHz at code 0 and 80 kHz at code 127, and the design notes' 30 kHz a code was wrong.
+     - blocks (DR)
+     - A fine trim for each resonator beside the shared trim, whose range is re-centred.
+     - f0 of A and B at every corner; trim and fine-trim codes.
+     - open
+   * - X2
+     - Scaling Rin down by 1.4 takes A past the model's limit, and at ss the clock-to-DAC delay already takes 1.23 ns of the 1.25 ns that the loop-delay budget leaves.
+     - loses margin
+     - A scale factor of 1.2 to 1.3 chosen at ff; DAC1's switch drivers scaled with its switches.
+     - Level of peak SNDR, peaks of A and B, dac1_delay_s.
+     - open: dac1_delay_s is printed by the model bench (0.74, 1.23 and 0.58 ns at tt, ss and ff, unchanged by the DAC filters)
+   * - X3
+     - After scaling, opamp A still gives about 29 nV/rtHz; 22 needs 1.75 times the pair's gm, which from current alone costs power and phase margin.
+     - blocks (PM)
+     - Width and current up together and the Miller capacitor to about 0.95 pF.
+     - opamp_pm, cmfb_pm, threshold codes, power.
+     - open
+   * - X4
+     - A first-order DC path, or sum paths high-passed far below 20 MHz, leave the loop gain positive over several MHz, and a path larger than V_det would make code 0 ring in calibration.
+     - blocks (low levels, calibration)
+     - A path from an FIR of the bit with nulls at fs/4 and fs/2, held at zero in calibration.
+     - The low-level bench; the model's noise rise with the thermal noise off; calibration rows.
+     - open: the FIR path was tried on transistors and in the model (design notes) and is not built
+   * - X5
+     - Even a perfect filter leaves the DAC's output devices at about 30 nV/rtHz at ss.
+     - loses margin
+     - DAC budgeted at 25 nV/rtHz, total at 44.
+     - DAC noise group at every corner; dr.
+     - met for the DAC: 22.8 nV/rtHz at ss, with 20.7 from the DAC1 units themselves (signoff sim model on the filtered tree, 2026-12-21)

@@ -36,9 +36,6 @@ module gorq_model
   real             r_sum_b;
   real             r_thevenin;
   real             offset_v;         // comparator and opamp offsets at the sum
-  bit              open_loop = 0;
-  int              open_edge = -1;   // the inverted decision in an open loop
-  int              edges = 0;
   real             step_ns;
   real             cmp_delay_ns;
   real             clk_q_ns;
@@ -75,7 +72,6 @@ module gorq_model
     void'($value$plusargs("seed=%d", seed));
     offset_v = 0.0;
     void'($value$plusargs("offset_v=%f", offset_v));
-    open_loop = $value$plusargs("open_loop_edge=%d", open_edge);
     p = read_params(path);
 
     r_leg_a = input_leg_ohm(p);
@@ -228,10 +224,7 @@ module gorq_model
   end
 
   // SUMMING NODE AND COMPARATOR
-  // With +open_loop_edge=N the latch ignores the sum and takes 0, 1, 0, 1 from the first
-  // clock edge, with the decision at edge N inverted, for the loop's pulse response. The
-  // pattern at fs/2 keeps the resonators near rest, where a constant one would ring
-  // them into their limit. A through 3 units, B crossed through 4. DAC0 follows the flop in conversion; in
+  // A through 3 units, B crossed through 4. DAC0 follows the flop in conversion; in
   // calibration it is static at the V_det current with vdet choosing its sign. The
   // low-frequency path is the mean of out and its three delayed taps,
   // (1 + z^-1)(1 + z^-2) / 4, and is held at zero in calibration.
@@ -251,8 +244,7 @@ module gorq_model
     if (ready) begin
       settle();
       sum = sum_node();
-      latch <= #(cmp_delay_ns) open_loop ? (edges % 2 == 1) != (edges == open_edge) : sum > 0.0;
-      edges++;
+      latch <= #(cmp_delay_ns) sum > 0.0;
     end
   end
 

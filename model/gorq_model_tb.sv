@@ -1,4 +1,4 @@
-// Testbench of the gorq real-number model: tone records, the converts stimulus, the calibration search, single rings and the open loop's pulse response.
+// Testbench of the gorq real-number model: tone records, the converts stimulus, the calibration search and single rings.
 `timescale 1ns / 1fs
 
 module gorq_model_tb;
@@ -17,7 +17,6 @@ module gorq_model_tb;
   int          cycles = -1;
   int          tone_bin = 5;
   int          code = -1;
-  string       sums_path = "";
 
   // STIMULUS AND PINS
   real         period_ns;
@@ -97,7 +96,6 @@ module gorq_model_tb;
     void'($value$plusargs("tone_bin=%d", tone_bin));
     void'($value$plusargs("resonator=%s", which));
     void'($value$plusargs("code=%d", code));
-    void'($value$plusargs("sums=%s", sums_path));
     wait (dut.ready);
     p = dut.p;
     period_ns = 1.0e9 / p.fs_hz;
@@ -108,7 +106,6 @@ module gorq_model_tb;
       "converts": run_converts();
       "ring":     run_ring();
       "cal":      run_calibration();
-      "pulse":    run_pulse();
       default:    $fatal(1, "gorq_model_tb: unknown mode '%s'", mode);
     endcase
     $finish;
@@ -320,34 +317,6 @@ module gorq_model_tb;
     report("ring_f0_hz", f_ring);
     report("ring_q", -PI * f_ring / slope);
     report("ring_amplitude_v", peaks[$]);
-  endtask
-
-  // PULSE RESPONSE
-  // The loop opened at the SR latch (+open_loop_edge), with no input, in conversion at
-  // the file's codes. The sum at each clock edge goes to +sums; the difference of a run
-  // with the pulse and one without is the loop's response to one decision, with the
-  // model's own delays.
-  task automatic run_pulse();
-    int  file;
-    real sums[$];
-    if (cycles < 0) cycles = 4096;
-    if (sums_path == "") $fatal(1, "gorq_model_tb: pulse needs +sums=FILE");
-    if (!dut.open_loop) $fatal(1, "gorq_model_tb: pulse needs +open_loop_edge=N");
-    if (dut.open_edge >= 0 && dut.open_edge % 2 == 1) $fatal(1, "gorq_model_tb: +open_loop_edge must be even");
-    qa = 6'(p.code_a);
-    qb = 6'(p.code_b);
-    running = 1;
-    repeat (cycles) begin
-      @(posedge clk);
-      #(0.001);
-      sums.push_back(dut.sum);
-    end
-    file = $fopen(sums_path, "w");
-    if (file == 0) $fatal(1, "gorq_model_tb: cannot write '%s'", sums_path);
-    $fdisplay(file, "# gorq real-number model, sum at each clock edge, open loop, %s", params_path);
-    foreach (sums[k]) $fdisplay(file, "%.12e", sums[k]);
-    $fclose(file);
-    report_int("cycles", cycles);
   endtask
 
   // OUTPUT

@@ -1,7 +1,6 @@
 #!/usr/bin/env tclsh
 # usage: tclsh scripts/model.tcl sweep PARAMS DIR ?-cycles N? ?-levels {L ...}?
 #        tclsh scripts/model.tcl quiet PARAMS DIR ?-cycles N? ?-levels {L ...}?
-#        tclsh scripts/model.tcl loop PARAMS DIR ?-cycles N?
 #        tclsh scripts/model.tcl spectrum PARAMS DIR ?-cycles N? ?-level L?
 #        tclsh scripts/model.tcl converts PARAMS DIR
 #        tclsh scripts/model.tcl cal PARAMS DIR ?-offset-v V?
@@ -135,11 +134,9 @@ proc model::report_all {figures {prefix {}}} {
     dict for {name value} $figures { report $prefix$name $value }
 }
 
-# QUIET AND LINEAR COPIES
-# The parameter file with every thermal noise group at zero, and for the loop's pulse
-# response also with no third-order term and the widest output limit, so that the
-# response is the small-signal one.
-proc model::quiet {params path {linear 0}} {
+# QUIET COPY
+# The parameter file with every thermal noise group at zero.
+proc model::quiet {params path} {
     set chan [open $params]
     set text [read $chan]
     close $chan
@@ -150,8 +147,6 @@ proc model::quiet {params path {linear 0}} {
             set line "$key 0"
             incr count
         }
-        if {$linear && [regexp {^res_a3_per_v2\s} $line]} { set line "res_a3_per_v2 0" }
-        if {$linear && [regexp {^swing_v\s} $line]} { set line "swing_v 5" }
         lappend lines $line
     }
     if {$count != 5} { error "$params: expected 5 noise keys, found $count" }
@@ -159,72 +154,6 @@ proc model::quiet {params path {linear 0}} {
     puts -nonewline $chan [join $lines \n]
     close $chan
     return $path
-}
-
-# LOOP
-# The open loop's response h[k] at the summing node to one decision, from a linear copy
-# of the file once the start of its 0, 1, 0, 1 pattern has rung out, and its transform T(x) = sum h[k] x^-k on the real axis outside the
-# unit circle. Closed by a quantizer of gain g (bits per volt), the loop has a real pole
-# outside the unit circle where g T(x) = 1, so the loop has none for any gain where T
-# stays at or below zero. Prints T(1), the largest T for x from 1 to 8 and from -8 to -1,
-# and the least gain that closes a real pole (0 where there is none).
-proc model::loop {params dir cycles {binary {}}} {
-    if {$binary eq {}} { set binary [build $dir] }
-    set quiet [quiet $params [file join $dir linear_params.txt] 1]
-    set first 8192
-    foreach {name edge} [list base -1 pulse $first] {
-        set path [file join $dir sums_$name.txt]
-        run $binary $quiet +mode=pulse +open_loop_edge=$edge +cycles=[expr {$first + $cycles}] +sums=$path
-        set chan [open $path]
-        set values {}
-        foreach line [split [read $chan] \n] {
-            if {$line eq {} || [string index $line 0] eq "#"} continue
-            if {![string is double -strict $line]} { error "$path: unreadable sum '$line'" }
-            lappend values $line
-        }
-        close $chan
-        if {[llength $values] != $first + $cycles} { error "$path holds [llength $values] sums" }
-        set sums($name) $values
-    }
-    set response {}
-    for {set k 0} {$k < $cycles} {incr k} {
-        set index [expr {$first + $k}]
-        lappend response [expr {([lindex $sums(pulse) $index] - [lindex $sums(base) $index]) / 2.0}]
-    }
-    set chan [open [file join $dir response.txt] w]
-    puts $chan "# k h_v (sum per unit decision, [file tail $params], thermal noise off)"
-    set k 0
-    foreach value $response { puts $chan "$k $value"; incr k }
-    close $chan
-    set positive 0.0
-    set negative 0.0
-    for {set i 0} {$i <= 700} {incr i} {
-        set x [expr {1.0 + $i * 0.01}]
-        set plus [transform $response $x]
-        set minus [transform $response [expr {-$x}]]
-        if {$i == 0} {
-            set dc $plus
-            set positive $plus
-            set negative $minus
-        }
-        if {$plus > $positive} { set positive $plus }
-        if {$minus > $negative} { set negative $minus }
-    }
-    set largest [expr {max($positive, $negative)}]
-    report loop_dc_v $dc
-    report loop_real_max_v $positive
-    report loop_real_negative_max_v $negative
-    report loop_real_pole_gain [expr {$largest > 0.0 ? 1.0 / $largest : 0.0}]
-}
-
-proc model::transform {response x} {
-    set total 0.0
-    set power 1.0
-    foreach value $response {
-        set total [expr {$total + $value * $power}]
-        set power [expr {$power / $x}]
-    }
-    return $total
 }
 
 # SPECTRUM
@@ -308,7 +237,7 @@ proc model::parameter {params key} {
 proc model::main {argv} {
     variable levels
     variable offsets
-    set usage "usage: model.tcl sweep|quiet|loop|spectrum|converts|cal|calsweep PARAMS DIR ?options?"
+    set usage "usage: model.tcl sweep|quiet|spectrum|converts|cal|calsweep PARAMS DIR ?options?"
     if {[llength $argv] < 3} { error $usage }
     set argv [lassign $argv action params dir]
     set cycles 16384
@@ -337,7 +266,6 @@ proc model::main {argv} {
             set copy [quiet $params [file join $dir quiet_params.txt]]
             report_all [sweep $copy $dir $cycles $levels] quiet_
         }
-        loop { loop $params $dir [expr {$cycles == 16384 ? 4096 : $cycles}] }
         spectrum { spectrum $params $dir $cycles $level }
         converts { converts $params $dir }
         cal { calibrate $params $dir $offset }

@@ -14,7 +14,7 @@ namespace eval params {
     variable keys {
         fs_hz vdd_v r_unit_ohm trim_code full_scale_code threshold_a threshold_b code_a code_b
         opamp_gain_db opamp_gbw_hz res_a3_per_v2 swing_v cmp_delay_s flop_clk_q_s
-        dac1_current_a dac1_fs4_ratio dac1_delay_s dac0_current_a vdet_current_a
+        dac1_current_a dac1_fs4_ratio dac1_delay_s dac0_current_a lfdac_current_a vdet_current_a
         kick_a_current_a kick_b_current_a noise_input_v_rthz noise_network_v_rthz
         noise_opamp_v_rthz noise_dac_v_rthz noise_total_v_rthz
     }
@@ -974,6 +974,9 @@ proc params::run {path dir header netlist vdd temperature corner {fixed {}}} {
     dict set values flop_clk_q_s [lindex [dict get $timing flop_delay] 0]
     dict set values dac1_delay_s [lindex [dict get $timing dac1_delay] 0]
     dict set values dac1_fs4_ratio [dict get $timing dac1_fs4_ratio]
+    # The core has no low-frequency path into the summing node yet (design notes, loop at
+    # low levels); the model takes the key for what-if sweeps.
+    dict set values lfdac_current_a 0
     dict set figures unit_noise_ratio [dict get $block unit_noise_ratio]
     if {abs([dict get $block unit_noise_ratio] - 1.0) > 0.1} {
         error "a res_high_po unit's noise is [dict get $block unit_noise_ratio] of 4kTR in .noise"

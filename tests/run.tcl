@@ -613,12 +613,6 @@ check rise.reversed [near [model::noise_rise [lreverse $noise]] 14.0 1e-9] "reve
 check rise.few [catch {model::noise_rise {{-100 -60} {-60 -83} {-6 -70}}}] "a rise from one point was accepted"
 check rise.garbled [catch {model::noise_rise {{-80 -95} {-60 x} {-40 -91}}}] "a garbled point was accepted"
 
-# LOOP TRANSFORM
-# T(x) of the response 1, 0.5, 0.25 is 1 + 0.25 + 0.0625 at x = 2 and 1 - 0.25 + 0.0625
-# at x = -2.
-check transform.positive [near [model::transform {1 0.5 0.25} 2.0] 1.3125 1e-12] "T(2) [model::transform {1 0.5 0.25} 2.0]"
-check transform.negative [near [model::transform {1 0.5 0.25} -2.0] 0.8125 1e-12] "T(-2) [model::transform {1 0.5 0.25} -2.0]"
-
 # QUIET COPY
 # Every noise group at zero and nothing else changed; a file without its five noise keys
 # is refused.
@@ -638,12 +632,6 @@ foreach before $original after $quieted {
     }
 }
 check quiet.copy [expr {$changed == 5}] "$changed lines changed"
-set linear [model::quiet tests/cases/params_tt.txt build/tests/params_linear_copy.txt 1]
-set chan [open $linear]
-set text [read $chan]
-close $chan
-check quiet.linear [expr {[regexp -line {^res_a3_per_v2 0$} $text] && [regexp -line {^swing_v 5$} $text]}] \
-    "the linear copy keeps its third-order term or limit"
 set chan [open build/tests/params_short_noise.txt w]
 puts $chan [join [lsearch -all -inline -not -regexp $original {^noise_dac_v_rthz }] \n]
 close $chan

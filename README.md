@@ -110,7 +110,9 @@ bash .ci/run   # installs what it uses, builds everything and runs the tests and
 
 The timed real-number model (`model/`, doc/model.md) runs from one parameter file of
 corner block figures: `tclsh scripts/model.tcl sweep PARAMS DIR` builds it with Verilator
-and prints its peak SNDR and DR, and `make model_sweep`, `make model_spectrum` and
+and prints its peak SNDR, its level, DR and the rise of the in-band noise at low levels,
+`tclsh scripts/model.tcl quiet PARAMS DIR` does the same with the thermal noise off, and
+`make model_sweep`, `make model_spectrum` and
 `make model_calibration` run the long sweeps on `PARAMS` into `build/model/`.
 
 The start-up calibration logic (`rtl/gorq_qcal.sv`, doc/calibration.md) has two
@@ -125,7 +127,8 @@ simulated extraction into `build/`. `make check` runs the measurement scripts' t
 printing each log as its run ends. `make crossed` runs every short bench at
 six crossings of process, supply, temperature and passives; `make mismatch` and
 `make offset` record both resonators' calibration and the comparator's offset over
-mismatch; `make cosim CORNER=... COSIM_JOBS=...` runs the calibration logic against the
+mismatch; `make lowlevel` runs the whole modulator at -60 dBFS at the three corners and
+prints the share of ones in its last 256 decisions; `make cosim CORNER=... COSIM_JOBS=...` runs the calibration logic against the
 transistor circuit by ngspice's d_cosim (`benches/cosim.tcl`), a few trials a job. These
 are outside CI, and their results are in `doc/records.md`. `make figures` redraws the
 datasheet's plots (doc/datasheet.md) from the tables in `doc/data/`.
@@ -171,8 +174,8 @@ datasheet's plots (doc/datasheet.md) from the tables in `doc/data/`.
 | `rtl/` | calibration logic |
 | `flow/` | stock OpenROAD flow script, its configuration and SDC, and the timing script of the routed logic |
 | `benches/` | ngspice decks and Tcl command benches |
-| `scripts/` | Tcl: ngspice session driver, trim search, full-scale sweep, loop break, fs/4 demodulation, SNDR and the model's sweeps |
+| `scripts/` | Tcl: ngspice session driver, modulator deck and calibration, trim search, full-scale sweep, loop break, fs/4 demodulation, SNDR and the model's sweeps |
 | `tests/` | tests of the Tcl measurements, inputs in `tests/cases/`, planted faults in `tests/faults/` |
 | `signoff/` | configurations (modulator, drawn resonator, crossed corners), locked limits, pending list |
-| `records/` | configurations of the recorded runs outside CI (mismatch, offset, d_cosim) |
+| `records/` | configurations of the recorded runs outside CI (mismatch, offset, low level, d_cosim) |
 | `doc/` | datasheet, design review table, design notes, notes on the model, its block runs and the calibration, records, plots and their tables |

@@ -322,6 +322,73 @@ name the bench and corner that showed them.
   of about 0.8 pF on the DAC's mirror gates took the DAC's share at tt from 57.5 to 52.4
   nV/rtHz only. The DR row stays pending; doc/parameters.md has the breakdown.
 
+- **DAC1 switched early in the model.** The solver read `out` live when DAC1 switched,
+  so the interval since the last step was integrated with the new bit, and the DAC acted
+  from the step before its own delay: 0.74 ns early at tt, 0.45 ns at ss and 0.58 ns at ff
+  (steps of 0.78 ns on edges at k Ts). The bit is now held like every other input. On the
+  same parameter file at tt the converts stimulus came back at 131.2 degrees against 126.2
+  before, the phase the transistors gave in the last recorded converts run (131.2). The
+  lost loop-delay margin costs DR: at ss 72.3 dB before and 70.8 dB after on the file of
+  commit 36522aa (`tclsh scripts/model.tcl sweep`, 16384 cycles a level).
+- **DAC noise filtered (third DR attempt).** With the gate-line filters of the DAC notes the
+  model bench read DR of 76.4, 75.2 and 78.7 dB at tt, ss and ff against 75.1, 70.8 and
+  76.6 dB on the files before the filters, both with the corrected model (`signoff sim
+  signoff/gorq.toml model` on the filtered tree, sweeps of 16384 cycles on the earlier
+  files). Input noise is now 57.0, 59.1 and 58.5 nV/rtHz (DAC 22.7, 22.8 and 21.7). DR is
+  still pending, at 75.2 dB at ss.
+- **The loop latches at low levels (not mended).** On transistors at tt at -60 dBFS, with the
+  codes of the calibration (trim 40, Q codes 41 and 41, full-scale code 16), only 0.15 of
+  the last 256 decisions were ones, in runs of up to 70 zeros broken by 1,0,1,1,0,1. A DC
+  operating point of the core with `out` forced gives 82.0 mV on the sum either way, and the
+  model 84 mV, so both agree at DC. The model does not latch: its share of ones at
+  -60 dBFS is 0.43 to 0.49 at the three corners, with or without thermal noise.
+  A path from the bit and its three delayed copies through kit flops, (1 + z^-1)(1 + z^-2)/4,
+  was tried on transistors with behavioural currents in an exploration deck (300 cycles at
+  tt, not committed), and in the model through the key lfdac_current_a:
+
+  | Path | ones, last 256 | largest output of A and B at -60 dBFS (V) | at -6 dBFS (V) |
+  |---|---|---|---|
+  | none | 0.148 | 0.52, 0.32 | 0.54, 0.44 |
+  | into the sum, 8 uA a side | 0.367 | 0.45, 0.22 | 0.61, 0.58 |
+  | into the sum, 12 uA a side (DC loop gain near zero) | 0.504 | 0.74, 0.72 | 0.73, 0.69 |
+  | into the sum, 24 uA a side | 0.543 | | |
+  | into A's virtual grounds, 0.4 of DAC1 | 0.266 | | |
+  | into A's virtual grounds, 0.9 of DAC1 | 0.543 | | |
+
+  The outputs are differential; with no path at -60 dBFS they are twice the largest
+  excursion of each side from its mean. With the DC loop gain cancelled,
+  the latch gives way to a limit cycle of 10 to 12 cycles (6.7 to 8 MHz) whose swing
+  reaches the opamps' limit. The model shows the same cost: DR fell from 75.1, 70.8 and
+  76.6 dB to 72.5, 64.8 and 71.6 dB at tt, ss and ff with 12 uA into the sum (16384-cycle
+  sweeps on the files of 36522aa), and further with more current; taps (1 + z^-2)/2 and
+  z^-1 (1 + z^-2)/2 gave 73.1 and 70.5 dB at tt. Into A's virtual grounds at 0.4 of DAC1
+  the model's DR at ss rose by 1.4 dB, but the transistors still latched. The path is
+  therefore not built. A cure must lower the loop's gain from DC to a few MHz without
+  adding lag there, or lower the resonators' own gain at low frequencies. Two leads for
+  it: with `out` forced to 0,1,0,1 the DAC's transitions leave only 1.8 mV at A's output
+  against 144 mV for a held bit, so DAC1's intersymbol error is not the cause; and the
+  model's idle patterns hold runs of 0,1,0,1 that the transistors never show, so the
+  loop's response near fs/2, where the model's resonator form is only fitted at fs/4, is
+  the next place to compare.
+- **B's leg (what-if).** With B's leg one unit longer and its sum resistor one unit
+  shorter, so that B's weight holds, B's peak at -4 dBFS fell from 0.91 to 0.68 V at ss,
+  but the loop still overloaded at -3 dBFS and the DR moved by -2.0, +1.0 and 0 dB at ss,
+  tt and ff (16384-cycle sweeps of a model copy on the filtered files). The level of peak
+  SNDR is set by the loop's stable input range as much as by B, so the leg was left.
+
+- **State scaling and f0 (what-if, not built).** On the filtered files, DAC1 up by 1.2 (so
+  Rin down by 1.2), the network and opamp noise down by 1.2 and the input and DAC noise by
+  its square root moved the DR by +2.0, +0.4 and -1.9 dB at tt, ss and ff with B's leg as
+  it is, and by +2.7, -1.4 and 0 dB with B's leg and both sum weights scaled so that B's
+  state and the sum stay as they were; A then peaks at 0.79 to 0.84 V. Both resonators
+  moved onto 20 MHz in the files (A at +23, -51 and -39 kHz, B at -6, -83 and -34 kHz)
+  gave -0.3, +1.3 and +0.5 dB. With 57 to 59 nV/rtHz the thermal floor alone is -82.5 dBFS
+  in the band, so with the peak at -3 to -5 dBFS the DR cannot pass about 78 dB until the
+  noise is near the 44 nV/rtHz of the plan, and scaling pays only when it comes with
+  opamp A's share. With the thermal noise off the DR at ss is 75.8 dB against 85 dB at tt
+  and ff, so ss also needs its resonators centred (16384-cycle sweeps of a model copy
+  with leg and sum weights as options, 2026-12-21).
+
 ## Crossed corners
 
 Each short bench ran once at six crossings of process, supply, temperature and passives
@@ -359,10 +426,11 @@ Extracted resonator (the comparator, bias and DAC are schematics in both):
   resonator: at code 0 the centre frequency is still 687 kHz low, against -64 kHz on the
   schematic, where that crossing already sat at the end of the range. The crossings use
   codes 0 to 101 of 127, and the Q bank itself pulls f0 down by about 23 kHz a Q code, about
-  1.2 MHz at the threshold, against about 30 kHz a trim code. Moving the range by removing
-  fixed units would need about 23 more codes at the top, which leaves three codes at
-  ss 1.62 V 0 C with low passives (code 101 now). The trim needs a wider range or the Q bank a
-  smaller pull on f0. This stands as the row resonator_f0_fast_hot_high of
+  1.2 MHz at the threshold. A trim step is 0.0052 C over the trimmed total of 0.62 C to
+  1.28 C plus parasitics, about 170 kHz at code 0 and 80 kHz at code 127, because f0 goes as
+  1/C. An earlier version of this note took 30 kHz a code and so asked for 23 more codes;
+  about five LSBs less of fixed capacitance cover the 687 kHz. The trim needs a wider range
+  or the Q bank a smaller pull on f0. This stands as the row resonator_f0_fast_hot_high of
   `signoff/gorq_crossed.toml` and on `signoff/pending`; it is not mended yet.
 - 1/Q still rises at the carry into Q code 32 at ff 1.62 V 85 C with low passives (largest
   step 2.42e-3, under 1/400), as on the schematic, and is listed on `signoff/pending`. At

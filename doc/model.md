@@ -51,12 +51,18 @@ grounds and empties C2 through R2 in about RC.
 | flop | takes the latch at the next edge, `out` flop_clk_q_s later |
 | DAC1 | NRZ, dac1_current_a times dac1_fs4_ratio, switching dac1_delay_s after the clock edge; `out` = 1 pulls current out of A's vgp side |
 | DAC0 | follows `out` with DAC1's delay, dac0_current_a into sump for `out` = 1 |
+| low-frequency path | lfdac_current_a into sump times the mean of `out` and its copies delayed one to three cycles, (1 + z^-1)(1 + z^-2)/4, switching with DAC1, zero in calibration; 0 in the block runs' files, because the core has none |
 | input leg | 0.25 V / sinc(1/4) / dac1_current_a, the full-scale trim's own definition |
 | noise | white, input-referred, noise_total_v_rthz at fs/4, seeded |
 
 The parameter file carries no input switch resistance, so the input leg is taken from the
 full-scale trim, which sets DAC1 times the whole leg to 0.25 V / sinc(1/4). It therefore
 holds to half a trim step (1.6%).
+
+DAC1's bit is held like every other input: the solver reads the value that held since
+the last event, so the DAC switches exactly dac1_delay_s after the clock edge. An earlier
+version read the bit live, which moved each switch back to the step before it, 0.45 to
+0.74 ns early at the three corners (design notes, model and dynamic range).
 
 Thermal noise is an estimate from .noise, because ngspice has no periodic noise analysis:
 each step draws a Gaussian sample whose variance e^2 / (2 h), over the hold's sinc at fs/4,
@@ -98,6 +104,7 @@ outside its range all stop the model with the file and line.
 | dac1_fs4_ratio | 1 | fs/4 content of the measured DAC1 pulse over an ideal NRZ pulse's |
 | dac1_delay_s | 1 | clock edge to DAC1's mid-transition, at least flop_clk_q_s |
 | dac0_current_a | 1 | DAC0 current per side in conversion, signed, entering sump when `out` = 1 |
+| lfdac_current_a | 1 | low-frequency path's current per side with all four taps at 1, signed, entering sump |
 | vdet_current_a | 1 | DAC0's static current per side in calibration, signed, entering sump when `vdet` = 1 |
 | kick_a_current_a, kick_b_current_a | 1 each | kick currents per side, one cycle long, signed, entering vgap and vgbp |
 | noise_input_v_rthz, noise_network_v_rthz, noise_opamp_v_rthz, noise_dac_v_rthz | 1 each | .noise, input-referred differential density at 20 MHz by source |
@@ -112,7 +119,7 @@ the calibration table's difference between the two codes.
 |---|---|
 | `+params=FILE` | parameter file, required |
 | `+mode=tone` | a record of `+cycles` (65536) decisions after 512 cycles of warm-up, the tone `+tone_bin` (5) bins above fs/4 at `+level_dbfs` (-6) |
-| `+mode=converts` | the converts bench's stimulus: 400 cycles of a phase-locked fs/4 tone at 35 degrees, -6 dBFS through 50 Ohm a side, clock rising at Ts/2 + k Ts |
+| `+mode=converts` | the converts bench's stimulus: 400 cycles of a phase-locked fs/4 tone at 35 degrees, `+level_dbfs` (-6) through 50 Ohm a side, clock rising at Ts/2 + k Ts |
 | `+mode=cal` | reset, a start pulse and the whole search by gorq_qcal with the input shorted, bounded by `+cycles` (20000) |
 | `+mode=ring` | `+resonator=a` or `b` at `+code=N` in calibration, quenched 16 cycles and kicked once |
 | `+offset_v=V` | offset at the summing node |
@@ -135,7 +142,9 @@ which is exact for white noise. SNDR and levels are referred to a full-scale sin
 bits (amplitude 1). The window keeps the shaped noise outside the band, some 60 dB above
 the band's own, out of the sum.
 
-Peak SNDR is the highest of the sweep. DR is the distance from the 0 dB crossing of a
+Peak SNDR is the highest of the sweep. noise_rise_db is the largest rise of the in-band
+noise over its lowest value among the levels from -80 to -20 dBFS; with the thermal noise
+off it shows a loop that holds a DC imbalance or an idle pattern at low levels. DR is the distance from the 0 dB crossing of a
 line of slope 1, fitted to the points at least 30 dB below the peak's level with SNDR of
 10 dB or more, to the level of the peak.
 
@@ -143,7 +152,8 @@ line of slope 1, fitted to the points at least 30 dB below the peak's level with
 
 | Command | Result |
 |---|---|
-| `sweep PARAMS DIR` | 19 levels of 16384 cycles, `sweep.txt` and `spectrum.txt` (at the peak), sndr_peak_db and dr_db; 44 s and 54 CPU-seconds at tt with the build |
+| `sweep PARAMS DIR` | 19 levels of 16384 cycles, `sweep.txt` and `spectrum.txt` (at the peak), sndr_peak_db, its level and both resonators' peaks there, dr_db and noise_rise_db; 44 s and 54 CPU-seconds at tt with the build |
+| `quiet PARAMS DIR` | the same sweep on a copy with every noise group at zero, figures prefixed `quiet_` |
 | `spectrum PARAMS DIR -level L` | one record and its spectrum |
 | `converts PARAMS DIR` | input_dbfs, recovered_dbfs, phase_deg, amplitude_error_db as the converts bench computes them |
 | `cal PARAMS DIR -offset-v V` | code_a, code_b, fail, cycles and each code's distance from the file's |

@@ -71,31 +71,34 @@ units, B not crossed and fed through 2 units).
 
 ## Results
 
-The model bench at each corner, `signoff sim signoff/gorq.toml model --corner NAME` on
-the tree of commit f35b479.
+The model bench at each corner, `signoff sim signoff/gorq.toml model --corner NAME`, on the
+tree with the DAC's gate-line filters and the model's held DAC1 bit (2026-12-21).
 
 | Figure | tt_1v80_27c | ss_1v62_0c | ff_1v98_85c |
 |---|---|---|---|
 | trim_code | 40 | 2 | 92 |
 | full_scale_code | 16 | 22 | 8 |
-| threshold_a, threshold_b | 42, 46 | 54, 60 | 38, 40 |
+| threshold_a, threshold_b | 42, 43 | 54, 55 | 38, 38 |
 | opamp_gain_db | 46.7 | 46.7 | 45.3 |
 | opamp_gbw_hz | 349 MHz | 288 MHz | 407 MHz |
 | res_a3_per_v2 | -0.039 | -0.011 | -0.059 |
 | swing_v | 1.16 V | 1.15 V | 1.03 V |
-| cmp_delay_s | 0.95 ns | 1.74 ns | 0.65 ns |
+| cmp_delay_s | 0.95 ns | 1.74 ns | 0.66 ns |
 | flop_clk_q_s | 0.52 ns | 0.83 ns | 0.42 ns |
 | dac1_delay_s | 0.74 ns | 1.23 ns | 0.58 ns |
 | dac1_current_a | 67.2 uA | 57.8 uA | 77.3 uA |
 | dac0_current_a | -1.66 uA | -1.21 uA | -2.55 uA |
 | vdet_current_a | -6.63 uA | -4.84 uA | -10.2 uA |
 | kick_a_current_a, kick_b_current_a | 25.9, 34.6 uA | 18.8, 25.1 uA | 39.9, 53.3 uA |
-| noise input, network, opamp, DAC (nV/rtHz) | 11.5, 33.0, 39.1, 55.1 | 11.8, 34.2, 40.9, 65.3 | 11.8, 34.0, 40.8, 48.1 |
-| noise_total_v_rthz | 76.0 nV/rtHz | 85.2 nV/rtHz | 72.6 nV/rtHz |
-| sndr_peak_db | 78.7 | 73.0 | 76.7 |
-| dr_db | 76.8 | 67.9 | 75.9 |
-| cal_code_offset | 0 | -1 | -1 |
-| bench time | 4.4 min | 3.9 min | 4.8 min |
+| noise input, network, opamp, DAC (nV/rtHz) | 11.5, 32.9, 39.0, 22.7 | 11.8, 34.2, 40.8, 22.8 | 11.8, 34.0, 40.7, 21.7 |
+| noise_total_v_rthz | 57.0 nV/rtHz | 59.1 nV/rtHz | 58.5 nV/rtHz |
+| sndr_peak_db, at | 78.1 dB, -5 dBFS | 75.8 dB, -4 dBFS | 79.3 dB, -3 dBFS |
+| peaks of A and B there | 0.59, 0.65 V | 0.73, 0.91 V | 0.63, 0.75 V |
+| dr_db | 76.4 | 75.2 | 78.7 |
+| noise_rise_db, thermal noise on and off | 3.1, 15.2 | 7.6, 12.4 | 3.8, 15.7 |
+| dr_db with the thermal noise off | 84.9 | 75.8 | 85.4 |
+| cal_code_offset | 0 | -1 | 0 |
+| bench time | 4.5 min | 4.3 min | 4.5 min |
 
 dac1_fs4_ratio lies within 0.03% of 1 at every corner.
 
@@ -105,11 +108,9 @@ recovered -6.050 dBFS from the transistors and -6.185 dBFS from the model on the
 stimulus, so model_error_db was -0.13 dB. Its block runs at the transistor run's codes
 took 3.3 minutes of it. The recovered phase was 131.2 degrees against the model's 127.2.
 
-- The DAC's noise is the largest share. At tt, 34% of its power comes from gorq_bias and
-  45% from DAC1's reference and cascode-bias mirrors (`xmncasi`, `xmref`, `xmncas`,
-  `xmpref`), mirrored up to the full-scale current, and little from the output devices.
-  The MOS capacitors on the mirror gates lowered it from 57.5 to 55.1 nV/rtHz at tt. The
-  budget gave DAC1 9 nV/rtHz, and this noise holds the DR under the specification's 80 dB.
-- In the run of the table, B's threshold at ss_1v62_0c is code 60, three codes from the
-  top of the range, with B's C1 raised by two trim LSBs. On commit 3a8519f, before that
-  capacitor, it was 50, and the DR there was 73.9 dB against 67.9 dB.
+- The DAC's gate lines are filtered (design notes, comparator, DAC and bias), and the DAC
+  now gives 22 to 23 nV/rtHz. Of its 22.8 at ss, 20.7 comes from DAC1's own units and 6.7
+  from their cascodes; gorq_bias gives 0.4. The opamp (39 to 41) and the network (33 to 34)
+  are now the largest groups.
+- B's threshold at ss_1v62_0c is code 55, eight codes from the top of the range, with one
+  trim LSB of extra C1 on B.

@@ -64,6 +64,22 @@ These samples predate B's extra C1 (one trim LSB, commit f11bcb0), which the mod
 shows landing B within 35 kHz of A at the three locked corners; the mismatch run has not
 been repeated on it.
 
+## Modulator at a low level
+
+`make lowlevel` runs the whole modulator on transistors (both resonators extracted) at the
+three corners: the start-up calibration of the converts bench, then 320 cycles of a
+phase-locked -60 dBFS tone at 20 MHz (`benches/lowlevel.tcl`, `records/gorq_lowlevel.toml`).
+Its row asks for a share of ones between 0.4 and 0.6 in the last 256 decisions. The run
+below was `signoff run records/gorq_lowlevel.toml` on the tree with the DAC's gate-line
+filters, 2026-12-21, about 23 CPU-minutes a corner. The row failed at every corner, because
+the loop latches at low levels (design notes, model and dynamic range).
+
+| Corner | Trim, Q codes, full-scale code | Ones in the last 256 | Longest run |
+|---|---|---|---|
+| tt_1v80_27c | 41, 40 and 40, 16 | 0.199 | 42 |
+| ss_1v62_0c | 2, 51 and 53, 22 | 0.086 | 94 |
+| ff_1v98_85c | 92, 36 and 36, 8 | 0.172 | 51 |
+
 ## Model sweeps
 
 `make model_sweep PARAMS=...` on the tt parameter file that the model bench wrote in the
