@@ -28,9 +28,9 @@ every block.
 ## Results
 
 The table is the specification table of `signoff run signoff/gorq.toml`, made by
-`bash .ci/run` in a clean clone of commit 1bdaed7 on 2026-12-20 with an empty HOME (66
-minutes on 8 cores shared with eight recorded co-simulation jobs, 186 CPU-minutes; the
-converts bench took 39 to 40 minutes of transient at each corner). Its verdict was SIGNOFF
+`bash .ci/run` in a clean clone of commit d47cc2a on 2026-12-21 with an empty HOME (41
+minutes on 8 cores, 169 CPU-minutes; the converts bench took 24 to 25 minutes of
+transient at each corner). Its verdict was SIGNOFF
 OPEN: 25 of 26 rows met, and the one that failed, DR, is on `signoff/pending`. signoff
 prints every row's status as met "on the schematic", because the other cells of each bench
 are schematics; the last column says what the resonators were in that run. Every bench
@@ -40,9 +40,9 @@ seven rows are the project's own. doc/datasheet.md has the same rows with their 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Resonators simulated as |
 |---|---|---|---|---|---|---|---|---|
 | Recovered -6 dBFS tone magnitude, transistors, typical corner | at least -1, at most 1 | 0.054 | dB | tt_1v80_27c | 0.054 | 0.054 | met | extracted |
-| Recovered -6 dBFS tone magnitude, transistors, every corner | at least -1, at most 1 | -0.167 | dB | ss_1v62_0c | -0.167 | 0.054 | met | extracted |
-| Supply power while converting, schematic | at most 20 | 16.75 | mW | tt_1v80_27c | 16.75 | 16.75 | met | extracted |
-| Model minus transistors, recovered tone magnitude, same stimulus | at least -0.5, at most 0.5 | 0.301 | dB | tt_1v80_27c | 0.240 | 0.301 | met | extracted (model from block runs) |
+| Recovered -6 dBFS tone magnitude, transistors, every corner | at least -1, at most 1 | 0.103 | dB | ff_1v98_85c | 0.022 | 0.103 | met | extracted |
+| Supply power while converting, schematic | at most 20 | 16.80 | mW | tt_1v80_27c | 16.80 | 16.80 | met | extracted |
+| Model minus transistors, recovered tone magnitude, same stimulus | at least -0.5, at most 0.5 | -0.213 | dB | ff_1v98_85c | -0.213 | 0.189 | met | extracted (model from block runs) |
 | Resonator Q after calibration, extracted | at least 100 | 156.6 | | tt_1v80_27c | 156.6 | 218.8 | met | extracted |
 | Right-half-plane poles after calibration, extracted | at most 0 | 0 | | tt_1v80_27c | 0 | 0 | met | extracted |
 | Centre frequency minus 20 MHz after trim, extracted | at least -100, at most 100 | 59.6 | kHz | ss_1v62_0c | -26.7 | 59.6 | met | extracted |
@@ -50,16 +50,16 @@ seven rows are the project's own. doc/datasheet.md has the same rows with their 
 | Opamp differential phase margin in its resonator network, Q bank off, extracted | at least 55 | 58.15 | deg | ff_1v98_85c | 58.15 | 61.92 | met | extracted |
 | Common-mode feedback loop phase margin in the resonator network, Q bank off, extracted | at least 55 | 66.35 | deg | ff_1v98_85c | 66.35 | 75.59 | met | extracted |
 | Bias start-up from a supply ramp, schematic | at most 2 | 0.606 | us | ss_1v62_0c | 0.430 | 0.606 | met | extracted resonators, schematic bias |
-| Peak SNDR in 200 kHz, model | at least 60 | 75.19 | dB | ss_1v62_0c | 75.19 | 76.61 | met | extracted (model from block runs) |
-| Dynamic range in 200 kHz, model, thermal noise estimated from .noise | at least 80 | 72.35 | dB | ss_1v62_0c | 72.35 | 78.17 | missed, pending | extracted (model from block runs) |
-| Dynamic range in 200 kHz, model (stretch) | at least 85 | 72.35 | dB | ss_1v62_0c | 72.35 | 78.17 | missed (stretch) | extracted (model from block runs) |
+| Peak SNDR in 200 kHz, model | at least 60 | 75.80 | dB | ss_1v62_0c | 75.80 | 79.27 | met | extracted (model from block runs) |
+| Dynamic range in 200 kHz, model, thermal noise estimated from .noise | at least 80 | 75.23 | dB | ss_1v62_0c | 75.23 | 78.74 | missed, pending | extracted (model from block runs) |
+| Dynamic range in 200 kHz, model (stretch) | at least 85 | 75.23 | dB | ss_1v62_0c | 75.23 | 78.74 | missed (stretch) | extracted (model from block runs) |
 | Model calibration code minus the schematic Q-per-code sweep's threshold less two | at least -2, at most 2 | -1 | codes | ss_1v62_0c | -1 | 0 | met | extracted (model from block runs) |
 | Self-checking calibration bench around the model, failures | at most 0 | 0 | | one run | 0 | 0 | met | (RTL and model) |
 | Outputs unknown after reset in Icarus | at most 0 | 0 | | one run | 0 | 0 | met | (RTL) |
 | Routing and DRC violations of the calibration logic in the stock flow | at most 0 | 0 | | one run | 0 | 0 | met | (routed logic) |
 | Worst setup or hold slack at the slow library corner, 5% derate | at least 0 | 0.635 | ns | one run | 0.635 | 0.635 | met | (routed logic) |
 | Worst setup or hold slack at the fast library corner, 5% derate | at least 0 | 0.128 | ns | one run | 0.128 | 0.128 | met | (routed logic) |
-| Resonator outputs within 20 mV of the common mode after a supply ramp in calibration, extracted resonators | at most 2 | 0.518 | us | ss_1v62_0c | 0.432 | 0.518 | met | extracted resonators, schematic bias |
+| Resonator outputs within 20 mV of the common mode after a supply ramp in calibration, extracted resonators | at most 2 | 0.493 | us | ss_1v62_0c | 0.419 | 0.493 | met | extracted resonators, schematic bias |
 | Codes between the chosen full-scale trim code and the nearer end of its range, schematic | at least 2 | 8 | codes | ff_1v98_85c | 8 | 15 | met | (none in the bench) |
 | Comparator and SR latch decision for a 1 mV input, from the clock edge, schematic | at most 3 | 1.652 | ns | ss_1v62_0c | 0.900 | 1.652 | met | (none in the bench) |
 | Largest change of 1/Q between adjacent Q codes up to the threshold, extracted | at most 0.0025 | 0.00235 | | ff_1v98_85c | 0.00221 | 0.00235 | met | extracted |

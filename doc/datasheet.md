@@ -62,7 +62,7 @@ separate blocks. The logic's outputs drive the core's pins of the same names, an
 | input common mode | vdd/2, driven through 50 Ohm a side or less |
 | full scale | 1 Vpp differential (0 dBFS is a 0.5 V peak sine) |
 | signal band | 20 MHz +- 100 kHz |
-| supply power while converting | 16.6 mW at 1.8 V, 27 C, typical |
+| supply power while converting | 16.8 mW at 1.8 V, 27 C, typical |
 | calibration time | 9,454 clock cycles (118 us) for both searches |
 
 ## Start-up
@@ -72,7 +72,9 @@ After the supply and the clock are up, the part is trimmed and calibrated in thi
 1. The capacitor trim `t` and the full-scale trim `f` are applied. Both are static per
    part. The benches choose them per corner from a sweep (`scripts/trim.tcl`,
    `scripts/fullscale.tcl`); a production part takes them from its own test.
-2. `start` is pulsed. `gorq_qcal` raises `cal` and searches A (B quenched), then B (A
+2. `start` is pulsed, at least 2 us after the supply is within its range, because the
+   DAC's filtered gate lines settle to 2 mV within 1.6 us at ss (a supply ramp of the bias
+   and the DAC alone). `gorq_qcal` raises `cal` and searches A (B quenched), then B (A
    quenched at its result). Each search tries code 0 and then six codes by successive
    approximation. A trial quenches the resonator for 16 cycles, kicks it for one cycle
    and counts bit transitions in the last 64 of 512 cycles (1536 at code 0). A ring of 6
@@ -89,7 +91,7 @@ three corners.
 ## Performance
 
 Every row below is a row of `signoff/gorq.toml` (the specification's rows and the
-project's own), from `bash .ci/run` in a clean clone of commit 1bdaed7 on 2026-12-20 with
+project's own), from `bash .ci/run` in a clean clone of commit d47cc2a on 2026-12-21 with
 an empty HOME, unless the row says otherwise. Corners are tt_1v80_27c (typical, 1.8 V,
 27 C), ss_1v62_0c (slow, 1.62 V, 0 C, passives high) and ff_1v98_85c (fast, 1.98 V, 85 C,
 passives low). Margin is the distance from the worst value to the limit. "Extracted"
@@ -100,9 +102,9 @@ from block runs at the same corner (doc/parameters.md).
 | Row | Condition | Limit | Worst | Corner | Margin | Source |
 |---|---|---|---|---|---|---|
 | Recovered -6 dBFS tone magnitude, typical | 400 cycles, last 256 demodulated | within 1 dB | +0.05 dB | tt | 0.95 dB | transistors, extracted |
-| Recovered -6 dBFS tone magnitude | as above, every corner | within 1 dB | -0.17 dB | ss | 0.83 dB | transistors, extracted |
-| Supply power while converting | 1.8 V, 27 C, typical | at most 20 mW | 16.7 mW | tt | 3.3 mW | transistors, extracted |
-| Model minus transistors, recovered magnitude | same stimulus, codes and trims | within 0.5 dB | +0.30 dB | tt | 0.20 dB | model against transistors |
+| Recovered -6 dBFS tone magnitude | as above, every corner | within 1 dB | +0.10 dB | ff | 0.90 dB | transistors, extracted |
+| Supply power while converting | 1.8 V, 27 C, typical | at most 20 mW | 16.8 mW | tt | 3.2 mW | transistors, extracted |
+| Model minus transistors, recovered magnitude | same stimulus, codes and trims | within 0.5 dB | -0.21 dB | ff | 0.29 dB | model against transistors |
 | Resonator Q after calibration | code two below the threshold | at least 100 | 157 | tt | 57 | extracted |
 | Right-half-plane poles after calibration | as above | 0 | 0 | all | | extracted |
 | Centre frequency after trim | minus 20 MHz | within 100 kHz | +59.6 kHz | ss | 40 kHz | extracted |
@@ -110,16 +112,16 @@ from block runs at the same corner (doc/parameters.md).
 | Opamp phase margin in its network | Q bank off | at least 55 deg | 58.1 deg | ff | 3.1 deg | extracted |
 | CM feedback phase margin in the network | Q bank off | at least 55 deg | 66.4 deg | ff | 11.4 deg | extracted |
 | Bias start-up | supply ramp of 200 ns | at most 2 us | 0.61 us | ss | 1.39 us | schematic bias, extracted resonators |
-| Peak SNDR in 200 kHz | amplitude sweep, 16384 cycles a level | at least 60 dB | 75.2 dB | ss | 15.2 dB | model |
-| DR in 200 kHz | thermal noise estimated from .noise | at least 80 dB | 72.3 dB | ss | missed by 7.7 dB (pending) | model |
-| DR in 200 kHz, stretch | as above | at least 85 dB | 72.3 dB | ss | stretch, not met | model |
+| Peak SNDR in 200 kHz | amplitude sweep, 16384 cycles a level | at least 60 dB | 75.8 dB | ss | 15.8 dB | model |
+| DR in 200 kHz | thermal noise estimated from .noise | at least 80 dB | 75.2 dB | ss | missed by 4.8 dB (pending) | model |
+| DR in 200 kHz, stretch | as above | at least 85 dB | 75.2 dB | ss | stretch, not met | model |
 | Model calibration code minus the sweep's threshold less two | worst of A and B | within 2 codes | -1 | ss | 1 code | model against a schematic-level sweep of the extracted resonators |
 | Calibration logic bench failures | 28 cases on the model | 0 | 0 | one run | | RTL and model |
 | Outputs unknown after reset | Icarus | 0 | 0 | one run | | RTL |
 | Routing and DRC violations of the logic | stock flow, sky130hd | 0 | 0 | one run | | layout |
 | Worst slack, slow library, 5% derate | routed, extracted RC | at least 0 | 0.635 ns (hold) | ss_100C_1v60 | 0.635 ns | layout |
 | Worst slack, fast library, 5% derate | as above | at least 0 | 0.128 ns (hold) | ff_n40C_1v95 | 0.128 ns | layout |
-| Resonator outputs settled after a supply ramp in calibration | within 20 mV of the common mode | at most 2 us | 0.52 us | ss | 1.48 us | schematic bias, extracted resonators |
+| Resonator outputs settled after a supply ramp in calibration | within 20 mV of the common mode | at most 2 us | 0.49 us | ss | 1.51 us | schematic bias, extracted resonators |
 | Full-scale trim codes to the nearer end | chosen code | at least 2 | 8 | ff | 6 codes | schematic |
 | Comparator and SR latch decision | 1 mV, from the clock edge | at most 3 ns | 1.65 ns | ss | 1.35 ns | schematic |
 | Largest 1/Q step up to the threshold | adjacent Q codes | at most 0.0025 | 0.00235 | ff | 0.00015 | extracted |
@@ -127,12 +129,17 @@ from block runs at the same corner (doc/parameters.md).
 | Bit transitions in calibration at code 0, no kick | 24 cycles | 0 | 0 | all | | transistors, extracted |
 | Bit transitions 32 to 60 cycles after a kick at code 0 | 28 cycles | 0 | 0 | all | | transistors, extracted |
 
-The DR row is not met. The block runs read 73 to 85 nV/rtHz of thermal noise at the input
-against the architecture's budget of 41, most of it from DAC1 and its bias (48 to 65) and
-the opamp (39 to 41), and the resonators settle at Q of 300 to 550. The thermal noise is
-an estimate from `.noise` of each block at the corner (ngspice has no periodic noise
-analysis and its devices are silent in transient), injected into the model as white noise
-at the input. Meeting 80 dB needs a lower-impedance network or a multi-bit quantizer.
+The DR row is not met: 76.4, 75.2 and 78.7 dB at tt, ss and ff, with peak SNDR of 78.1,
+75.8 and 79.3 dB at -5, -4 and -3 dBFS. The block runs read 57 to 59 nV/rtHz of thermal
+noise at the input against the architecture's budget of 44: opamp A 39 to 41, the network
+33 to 34, the DAC 22 to 23 (after its gate-line filters) and the input 11.5 to 11.8. The
+thermal noise is an estimate from `.noise` of each block at the corner (ngspice has no
+periodic noise analysis and its devices are silent in transient), injected into the model
+as white noise at the input. With the thermal noise off the model's DR is 84.9, 75.8 and
+85.4 dB, so at ss both the noise and the resonators' placement in the loop hold it. At
+-60 dBFS the transistor circuit holds long runs of zeros (0.09 to 0.20 ones in the last 256
+decisions, `make lowlevel`, doc/records.md), which the model does not show; the design
+notes record the paths tried against it.
 
 The crossed corners of `signoff/gorq_crossed.toml` (each short bench at six crossings of
 process, supply, temperature and passives) hold except two pending rows: at ff 1.98 V 85 C
@@ -148,10 +155,10 @@ first code below zero.
 
 ![Q against code](q_code.png)
 
-Output spectrum of the model at tt for a -2 dBFS tone a few bins off fs/4, 65536 cycles,
+Output spectrum of the model at tt for a -3 dBFS tone a few bins off fs/4, 65536 cycles,
 4-term Blackman-Harris window, and SNDR in 200 kHz against the input level (`make
-model_sweep` on the tt parameter file of the CI run above: peak 78.4 dB at -2 dBFS, DR
-77.8 dB in that longer sweep). The tables are in `doc/data/` and `doc/figures.tcl` draws
+model_sweep` on the tt parameter file of the CI run above: peak 79.6 dB at -3 dBFS, DR
+78.4 dB in that longer sweep). The tables are in `doc/data/` and `doc/figures.tcl` draws
 the plots (`make figures`).
 
 ![Spectrum](spectrum.png)
