@@ -369,7 +369,12 @@ name the bench and corner that showed them.
   against 144 mV for a held bit, so DAC1's intersymbol error is not the cause; and the
   model's idle patterns hold runs of 0,1,0,1 that the transistors never show, so the
   loop's response near fs/2, where the model's resonator form is only fitted at fs/4, is
-  the next place to compare.
+  the next place to compare. A third: with `out` forced through one pulse at Q codes 20
+  and 20 (tt), A's ring on transistors falls by e in about 40 cycles (Q near 31, 28 in the
+  table), but B's builds to 0.60 V by cycle 32 and then falls by e in about 100 cycles, and
+  the sum still rings at 0.1 V 48 cycles after the pulse, where the model's has died away.
+  B reaches A's outputs back through the sum resistors, which the model leaves out (A drives
+  B, B never drives A), so that coupling is the first thing to add to the model.
 - **B's leg (what-if).** With B's leg one unit longer and its sum resistor one unit
   shorter, so that B's weight holds, B's peak at -4 dBFS fell from 0.91 to 0.68 V at ss,
   but the loop still overloaded at -3 dBFS and the DR moved by -2.0, +1.0 and 0 dB at ss,
