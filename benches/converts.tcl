@@ -17,14 +17,8 @@ set period [expr {1.0 / $modulator::fs}]
 set cycles 400
 set window 256
 
-# DECKS
-set deck [file join $dir converts.sp]
-modulator::write_deck $deck $root $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST) "gorq converts bench" -6.0 $cycles
-set replica [file join $dir converts_fs.sp]
-fullscale::write_deck $replica $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST) $root
-
-# CALIBRATION
-set calibration [modulator::calibrate $deck $replica $vdd]
+# DECKS AND CALIBRATION
+set calibration [modulator::open_bench $root converts "gorq converts bench" -6.0 $cycles]
 foreach name {full_scale_code full_scale_error_db full_scale_margin trim_iterations code_a code_b
     threshold_a threshold_b trim} {
     modulator::report $name [dict get $calibration $name]

@@ -13,12 +13,7 @@ set dir $env(SIGNOFF_DIR)
 set cycles 320
 set window 256
 
-set deck [file join $dir lowlevel.sp]
-modulator::write_deck $deck $root $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST) "gorq low-level bench" -60.0 $cycles
-set replica [file join $dir lowlevel_fs.sp]
-fullscale::write_deck $replica $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST) $root
-
-set calibration [modulator::calibrate $deck $replica $vdd]
+set calibration [modulator::open_bench $root lowlevel "gorq low-level bench" -60.0 $cycles]
 foreach name {full_scale_code trim code_a code_b} {
     modulator::report $name [dict get $calibration $name]
 }

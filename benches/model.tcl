@@ -32,9 +32,9 @@ dict for {name value} $figures { model::report $name $value }
 # MODEL
 # The amplitude sweep prints sndr_peak_db, dr_db, the level of the peak and both
 # resonators' peaks there. The same sweep with the thermal noise off prints the rise of
-# the in-band noise at low levels. The calibration search runs with no offset, and each resonator's code is
-# compared with the threshold less two of the block runs' sweep; the larger distance is
-# printed with its sign.
+# the in-band noise at low levels. The calibration search runs with no offset, and each
+# resonator's code is compared with the threshold less two of the block runs' sweep; the
+# larger distance is printed with its sign.
 if {[catch {
     set binary [model::build [file join $dir model]]
     model::report_all [model::sweep $params [file join $dir model] 16384 $model::levels $binary]

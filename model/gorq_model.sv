@@ -56,7 +56,6 @@ module gorq_model
   logic            held_kicka = 0;
   logic            held_kickb = 0;
   logic            held_bit = 0;
-  logic [2:0]      held_taps = 0;
   logic            dac_bit = 0;      // out as DAC1 and DAC0 switch it
   logic [2:0]      taps = 0;         // out delayed one to three cycles by the tap flops
   logic [2:0]      tap_bits = 0;     // the taps as their current cells switch them
@@ -197,10 +196,9 @@ module gorq_model
     held_kicka = kicka;
     held_kickb = kickb;
     held_bit = dac_bit;
-    held_taps = tap_bits;
   endfunction
 
-  always @(vin, quencha, quenchb, kicka, kickb, dac_bit, tap_bits) begin
+  always @(vin, quencha, quenchb, kicka, kickb, dac_bit) begin
     if (ready) begin
       settle();
       hold_inputs();

@@ -111,7 +111,9 @@ proc model::sweep {params dir cycles levels {binary {}}} {
     set result [dict create sndr_peak_db $peak sndr_peak_level_dbfs $peak_level \
         sndr_zero_level_dbfs $zero_level dr_db $dr \
         peak_a_v [dict get [lindex $best 3] peak_a_v] peak_b_v [dict get [lindex $best 3] peak_b_v]]
-    if {![catch {noise_rise $noise} rise]} { dict set result noise_rise_db $rise }
+    set span 0
+    foreach level $levels { if {$level >= -80.0 && $level <= -20.0} { incr span } }
+    if {$span >= 2} { dict set result noise_rise_db [noise_rise $noise] }
     return $result
 }
 

@@ -186,6 +186,19 @@ proc modulator::calibrate {deck replica vdd} {
     return $result
 }
 
+# BENCH OPENING
+# The bench's deck NAME.sp and full-scale replica NAME_fs.sp in its signoff folder, then
+# the calibration; returns the calibration's figures.
+proc modulator::open_bench {root name title level_dbfs cycles} {
+    global env
+    set dir $env(SIGNOFF_DIR)
+    set deck [file join $dir $name.sp]
+    write_deck $deck $root $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST) $title $level_dbfs $cycles
+    set replica [file join $dir ${name}_fs.sp]
+    fullscale::write_deck $replica $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST) $root
+    return [calibrate $deck $replica $env(SIGNOFF_VDD)]
+}
+
 # Q and f0 of each resonator in calibration at its code, as it was searched.
 proc modulator::resonances {vdd} {
     variable transfer
