@@ -1,5 +1,6 @@
 * gorq whole modulator in calibration with no ring: the bit must hold still
 .include spice/gorq_comparator.sp
+.include spice/gorq_lfdac.sp
 .include spice/gorq_core.sp
 .options klu
 

@@ -23,7 +23,7 @@ if {[catch {
 }
 lassign $result values figures
 foreach key {trim_code full_scale_code threshold_a threshold_b code_a code_b opamp_gain_db
-    res_a3_per_v2 swing_v dac1_delay_s lfdac_current_a noise_input_v_rthz noise_network_v_rthz
+    res_a3_per_v2 swing_v dac1_delay_s dac0_current_a lfdac_current_a noise_input_v_rthz noise_network_v_rthz
     noise_opamp_v_rthz noise_dac_v_rthz noise_total_v_rthz} {
     model::report $key [dict get $values $key]
 }
@@ -31,10 +31,13 @@ dict for {name value} $figures { model::report $name $value }
 
 # MODEL
 # The amplitude sweep prints sndr_peak_db, dr_db, the level of the peak and both
-# resonators' peaks there. The same sweep with the thermal noise off prints the rise of
-# the in-band noise at low levels. The calibration search runs with no offset, and each
-# resonator's code is compared with the threshold less two of the block runs' sweep; the
-# larger distance is printed with its sign.
+# resonators' peaks there, every record started from rest as the chip starts after its
+# calibration. The same sweep with the thermal noise off prints the rise of the in-band
+# noise at low levels. A -60 dBFS record from rest, with and without the thermal noise,
+# prints the share of ones and the longest run in its last 256 decisions. The
+# calibration search runs with no offset, and each resonator's code is compared with the
+# threshold less two of the block runs' sweep; the larger distance is printed with its
+# sign.
 if {[catch {
     set binary [model::build [file join $dir model]]
     model::report_all [model::sweep $params [file join $dir model] 16384 $model::levels $binary]
@@ -45,6 +48,8 @@ if {[catch {
         if {![dict exists $figures $name]} { error "the quiet sweep gave no $name" }
         model::report quiet_$name [dict get $figures $name]
     }
+    model::report_all [model::lowlevel $binary $params [file join $dir model]]
+    model::report_all [model::lowlevel $binary $quiet [file join $dir quiet]] quiet_
     set search [model::run $binary $params +mode=cal +offset_v=0]
     foreach name {code_a code_b fail} {
         if {![dict exists $search $name]} { error "the calibration run printed no $name" }

@@ -1,5 +1,6 @@
 * gorq bias and modulator start-up from a supply ramp
 .include spice/gorq_comparator.sp
+.include spice/gorq_lfdac.sp
 .include spice/gorq_core.sp
 
 * SUPPLY

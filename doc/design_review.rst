@@ -194,7 +194,7 @@ made the figure.
      - blocks (DR, low-level signals)
      - Make the loop stable at low frequencies without moving the fs/4 coefficients.
      - A transistor bench at a low level (share of ones); the model's sweep with the thermal noise off.
-     - open: the record at tt gives 0.148 ones in the last 256 of 300 decisions. A four-tap path from the bit into the sum removes the latch on transistors but leaves a limit cycle whose swing costs 2.6 to 6 dB of the model's DR, so it is not built (design notes). make lowlevel records the share at each corner, and the model bench prints the noise rise with the thermal noise off (12.4 to 15.7 dB)
+     - closed: the model now starts its records from rest, where it latches as the transistors do, and the low-frequency path gorq_lfdac ends the latch. Share of ones at -60 dBFS from rest: LOWLEVEL_FIGURES; model (thermal noise off) 0.512, 0.543 and 0.496, project row model_low_level at every corner with the planted fault lfdac_sides_swapped caught (0 at tt). The path moves the model's DR from rest by -2.2, -0.5 and -3.8 dB at tt, ss and ff (design notes)
    * - W6
      - The calibration on transistors by d_cosim is incomplete: B's trials were answered by the bench and ended 1 and 2 codes off the sweep, and nothing ran at ff or at code 0.
      - blocks (specification)
@@ -230,7 +230,7 @@ made the figure.
      - blocks (low levels, calibration)
      - A path from an FIR of the bit with nulls at fs/4 and fs/2, held at zero in calibration.
      - The low-level bench; the model's noise rise with the thermal noise off; calibration rows.
-     - open: the FIR path was tried on transistors and in the model (design notes) and is not built
+     - closed: built as resistors from NOR drivers, all low in calibration (gorq_lfdac, -13.4, -11.1 and -16.2 uA a side); a discrete-time equivalent keeps every real pole inside the unit circle up to a quantizer gain of 30, and a complex pair at 4 to 8 MHz, 12 MHz from the band, sets the limit cycle the transistors show; calidle rows met at the three corners, 0 idle and 0 kicked transitions (signoff sim calidle on the tree with the path)
    * - X5
      - Even a perfect filter leaves the DAC's output devices at about 30 nV/rtHz at ss.
      - loses margin

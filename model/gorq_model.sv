@@ -74,9 +74,9 @@ module gorq_model
     p = read_params(path);
 
     r_leg_a = input_leg_ohm(p);
-    r_leg_b = r_leg_a + p.r_unit_ohm;      // B's leg has one more unit in series
-    r_sum_a = 3.0 * p.r_unit_ohm;
-    r_sum_b = 4.0 * p.r_unit_ohm;
+    r_leg_b = r_leg_a + p.leg_b_units * p.r_unit_ohm;   // B's leg: A's and its own units
+    r_sum_a = p.sum_a_units * p.r_unit_ohm;
+    r_sum_b = p.sum_b_units * p.r_unit_ohm;
     r_thevenin = 1.0 / (1.0 / r_sum_a + 1.0 / r_sum_b);
     level = limit_level(p.swing_v);
 
@@ -152,6 +152,22 @@ module gorq_model
     return x;
   endfunction
 
+  // REST
+  // A transistor deck starts from its DC operating point, and the chip from the state that
+  // calibration leaves: out low and both resonators settled under DAC1's held current.
+  // The testbench starts its conversion runs here, after setting the codes. Started empty
+  // instead, the loop rings from DAC1's first step and misses the latch at DC that a rest
+  // start falls into (design notes, model and dynamic range).
+  task automatic start_at_rest();
+    real u_dac = p.dac1_current_a * p.dac1_fs4_ratio;   // out low: DAC1 into vgap
+    settle();
+    set_poles();
+    res_a = rest(res_a, (1.0 - p.dac1_xp_share) * u_dac, p.dac1_xp_share * u_dac);
+    res_b = rest(res_b, seen_a(res_a.x1) / (2.0 * r_leg_b), 0.0);
+    out_a = seen_a(res_a.x1);
+    out_b = clip(res_b.x1);
+  endtask
+
   // SOLVER
   // Every input of the resonators is held between events, so each step is exact for
   // its own resonator. B is driven by A's output averaged over the same step. DAC1 is
@@ -161,19 +177,21 @@ module gorq_model
     real h = ($realtime - t_last) * 1.0e-9;
     real sign = held_bit ? 1.0 : -1.0;
     real u_a;
+    real u_dac;
     real u_b;
 
     if (h <= 0.0) return;
     u_a = ((held_cal ? 0.0 : held_vin) + held_noise) / (2.0 * r_leg_a);
-    if (!held_cal) u_a = u_a - sign * p.dac1_current_a * p.dac1_fs4_ratio;
+    u_dac = held_cal ? 0.0 : -sign * p.dac1_current_a * p.dac1_fs4_ratio;
+    u_a = u_a + (1.0 - p.dac1_xp_share) * u_dac;
     if (held_kicka) u_a = u_a + p.kick_a_current_a;
     if (held_quencha) res_a = quench(res_a, h);
-    else res_a = advance(res_a, h, u_a, level);
+    else res_a = advance(res_a, h, u_a, p.dac1_xp_share * u_dac, level);
 
     u_b = seen_a(res_a.average) / (2.0 * r_leg_b);
     if (held_kickb) u_b = u_b + p.kick_b_current_a;
     if (held_quenchb) res_b = quench(res_b, h);
-    else res_b = advance(res_b, h, u_b, level);
+    else res_b = advance(res_b, h, u_b, 0.0, level);
 
     out_a = seen_a(res_a.x1);
     out_b = clip(res_b.x1);

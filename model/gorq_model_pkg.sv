@@ -42,6 +42,10 @@ package gorq_model_pkg;
     real   dac1_delay_s;
     real   dac0_current_a;
     real   lfdac_current_a;
+    real   dac1_xp_share;
+    real   sum_a_units;
+    real   sum_b_units;
+    real   leg_b_units;
     real   vdet_current_a;
     real   kick_a_current_a;
     real   kick_b_current_a;
@@ -143,7 +147,7 @@ package gorq_model_pkg;
     return is_count(key) || key inside {
       "fs_hz", "vdd_v", "r_unit_ohm", "opamp_gain_db", "opamp_gbw_hz", "res_a3_per_v2",
       "swing_v", "cmp_delay_s", "flop_clk_q_s", "dac1_current_a", "dac1_fs4_ratio",
-      "dac1_delay_s", "dac0_current_a", "lfdac_current_a", "vdet_current_a", "kick_a_current_a",
+      "dac1_delay_s", "dac1_xp_share", "sum_a_units", "sum_b_units", "leg_b_units", "dac0_current_a", "lfdac_current_a", "vdet_current_a", "kick_a_current_a",
       "kick_b_current_a", "noise_input_v_rthz", "noise_network_v_rthz",
       "noise_opamp_v_rthz", "noise_dac_v_rthz", "noise_total_v_rthz"};
   endfunction
@@ -249,6 +253,10 @@ package gorq_model_pkg;
     p.dac1_delay_s         = scalar("dac1_delay_s", path);
     p.dac0_current_a       = scalar("dac0_current_a", path);
     p.lfdac_current_a      = scalar("lfdac_current_a", path);
+    p.dac1_xp_share        = scalar("dac1_xp_share", path);
+    p.sum_a_units          = scalar("sum_a_units", path);
+    p.sum_b_units          = scalar("sum_b_units", path);
+    p.leg_b_units          = scalar("leg_b_units", path);
     p.vdet_current_a       = scalar("vdet_current_a", path);
     p.kick_a_current_a     = scalar("kick_a_current_a", path);
     p.kick_b_current_a     = scalar("kick_b_current_a", path);
@@ -279,6 +287,10 @@ package gorq_model_pkg;
     check_range(path, "dac1_delay_s", p.dac1_delay_s, p.flop_clk_q_s, 1.0e-6);
     check_range(path, "dac0_current_a", p.dac0_current_a, -1.0e-2, 1.0e-2);
     check_range(path, "lfdac_current_a", p.lfdac_current_a, -1.0e-2, 1.0e-2);
+    check_range(path, "dac1_xp_share", p.dac1_xp_share, 0.0, 1.0);
+    check_range(path, "sum_a_units", p.sum_a_units, 0.5, 20.0);
+    check_range(path, "sum_b_units", p.sum_b_units, 0.5, 20.0);
+    check_range(path, "leg_b_units", p.leg_b_units, 0.0, 20.0);
     check_range(path, "vdet_current_a", p.vdet_current_a, -1.0e-2, 1.0e-2);
     check_range(path, "kick_a_current_a", p.kick_a_current_a, -1.0e-2, 1.0e-2);
     check_range(path, "kick_b_current_a", p.kick_b_current_a, -1.0e-2, 1.0e-2);
@@ -304,10 +316,13 @@ package gorq_model_pkg;
   endfunction
 
   // Resistance of A's input leg (switch and Rin) from the full-scale trim, which sets
-  // DAC1 times the leg to a quarter volt over sinc(1/4). The file carries no switch
-  // resistance, so this holds to half a trim step (1.6%).
+  // DAC1 times the leg to a quarter volt over sinc(1/4) for DAC1 into vg. At the band
+  // centre (s tau = j) a current into vg moves A as 1 + j and one into xp as j, so with
+  // the share x of DAC1 at xp the leg is |1 + j| / |1 - x + j| times that. The file
+  // carries no switch resistance, so this holds to half a trim step (1.6%).
   function automatic real input_leg_ohm(params_t p);
-    return FULL_SCALE_V / 2.0 / NRZ_FS4 / p.dac1_current_a;
+    return $sqrt(2.0 / ((1.0 - p.dac1_xp_share) ** 2 + 1.0))
+           * FULL_SCALE_V / 2.0 / NRZ_FS4 / p.dac1_current_a;
   endfunction
 
   // A conversion code missing from its table takes the nearest given code, moved by
@@ -412,8 +427,10 @@ package gorq_model_pkg;
 
   // RESONATOR STATE
   // x1 is the differential output and x2 its quadrature, both in volts:
-  //   dx1/dt = -a1 x1 + w x2 + b1 u,   dx2/dt = -w x1 + (b0 / w) u,
-  // so x1 / u = (b1 s + b0) / (s^2 + a1 s + w^2) for a current u into vgp and -u into vgn.
+  //   dx1/dt = -a1 x1 + w x2 + b1 u + bx1 ux,   dx2/dt = -w x1 + (b0 u + bx0 ux) / w,
+  // so x1 / u = (b1 s + b0) / (s^2 + a1 s + w^2) for a current u into vgp and -u into vgn,
+  // and x1 / ux = (bx1 s + bx0) / (s^2 + a1 s + w^2) for a current ux into xp and -ux into
+  // xn, the junctions of C2 and R2, where DAC1 enters A.
 
   typedef struct {
     real x1;
@@ -423,6 +440,8 @@ package gorq_model_pkg;
     real inverse_q_open; // 1/Q with the Q bank off (code 0 of the same table)
     real b0;
     real b1;
+    real bx0;
+    real bx1;
     real tau;
     real smoothing;      // time constant of the ring's amplitude, s
     real energy;         // x1^2 + x2^2 averaged over that time
@@ -435,7 +454,9 @@ package gorq_model_pkg;
   // which takes the derivative of Y(s)/A(s) and the reactive part of D at p. The input
   // numerator is -R (1 + s tau) / (tau^2 (1 + eta)) (differential output per side's
   // current), matched at the band centre: 1 + eta is the input coupling's gain error,
-  // and its angle the signal path's extra phase.
+  // and its angle the signal path's extra phase. A current into xp reaches vg through
+  // C2 only, as s tau / (1 + s tau) of a current into vg, so its numerator is
+  // -R s tau / (tau^2 (1 + eta)) and it has no gain at DC.
   function automatic resonator_t set_pole(resonator_t r, network_t n, real q, real f0_hz,
                                           real q_open, real band_hz);
     /*verilator no_inline_task*/
@@ -450,6 +471,7 @@ package gorq_model_pkg;
     complex_t opamp;
     complex_t eta;
     complex_t numerator;
+    complex_t numerator_x;
     complex_t s = cx(0.0, 2.0 * PI * band_hz);
 
     reactive = csub(cx(-a1, 0.0), cdiv(cadd(one, cmul(pt, pt)), cscale(r.tau, zero_p)));
@@ -459,11 +481,14 @@ package gorq_model_pkg;
     eta = cdiv(cadd(reactive, opamp), cx(0.0, 2.0 * wd));
 
     numerator = cdiv(cscale(-n.r_unit / (r.tau * r.tau), cadd(one, cscale(r.tau, s))), cadd(one, eta));
+    numerator_x = cdiv(cscale(-n.r_unit / (r.tau * r.tau), cscale(r.tau, s)), cadd(one, eta));
     r.w0 = w0;
     r.inverse_q = 1.0 / q;
     r.inverse_q_open = 1.0 / q_open;
     r.b0 = numerator.re;
     r.b1 = numerator.im / s.im;
+    r.bx0 = numerator_x.re;
+    r.bx1 = numerator_x.im / s.im;
     return r;
   endfunction
 
@@ -488,8 +513,9 @@ package gorq_model_pkg;
     return swing * (low + high) / 2.0;
   endfunction
 
-  // One step of h seconds with the input u held. The state advances by its exact
-  // transition matrix Phi = exp(M h) and the held input by M^-1 (Phi - I) b u.
+  // One step of h seconds with the inputs u (at vg) and ux (at xp) held. The state
+  // advances by its exact transition matrix Phi = exp(M h) and the held inputs by
+  // M^-1 (Phi - I) (b u + bx ux).
   // A ring past the limit is slowed and loses gain in the Q bank as the describing
   // function N of its amplitude: w = w0 sqrt(N) and 1/Q = 1/Q_open - N (1/Q_open - 1/Q),
   // which settles an oscillating code's ring where the bank's loss of gain meets the
@@ -497,7 +523,7 @@ package gorq_model_pkg;
   // The amplitude is the state's energy averaged over a few cycles: the peaks of the
   // shaped noise in conversion reach the limit without being a ring, and detuning the
   // resonator on each of them would wreck the loop.
-  function automatic resonator_t advance(resonator_t r, real h, real u, real level);
+  function automatic resonator_t advance(resonator_t r, real h, real u, real ux, real level);
     /*verilator no_inline_task*/
     real gain;
     real w;
@@ -526,8 +552,8 @@ package gorq_model_pkg;
     phi21 = -decay * s * w;
     phi22 = decay * (c + s * alpha);
 
-    v1 = r.b1 * u;
-    v2 = r.b0 / w * u;
+    v1 = r.b1 * u + r.bx1 * ux;
+    v2 = (r.b0 * u + r.bx0 * ux) / w;
     x1 = phi11 * r.x1 + phi12 * r.x2 - (phi21 * v1 + (phi22 - 1.0) * v2) / w;
     x2 = phi21 * r.x1 + phi22 * r.x2
        + ((phi11 - 1.0) * v1 + phi12 * v2) / w - a1 * (phi21 * v1 + (phi22 - 1.0) * v2) / (w * w);
@@ -537,6 +563,18 @@ package gorq_model_pkg;
     r.x1 = x1;
     r.x2 = x2;
     r.energy = r.energy + (x1 * x1 + x2 * x2 - r.energy) * (1.0 - $exp(-h / r.smoothing));
+    return r;
+  endfunction
+
+  // The resonator at rest under held inputs u (at vg) and ux (at xp), as a DC operating
+  // point leaves it: both derivatives zero.
+  function automatic resonator_t rest(resonator_t r, real u, real ux);
+    /*verilator no_inline_task*/
+    real a1 = r.w0 * r.inverse_q;
+    r.x1 = (r.b0 * u + r.bx0 * ux) / (r.w0 * r.w0);
+    r.x2 = (a1 * r.x1 - r.b1 * u - r.bx1 * ux) / r.w0;
+    r.energy = r.x1 * r.x1;
+    r.average = r.x1;
     return r;
   endfunction
 

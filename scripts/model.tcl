@@ -3,6 +3,7 @@
 #        tclsh scripts/model.tcl quiet PARAMS DIR ?-cycles N? ?-levels {L ...}?
 #        tclsh scripts/model.tcl spectrum PARAMS DIR ?-cycles N? ?-level L?
 #        tclsh scripts/model.tcl converts PARAMS DIR
+#        tclsh scripts/model.tcl lowlevel PARAMS DIR
 #        tclsh scripts/model.tcl cal PARAMS DIR ?-offset-v V?
 #        tclsh scripts/model.tcl calsweep PARAMS DIR ?-offsets {V ...}?
 #
@@ -80,6 +81,30 @@ proc model::tone {binary params dir level cycles} {
     set fs_hz [expr {4.0 * [dict get $figures tone_hz] / (1.0 + 4.0 * $tone_bin / $cycles)}]
     set measured [sndr::measure $samples $fs_hz [dict get $figures tone_hz] $band_hz]
     return [list [dict merge $figures $measured] $samples $fs_hz]
+}
+
+# LOW LEVEL
+# A tone at -60 dBFS from rest, as the transistor low-level bench runs it: the share of
+# ones in the last 256 decisions of a 1024-decision record, and the longest run there. A
+# loop that holds a DC imbalance shows it as a share far from one half.
+proc model::lowlevel {binary params dir} {
+    set window 256
+    set figures [run $binary $params +mode=tone +level_dbfs=-60 +cycles=1024 \
+        +bits=[file join $dir lowlevel.bits]]
+    set samples [demod::read_bits [file join $dir lowlevel.bits]]
+    if {[llength $samples] != 1024} { error "the low-level record holds [llength $samples] decisions, not 1024" }
+    set last [lrange $samples end-[expr {$window - 1}] end]
+    set ones 0
+    set longest 0
+    set run 0
+    set previous {}
+    foreach sample $last {
+        if {$sample > 0} { incr ones }
+        set run [expr {$sample == $previous ? $run + 1 : 1}]
+        set longest [expr {max($longest, $run)}]
+        set previous $sample
+    }
+    return [dict create low_level_ones [expr {$ones / double($window)}] low_level_longest_run $longest]
 }
 
 # SWEEP
@@ -239,7 +264,7 @@ proc model::parameter {params key} {
 proc model::main {argv} {
     variable levels
     variable offsets
-    set usage "usage: model.tcl sweep|quiet|spectrum|converts|cal|calsweep PARAMS DIR ?options?"
+    set usage "usage: model.tcl sweep|quiet|spectrum|converts|lowlevel|cal|calsweep PARAMS DIR ?options?"
     if {[llength $argv] < 3} { error $usage }
     set argv [lassign $argv action params dir]
     set cycles 16384
@@ -270,6 +295,10 @@ proc model::main {argv} {
         }
         spectrum { spectrum $params $dir $cycles $level }
         converts { converts $params $dir }
+        lowlevel {
+            file mkdir $dir
+            report_all [lowlevel [build $dir] $params $dir]
+        }
         cal { calibrate $params $dir $offset }
         calsweep { calsweep $params $dir $offsets }
         default { error $usage }

@@ -14,11 +14,17 @@ namespace eval params {
     variable keys {
         fs_hz vdd_v r_unit_ohm trim_code full_scale_code threshold_a threshold_b code_a code_b
         opamp_gain_db opamp_gbw_hz res_a3_per_v2 swing_v cmp_delay_s flop_clk_q_s
-        dac1_current_a dac1_fs4_ratio dac1_delay_s dac0_current_a lfdac_current_a vdet_current_a
+        dac1_current_a dac1_fs4_ratio dac1_delay_s dac1_xp_share sum_a_units sum_b_units leg_b_units
+        dac0_current_a lfdac_current_a vdet_current_a
         kick_a_current_a kick_b_current_a noise_input_v_rthz noise_network_v_rthz
         noise_opamp_v_rthz noise_dac_v_rthz noise_total_v_rthz
     }
     variable tables {res_cal_a res_cal_b res_conv_a res_conv_b}
+
+    # The core's sum: A through three units and B through four; B's leg one unit longer
+    # than A's. The block deck builds its sum from these and the file carries them.
+    variable sum_units {a 3 b 4}
+    variable leg_b_units 1
 
     # Output amplitudes of resonator A, differential peak, that the compression run aims at
     # from the small-signal gain. The first is the linear reference.
@@ -478,6 +484,7 @@ proc params::write_block_deck {path header netlist} {
     variable root
     variable fs
     variable pattern
+    variable sum_units
     set chan [open $netlist]
     set text [read $chan]
     close $chan
@@ -501,7 +508,7 @@ proc params::write_block_deck {path header netlist} {
         lappend negative $time "{vdd/2-$value}"
     }
 
-    set controls {cal vdet kicka kickb f4 f3 f2 f1 f0 sd sdb scal svdet skicka skickb}
+    set controls {cal vdet kicka kickb f4 f3 f2 f1 f0 sd sdb scal svdet skicka skickb lt0 lt0b lt1 lt2 lt3}
     set dynamic [dict create vdd vdd vss vss d out db outb cal cal kicka kicka kickb kickb vdet vdet \
         f4 f4 f3 f3 f2 f2 f1 f1 f0 f0 ibias ibias outp dp outn dn eldp ep eldn en \
         kap kap kan kan kbp kbp kbn kbn]
@@ -513,7 +520,8 @@ proc params::write_block_deck {path header netlist} {
     puts $chan "gorq block runs
 .include $header
 .include $netlist
-.include [file join $root spice gorq_comparator.sp]"
+.include [file join $root spice gorq_comparator.sp]
+.include [file join $root spice gorq_lfdac.sp]"
     if {![regexp -nocase {\.subckt\s+gorq_input\s} $text]} {
         puts $chan ".include [file join $root spice gorq_input.sp]"
     }
@@ -530,13 +538,15 @@ rclock clocks clk 50
 xck1 clk vss vss vdd vdd clkb sky130_fd_sc_hd__inv_2
 xck2 clkb vss vss vdd vdd clkc sky130_fd_sc_hd__inv_4
 cwclkc clkc vss 20f
+xck3 clkb vss vss vdd vdd clkt sky130_fd_sc_hd__inv_2
+cwclkt clkt vss 10f
 
 * SUMMING NODE
 * A's side through 3 units and B's through 4, as in the core
 vinp inp 0 pwl([join $positive])
 vinn inn 0 pwl([join $negative])"
     foreach side {p n} {
-        foreach {branch units} {a 3 b 4} {
+        foreach {branch units} $sum_units {
             set node in$side
             for {set i 1} {$i <= $units} {incr i} {
                 set next [expr {$i == $units ? "sum$side" : "s$branch$side$i"}]
@@ -556,13 +566,22 @@ cwout out vss 10f
 [instance xdac gorq_dac $dac $dynamic]
 [instance xdacs gorq_dac $dac $static]
 
+* LOW-FREQUENCY PATH
+* The tap flops load the clock buffer as in the core. The path itself would swamp the
+* 1 mV steps on the summing node, so it runs only as a copy with static taps, for its
+* currents.
+xtap1 clkt out vss vss vdd vdd tap1 sky130_fd_sc_hd__dfxtp_1
+xtap2 clkt tap1 vss vss vdd vdd tap2 sky130_fd_sc_hd__dfxtp_1
+xtap3 clkt tap2 vss vss vdd vdd tap3 sky130_fd_sc_hd__dfxtp_1
+xlfs vdd vss scal lt0 lt0b lt1 lt2 lt3 slp sln gorq_lfdac
+
 * CONTROL PINS"
     foreach pin $controls {
         puts $chan "v$pin ${pin}_s 0 dc 0\nr$pin ${pin}_s $pin 100"
     }
     puts $chan "
 * SENSE SOURCES AT VDD/2"
-    foreach node {dp dn ep en kap kan kbp kbn sdp sdn sep sen skap skan skbp skbn} {
+    foreach node {dp dn ep en kap kan kbp kbn sdp sdn sep sen skap skan skbp skbn slp sln} {
         puts $chan "v$node $node 0 dc {vdd/2}"
     }
     puts $chan "
@@ -637,6 +656,19 @@ proc params::block_runs {deck vdd temperature full_scale_code} {
         spice::cmd "alter v$pin dc = 0"
     }
     spice::cmd "alter vsd dc = $vdd"
+
+    # The low-frequency path with all four taps at 1 and at 0, slp feeding sump; a tap at 1
+    # pulls sump down, so the key comes out negative.
+    foreach {name level} {taps1 1 taps0 0} {
+        foreach pin {lt0 lt1 lt2 lt3} { spice::cmd "alter v$pin dc = [expr {$level * $vdd}]" }
+        spice::cmd "alter vlt0b dc = [expr {(1 - $level) * $vdd}]"
+        spice::cmd "op"
+        foreach node {slp sln} { set current($name,$node) [spice::value "i(v$node)"] }
+        spice::cmd "destroy all"
+    }
+    foreach pin {lt0 lt0b lt1 lt2 lt3} { spice::cmd "alter v$pin dc = 0" }
+    dict set result lfdac_current_a [expr {0.25 * ($current(taps1,slp) - $current(taps0,slp)
+        + $current(taps0,sln) - $current(taps1,sln))}]
 
     # UNITS AND LEG
     spice::cmd "op"
@@ -967,16 +999,21 @@ proc params::run {path dir header netlist vdd temperature corner {fixed {}}} {
     write_block_deck $blocks $header $netlist
     lassign [block_runs $blocks $vdd $temperature $full_scale_code] block table
     set timing [chain_timing $table $vdd [dict get $block dac1_levels] [dict get $block dac1_current_a]]
-    foreach key {r_unit_ohm dac1_current_a dac0_current_a vdet_current_a kick_a_current_a kick_b_current_a} {
+    foreach key {r_unit_ohm dac1_current_a dac0_current_a lfdac_current_a vdet_current_a kick_a_current_a kick_b_current_a} {
         dict set values $key [dict get $block $key]
     }
     dict set values cmp_delay_s [lindex [dict get $timing cmp_delay] 0]
     dict set values flop_clk_q_s [lindex [dict get $timing flop_delay] 0]
     dict set values dac1_delay_s [lindex [dict get $timing dac1_delay] 0]
     dict set values dac1_fs4_ratio [dict get $timing dac1_fs4_ratio]
-    # The core has no low-frequency path into the summing node yet (design notes, loop at
-    # low levels); the model takes the key for what-if sweeps.
-    dict set values lfdac_current_a 0
+    # The core's shape of the loop: DAC1 into A's virtual grounds, and the sum and B's leg
+    # as the block deck builds them.
+    variable sum_units
+    variable leg_b_units
+    dict set values dac1_xp_share 0
+    dict set values sum_a_units [dict get $sum_units a]
+    dict set values sum_b_units [dict get $sum_units b]
+    dict set values leg_b_units $leg_b_units
     dict set figures unit_noise_ratio [dict get $block unit_noise_ratio]
     if {abs([dict get $block unit_noise_ratio] - 1.0) > 0.1} {
         error "a res_high_po unit's noise is [dict get $block unit_noise_ratio] of 4kTR in .noise"

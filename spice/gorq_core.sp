@@ -53,6 +53,15 @@ xcmp vdd vss clkc sump sumn cq cqb gorq_comparator
 xflop clkc cq vss vss vdd vdd out sky130_fd_sc_hd__dfxtp_1
 xdinv out vss vss vdd vdd outb sky130_fd_sc_hd__inv_2
 
+* LOW-FREQUENCY PATH
+* out delayed one to three cycles by flops on a clock buffer of their own, so that the
+* comparator's clock keeps its load; with out they drive the four taps of gorq_lfdac.
+xck3 clkb vss vss vdd vdd clkt sky130_fd_sc_hd__inv_2
+xtap1 clkt out vss vss vdd vdd tap1 sky130_fd_sc_hd__dfxtp_1
+xtap2 clkt tap1 vss vss vdd vdd tap2 sky130_fd_sc_hd__dfxtp_1
+xtap3 clkt tap2 vss vss vdd vdd tap3 sky130_fd_sc_hd__dfxtp_1
+xlf vdd vss cal out outb tap1 tap2 tap3 sump sumn gorq_lfdac
+
 * FEEDBACK DAC
 * out = 1 pulls current from A's vgp side, so a positive input gives ones. In calibration
 * DAC0 is held at the level of vdet instead of following out: fed back, it would meet its
@@ -70,4 +79,5 @@ cwobp obp vss 40f
 cwobn obn vss 40f
 cwclkc clkc vss 20f
 cwout out vss 10f
+cwclkt clkt vss 10f
 .ends gorq_core

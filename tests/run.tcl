@@ -694,6 +694,27 @@ if {[catch {model::build build/tests/model} binary]} {
         check model.converts [near $error 0.0 0.5] "recovered $error dB from the pins' tone"
     }
 
+    # From rest at -60 dBFS with no thermal noise, the loop without a low-frequency path
+    # holds the latch at DC that the transistors fall into (no ones at all), and the same
+    # file with the core's path of about -13.4 uA a side does not.
+    set chan [open tests/cases/params_quiet.txt]
+    set text [read $chan]
+    close $chan
+    set chan [open build/tests/params_quiet_lfdac.txt w]
+    puts -nonewline $chan [regsub -line {^lfdac_current_a 0$} $text {lfdac_current_a -13.4e-6}]
+    close $chan
+    foreach {case params low high} {
+        latched tests/cases/params_quiet.txt 0.0 0.1
+        path build/tests/params_quiet_lfdac.txt 0.4 0.6
+    } {
+        if {[catch {model::lowlevel $binary $params build/tests/model} figures]} {
+            check model.lowlevel.$case 0 $figures
+            continue
+        }
+        set ones [dict get $figures low_level_ones]
+        check model.lowlevel.$case [expr {$ones >= $low && $ones <= $high}] "share of ones $ones"
+    }
+
     # Equal seeds give equal records, another seed another record.
     foreach seed {1 1 2} name {first again other} {
         model_run tests/cases/params_tt.txt +mode=tone +cycles=1024 +seed=$seed +bits=build/tests/model/$name.bits

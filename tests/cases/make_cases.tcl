@@ -129,11 +129,19 @@ proc params_tt {} {
         "dac1_fs4_ratio 1.0" \
         "# flop plus about 0.25 ns of DAC switching, under the 1.1 Ts loop-delay budget" \
         "dac1_delay_s 0.65e-9" \
+        "# the core's loop: DAC1 into A's virtual grounds, A to the sum through 3 units, B through 4," \
+        "# B's leg one unit longer than A's" \
+        "dac1_xp_share 0" \
+        "sum_a_units 3" \
+        "sum_b_units 4" \
+        "leg_b_units 1" \
         "# units of 0.58 uA at tt (DAC schematic): 3 for DAC0, 12 for V_det, 48 and 64 for the kicks;" \
         "# signed: DAC1 leaves vgap when out = 1, DAC0 and V_det enter sump when out = 1 and vdet = 1" \
         "# (DAC0 and V_det source into eldp for out = 1 or vdet = 1, and the core ties eldp to sumn)," \
         "# the kicks enter vgap and vgbp" \
         "dac0_current_a -1.74e-6" \
+        "# no low-frequency path: the loop as it was before it, for the tests of its latch" \
+        "lfdac_current_a 0" \
         "vdet_current_a -6.96e-6" \
         "kick_a_current_a 27.8e-6" \
         "kick_b_current_a 37.1e-6" \

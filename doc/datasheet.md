@@ -10,7 +10,10 @@ The loop filter is two single-opamp active-RC resonators, each with its own 6-bi
 positive-feedback Q bank, and a shared 7-bit capacitor trim. A resistive feedforward sum
 drives a StrongARM comparator with an SR latch, retimed by a kit flop. An NRZ complementary
 current DAC (DAC1) feeds resonator A, and a small branch (DAC0) into the summing node
-compensates the loop delay of one clock. A constant-gm bias feeds every block. At start-up
+compensates the loop delay of one clock. A low-frequency path drives the bit and its three
+delayed copies into the summing node through resistors, (1 + z^-1)(1 + z^-2)/4, which
+cancels the resonators' gain at DC and keeps the loop from latching at low input levels;
+it is held at zero in calibration. A constant-gm bias feeds every block. At start-up
 the calibration logic `gorq_qcal` searches each resonator's Q code by watching the
 comparator for fs/4 toggling after a one-cycle kick, and sets each code two below its
 oscillation threshold.
@@ -23,6 +26,7 @@ oscillation threshold.
                       |                        ^ kick B       (sum) --> StrongARM + SR latch --> flop --> out
                       +-------------3R---------------------------^          ^                       |
                                                    DAC0 (loop delay, V_det) +                       |
+                                    low-frequency path (out and 3 delayed taps) +                       |
      DAC1 (NRZ, cascoded, complementary) <------------------------------------------------------------+
 
  out --> gorq_qcal --> cal, vdet, quencha, quenchb, kicka, kickb, qa[5:0], qb[5:0]

@@ -336,7 +336,7 @@ name the bench and corner that showed them.
   signoff/gorq.toml model` on the filtered tree, sweeps of 16384 cycles on the earlier
   files). Input noise is now 57.0, 59.1 and 58.5 nV/rtHz (DAC 22.7, 22.8 and 21.7). DR is
   still pending, at 75.2 dB at ss.
-- **The loop latches at low levels (not mended).** On transistors at tt at -60 dBFS, with the
+- **The loop latches at low levels (first look).** On transistors at tt at -60 dBFS, with the
   codes of the calibration (trim 40, Q codes 41 and 41, full-scale code 16), only 0.15 of
   the last 256 decisions were ones, in runs of up to 70 zeros broken by 1,0,1,1,0,1. A DC
   operating point of the core with `out` forced gives 82.0 mV on the sum either way, and the
@@ -362,8 +362,9 @@ name the bench and corner that showed them.
   76.6 dB to 72.5, 64.8 and 71.6 dB at tt, ss and ff with 12 uA into the sum (16384-cycle
   sweeps on the files of 36522aa), and further with more current; taps (1 + z^-2)/2 and
   z^-1 (1 + z^-2)/2 gave 73.1 and 70.5 dB at tt. Into A's virtual grounds at 0.4 of DAC1
-  the model's DR at ss rose by 1.4 dB, but the transistors still latched. The path is
-  therefore not built. A cure must lower the loop's gain from DC to a few MHz without
+  the model's DR at ss rose by 1.4 dB, but the transistors still latched. The path was
+  therefore not built then; the model of that time started empty and did not latch
+  (both mended below). A cure must lower the loop's gain from DC to a few MHz without
   adding lag there, or lower the resonators' own gain at low frequencies. Two leads for
   it: with `out` forced to 0,1,0,1 the DAC's transitions leave only 1.8 mV at A's output
   against 144 mV for a held bit, so DAC1's intersymbol error is not the cause; and the
@@ -393,6 +394,82 @@ name the bench and corner that showed them.
   opamp A's share. With the thermal noise off the DR at ss is 75.8 dB against 85 dB at tt
   and ff, so ss also needs its resonators centred (16384-cycle sweeps of a model copy
   with leg and sum weights as options, 2026-12-21).
+
+- **The model started empty (mended).** The tone and converts records began with both
+  resonators at zero, so DAC1's first step rang them up and the loop never met the state
+  that the transistor decks start from: `out` low and both resonators settled under DAC1's
+  held current. Started there, the model latches at -60 dBFS as the transistors do (no
+  ones in 1024 decisions at tt on the converts file of commit 2de2f8b, against 0.45 from
+  empty). Bit by bit neither start follows the transistors' converts record for long (the
+  bits agree in 44 to 62% of each window of 50 from empty, 50 to 68% from rest), and the
+  recovered tone moved from +0.054, +0.022 and +0.103 dB (empty) to -0.125, +0.022 and
+  +0.274 dB (rest) against the transistors' +0.054, +0.022 and +0.103 dB on the same files:
+  the agreement row reads -0.18, 0.00 and +0.17 dB from rest. Every tone and converts run
+  now starts from rest. From rest the DR of the files of the model
+  bench as built, without the path below, is 77.5, 69.7 and 76.9 dB at tt, ss and ff
+  (means of seeds 1 to 3; from empty 76.4, 75.2 and 78.3 dB in the CI of 2de2f8b): the
+  latch costs ss most.
+- **Why the loop latches.** A discrete-time equivalent of the loop (ideal networks, the
+  measured Qs and f0s at tt, DAC1 switching 0.74 ns after the edge; an exploration script,
+  not committed) gives the sum's response to a held bit of +75.7 mV, as the DC operating
+  points gave (82 mV). With a quantizer gain k the closed loop gets a real pole at DC
+  outside the unit circle from k near 20 on, which is where a small sum puts a 1-bit
+  quantizer at low levels. It is not a fault of the coefficients: for any noise transfer
+  function with its zeros at fs/4 and real coefficients, k H(1) = 1 - 1/NTF(1), and the
+  band-pass function made from a low-pass one has NTF(1) = NTF(-1) > 1, so the loop's DC
+  gain is positive by construction and the latch at DC is the band-pass image of the
+  low-pass loop's fs/2 idle pattern. Only a path that acts at DC and not at fs/4 removes it.
+- **Cures tried.** At tt, -60 dBFS, 300 cycles from the operating point, exploration decks
+  with the extracted resonators (not committed), share of ones in the last 256 decisions:
+
+  | Deck | Share of ones | Pattern |
+  |---|---|---|
+  | as built | 0.172 | runs of zeros broken by 1,0,1,1,0,1 |
+  | ideal comparator (XSPICE) in place of the StrongARM | 0.191 | the same: the comparator is not the cause |
+  | StrongARM behind ideal buffers | 0.164 | the same: kickback is not the cause |
+  | DAC1 into A's xp (C2-R2 junction), retimed half a cycle | 0.445 | a limit cycle of 7.25 cycles |
+  | DAC0 at 12 units (V_det branch following the bit) | 0.570, 0.484, 0.637 at tt, ss, ff | 0,1,1 (fs/3) |
+
+  On the model (converts files of 2de2f8b, from rest, seeds 1 to 3): DC-blocking DAC1 at
+  xp has no gain at DC but needs a quarter-cycle of extra delay to keep the band's
+  coefficients (DR 73.5 and 74.5 dB at tt and ss, from empty); DAC0 at 12 units leaves
+  the DC gain positive (+41 mV) and the latch in place from an exact rest; a dither of
+  +-15 uA into the sum broke the latch but moved the peak to -10 to -14 dBFS. The FIR path
+  (1 + z^-1)(1 + z^-2)/4 of the review brings the DC gain below zero from about 11 uA a
+  side, and its share of ones is 0.48 to 0.55 at the three corners from 12 uA on; taps at
+  z^-1 and z^-3 alone gave the same share and 0.5 to 1 dB less DR.
+- **The low-frequency path (built, fourth DR attempt).** gorq_lfdac takes `out` and its
+  copies delayed one to three cycles by kit flops on a clock buffer of their own, and each
+  tap drives a 266 kOhm res_high_po into each side of the sum from a NOR with `cal`, in
+  opposite senses: (1 + z^-1)(1 + z^-2)/4 of the bit, nulls at fs/4 and fs/2, -13.4, -11.1
+  and -16.2 uA a side at tt, ss and ff (block runs). The currents are set by poly
+  resistors, as the sum's own resistance is, so their effect at the sum moves only with
+  vdd; a first cut with NMOS sinks mirrored from ibias gave 5.5, 3.6 and 9.1 uA a sink,
+  a spread of 2.5 over the corners that the constant-gm bias brings. In calibration every
+  driver is low and the path puts no differential current into the sum. The discrete-time
+  equivalent above keeps every real pole inside the unit circle up to k = 30 with the
+  path (as built, a real pole at 1.97 at k = 30), and a complex pair at 4 to 8 MHz leaves
+  the circle from k near 10: the limit cycle of 10 to 12 cycles that the transistors show
+  at low levels, 12 MHz from the band. At very large k (100) a real pole returns outside,
+  set by the loop's first sample rather than its DC gain.
+
+  | Corner | share of ones, transistors (-60 dBFS, 300 cycles, exploration deck) | model, from rest, quiet | model DR from rest, without and with the path |
+  |---|---|---|---|
+  | tt | 0.199 before (make lowlevel), 0.520 with the path | 0.512 | 77.5, 75.3 dB |
+  | ss | 0.086 before (make lowlevel), 0.566 | 0.543 | 69.7, 69.2 dB |
+  | ff | 0.172 before (make lowlevel), 0.535 | 0.496 | 76.9, 73.1 dB |
+
+  The model's DR figures are means of seeds 1 to 3 on the files of the model bench (signoff
+  sim model on the tree with the path, 2026-12-21). The path costs the peak's level: peak
+  SNDR at -5 to -8 dBFS against -3 to -4 without it, and A and B reach 0.74 V at -60 dBFS
+  in the limit cycle. The worst corner's DR (ss) moves by -0.5 dB, tt by -2.2 and ff by
+  -3.8 dB. The low-level row is met at every corner on transistors and in the model; DR
+  stays pending.
+- **Tap nodes named like trim pins.** The first deck of the path named the tap flops'
+  outputs t1 to t3, which are the core's trim pins: the flops drove the capacitor trim
+  and the four taps carried the trim code. The transistors then locked into 0,1,1 at tt and
+  ss and latched at ff. The taps are now tap1 to tap3 inside the core and d0 to d3 in
+  gorq_lfdac.
 
 ## Crossed corners
 

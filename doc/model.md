@@ -29,6 +29,11 @@ opamp agrees with this form within 0.15% near the threshold codes, where the pol
 form is 13% high. RC itself
 comes from code 0 of the calibration table, corrected for the opamp's pull on f0.
 
+A current into xp, the junction of C2 and R2, reaches vg through C2 alone: its numerator is
+-R s tau / (tau^2 (1 + eta)), which has no gain at DC and is 1/sqrt(2) of vg's at the band
+centre with 45 degrees of lead. The core puts all of DAC1 into vg; the share
+dac1_xp_share is a what-if lever (design notes, model and dynamic range).
+
 A's output, as the sum and B see it, carries the third-order term res_a3_per_v2 x^3 and
 then stops at a hard limit whose describing function is 1 dB down at swing_v (0.79
 swing_v). B gets the same limit. A ring past the limit slows and loses the Q bank's gain
@@ -46,13 +51,13 @@ grounds and empties C2 through R2 in about RC.
 
 | Item | Model |
 |---|---|
-| sum | A through 3 units, B crossed through 4 units, DAC0 into the Thevenin resistance of the two, plus offset_v |
+| sum | A through sum_a_units, B crossed through sum_b_units (3 and 4 in the core), DAC0 and the low-frequency path into the Thevenin resistance of the two, plus offset_v |
 | comparator | samples the sum at the rising clock edge, `sump > sumn` gives 1, SR latch output cmp_delay_s later |
 | flop | takes the latch at the next edge, `out` flop_clk_q_s later |
-| DAC1 | NRZ, dac1_current_a times dac1_fs4_ratio, switching dac1_delay_s after the clock edge; `out` = 1 pulls current out of A's vgp side |
+| DAC1 | NRZ, dac1_current_a times dac1_fs4_ratio, switching dac1_delay_s after the clock edge; `out` = 1 pulls current out of A's vgp side; the share dac1_xp_share of it enters at A's xp instead (0 in the core) |
 | DAC0 | follows `out` with DAC1's delay, dac0_current_a into sump for `out` = 1 |
-| low-frequency path | lfdac_current_a into sump times the mean of `out` and its copies delayed one to three cycles, (1 + z^-1)(1 + z^-2)/4, switching with DAC1, zero in calibration; 0 in the block runs' files, because the core has none |
-| input leg | 0.25 V / sinc(1/4) / dac1_current_a, the full-scale trim's own definition |
+| low-frequency path | lfdac_current_a into sump times the mean of `out` and its copies delayed one to three cycles, (1 + z^-1)(1 + z^-2)/4, switching with DAC1, zero in calibration (gorq_lfdac, measured by the block runs) |
+| input leg | 0.25 V / sinc(1/4) / dac1_current_a, the full-scale trim's own definition, times \|1 + j\| / \|1 - x + j\| for the share x of DAC1 at xp; B's leg is A's plus leg_b_units |
 | noise | white, input-referred, noise_total_v_rthz at fs/4, seeded |
 
 The parameter file carries no input switch resistance, so the input leg is taken from the
@@ -103,8 +108,11 @@ outside its range all stop the model with the file and line.
 | dac1_current_a | 1 | DAC1 current per side at full_scale_code, leaving vgap when `out` = 1 |
 | dac1_fs4_ratio | 1 | fs/4 content of the measured DAC1 pulse over an ideal NRZ pulse's |
 | dac1_delay_s | 1 | clock edge to DAC1's mid-transition, at least flop_clk_q_s |
+| dac1_xp_share | 1 | share of DAC1 that enters A at xp, the junction of C2 and R2, where it has no gain at DC; 0 in the core, a what-if lever |
+| sum_a_units, sum_b_units | 1 each | units from A's and B's outputs to the summing node (3 and 4 in the core) |
+| leg_b_units | 1 | units in B's input leg beyond A's (1 in the core) |
 | dac0_current_a | 1 | DAC0 current per side in conversion, signed, entering sump when `out` = 1 |
-| lfdac_current_a | 1 | low-frequency path's current per side with all four taps at 1, signed, entering sump |
+| lfdac_current_a | 1 | low-frequency path's current per side with all four taps at 1 against all at 0, a quarter of the differential change into sources at vdd/2, signed, entering sump |
 | vdet_current_a | 1 | DAC0's static current per side in calibration, signed, entering sump when `vdet` = 1 |
 | kick_a_current_a, kick_b_current_a | 1 each | kick currents per side, one cycle long, signed, entering vgap and vgbp |
 | noise_input_v_rthz, noise_network_v_rthz, noise_opamp_v_rthz, noise_dac_v_rthz | 1 each | .noise, input-referred differential density at 20 MHz by source |
@@ -125,6 +133,12 @@ the calibration table's difference between the two codes.
 | `+offset_v=V` | offset at the summing node |
 | `+seed=N` | noise seed |
 | `+bits=FILE` | writes the decisions in the `# bits N` format of `scripts/demod.tcl` |
+
+Tone and converts runs start from rest, as a transistor deck starts from its operating
+point and the chip from the state its calibration leaves: `out` low and both resonators
+settled under DAC1's held current (`start_at_rest` in the model). Started empty instead,
+the loop rang from DAC1's first step and never found the latch at DC that the
+transistors fall into at low levels (design notes, model and dynamic range).
 
 Decision k is taken at clock edge k and read half a period after edge k + 1, as the
 converts bench reads it. The tone and converts modes print `peak_a_v` and `peak_b_v`, the
@@ -156,6 +170,7 @@ line of slope 1, fitted to the points at least 30 dB below the peak's level with
 | `quiet PARAMS DIR` | the same sweep on a copy with every noise group at zero, figures prefixed `quiet_` |
 | `spectrum PARAMS DIR -level L` | one record and its spectrum |
 | `converts PARAMS DIR` | input_dbfs, recovered_dbfs, phase_deg, amplitude_error_db as the converts bench computes them |
+| `lowlevel PARAMS DIR` | a -60 dBFS record of 1024 decisions from rest: low_level_ones, the share of ones in its last 256, and low_level_longest_run |
 | `cal PARAMS DIR -offset-v V` | code_a, code_b, fail, cycles and each code's distance from the file's |
 | `calsweep PARAMS DIR` | both codes over offsets from -30 to +30 mV, `calibration.txt` |
 

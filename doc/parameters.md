@@ -72,7 +72,9 @@ units, B not crossed and fed through 2 units).
 ## Results
 
 The model bench at each corner, `signoff sim signoff/gorq.toml model --corner NAME`, on the
-tree with the DAC's gate-line filters and the model's held DAC1 bit (2026-12-21).
+tree with the low-frequency path (gorq_lfdac) and every model record started from rest
+(2026-12-21). The DR of the earlier tree, started empty and without the path, is in the
+second row of DR figures for comparison (CI of 2de2f8b).
 
 | Figure | tt_1v80_27c | ss_1v62_0c | ff_1v98_85c |
 |---|---|---|---|
@@ -85,22 +87,30 @@ tree with the DAC's gate-line filters and the model's held DAC1 bit (2026-12-21)
 | swing_v | 1.16 V | 1.15 V | 1.03 V |
 | cmp_delay_s | 0.95 ns | 1.74 ns | 0.66 ns |
 | flop_clk_q_s | 0.52 ns | 0.83 ns | 0.42 ns |
-| dac1_delay_s | 0.74 ns | 1.23 ns | 0.58 ns |
+| dac1_delay_s | 0.76 ns | 1.24 ns | 0.59 ns |
 | dac1_current_a | 67.2 uA | 57.8 uA | 77.3 uA |
 | dac0_current_a | -1.66 uA | -1.21 uA | -2.55 uA |
+| lfdac_current_a | -13.4 uA | -11.1 uA | -16.2 uA |
 | vdet_current_a | -6.63 uA | -4.84 uA | -10.2 uA |
 | kick_a_current_a, kick_b_current_a | 25.9, 34.6 uA | 18.8, 25.1 uA | 39.9, 53.3 uA |
 | noise input, network, opamp, DAC (nV/rtHz) | 11.5, 32.9, 39.0, 22.7 | 11.8, 34.2, 40.8, 22.8 | 11.8, 34.0, 40.7, 21.7 |
 | noise_total_v_rthz | 57.0 nV/rtHz | 59.1 nV/rtHz | 58.5 nV/rtHz |
-| sndr_peak_db, at | 78.1 dB, -5 dBFS | 75.8 dB, -4 dBFS | 79.3 dB, -3 dBFS |
-| peaks of A and B there | 0.59, 0.65 V | 0.73, 0.91 V | 0.63, 0.75 V |
-| dr_db | 76.4 | 75.2 | 78.7 |
-| noise_rise_db, thermal noise on and off | 3.1, 15.2 | 7.6, 12.4 | 3.8, 15.7 |
-| dr_db with the thermal noise off | 84.9 | 75.8 | 85.4 |
+| sndr_peak_db, at | 74.4 dB, -6 dBFS | 70.8 dB, -5 dBFS | 71.5 dB, -8 dBFS |
+| peaks of A and B there | 0.84, 0.92 V | 0.91, 0.91 V | 0.81, 0.82 V |
+| dr_db | 74.3 | 71.5 | 72.0 |
+| dr_db before: empty start, no path (CI of 2de2f8b) | 76.4 | 75.2 | 78.3 |
+| noise_rise_db, thermal noise on and off | 6.4, 9.7 | 3.4, 33.3 | 5.7, 8.6 |
+| dr_db with the thermal noise off | 79.2 | 71.8 | 73.2 |
+| low_level_ones at -60 dBFS from rest, thermal noise on and off | 0.516, 0.512 | 0.578, 0.543 | 0.508, 0.496 |
+| low_level_longest_run, on and off | 6, 6 | 6, 6 | 6, 6 |
 | cal_code_offset | 0 | -1 | 0 |
 | bench time | 4.5 min | 4.3 min | 4.5 min |
 
-dac1_fs4_ratio lies within 0.03% of 1 at every corner.
+dac1_fs4_ratio lies within 0.03% of 1 at every corner. With the thermal noise off at ss the
+loop passes nothing of a -80 to -100 dBFS tone (signal -117 to -141 dBFS, in-band noise
+-110 to -135 dBFS): the path's limit cycle holds a dead zone there, which the thermal noise
+breaks, and the noise rise of 33.3 dB is measured from that -110 dBFS. From -70 to -20 dBFS
+the in-band noise stays between -76.7 and -82.2 dBFS.
 
 The converts bench at tt_1v80_27c (`signoff sim signoff/gorq.toml converts --corner
 tt_1v80_27c` on commit 3a8519f, before B's extra C1 and the smaller kicks, 35.6 minutes)
