@@ -194,7 +194,7 @@ made the figure.
      - blocks (DR, low-level signals)
      - Make the loop stable at low frequencies without moving the fs/4 coefficients.
      - A transistor bench at a low level (share of ones); the model's sweep with the thermal noise off.
-     - closed: the model now starts its records from rest, where it latches as the transistors do, and the low-frequency path gorq_lfdac ends the latch. Share of ones at -60 dBFS from rest: LOWLEVEL_FIGURES; model (thermal noise off) 0.512, 0.543 and 0.496, project row model_low_level at every corner with the planted fault lfdac_sides_swapped caught (0 at tt). The path moves the model's DR from rest by -2.2, -0.5 and -3.8 dB at tt, ss and ff (design notes)
+     - closed: the model now starts its records from rest, where it latches as the transistors do, and the low-frequency path gorq_lfdac ends the latch. Share of ones in the last 256 decisions at -60 dBFS: transistors 0.504, 0.520 and 0.477 at tt, ss and ff, longest run 6 (make lowlevel after the calibration, 2026-12-21; 0.199, 0.086 and 0.172 before); model (thermal noise off) 0.512, 0.543 and 0.496, project row model_low_level at every corner with the planted fault lfdac_sides_swapped caught (0 at tt). The path moves the model's DR from rest by -2.2, -0.5 and -3.8 dB at tt, ss and ff (design notes)
    * - W6
      - The calibration on transistors by d_cosim is incomplete: B's trials were answered by the bench and ended 1 and 2 codes off the sweep, and nothing ran at ff or at code 0.
      - blocks (specification)

@@ -453,11 +453,18 @@ name the bench and corner that showed them.
   at low levels, 12 MHz from the band. At very large k (100) a real pole returns outside,
   set by the loop's first sample rather than its DC gain.
 
-  | Corner | share of ones, transistors (-60 dBFS, 300 cycles, exploration deck) | model, from rest, quiet | model DR from rest, without and with the path |
-  |---|---|---|---|
-  | tt | 0.199 before (make lowlevel), 0.520 with the path | 0.512 | 77.5, 75.3 dB |
-  | ss | 0.086 before (make lowlevel), 0.566 | 0.543 | 69.7, 69.2 dB |
-  | ff | 0.172 before (make lowlevel), 0.535 | 0.496 | 76.9, 73.1 dB |
+  | Corner | share of ones, transistors, make lowlevel, before and with the path | exploration deck with the path | model, from rest, quiet | model DR from rest, without and with the path |
+  |---|---|---|---|---|
+  | tt | 0.199, 0.504 | 0.520 | 0.512 | 77.5, 75.3 dB |
+  | ss | 0.086, 0.520 | 0.566 | 0.543 | 69.7, 69.2 dB |
+  | ff | 0.172, 0.477 | 0.535 | 0.496 | 76.9, 73.1 dB |
+
+  make lowlevel (calibration, then 320 cycles at -60 dBFS, longest run 6 at every corner)
+  and the exploration decks (300 cycles from the operating point) ran on the tree with the
+  path, 2026-12-21. The converts bench on the same tree recovered +0.037, -0.373 and
+  +0.249 dB at tt, ss and ff with model_error_db +0.017, +0.395 and +0.025, and power at
+  tt rose from 16.80 to 17.05 mW (signoff sim converts at each corner); ss is now 0.1 dB
+  inside the agreement row's limit.
 
   The model's DR figures are means of seeds 1 to 3 on the files of the model bench (signoff
   sim model on the tree with the path, 2026-12-21). The path costs the peak's level: peak

@@ -69,16 +69,20 @@ been repeated on it.
 `make lowlevel` runs the whole modulator on transistors (both resonators extracted) at the
 three corners: the start-up calibration of the converts bench, then 320 cycles of a
 phase-locked -60 dBFS tone at 20 MHz (`benches/lowlevel.tcl`, `records/gorq_lowlevel.toml`).
-Its row asks for a share of ones between 0.4 and 0.6 in the last 256 decisions. The run
-below was `signoff run records/gorq_lowlevel.toml` on the tree with the DAC's gate-line
-filters, 2026-12-21, about 23 CPU-minutes a corner. The row failed at every corner, because
-the loop latches at low levels (design notes, model and dynamic range).
+Its row asks for a share of ones between 0.4 and 0.6 in the last 256 decisions. The bench
+takes about 23 CPU-minutes a corner, most of it the transient, so it stays outside CI,
+where the model bench's row model_low_level stands in for it with its planted fault.
 
-| Corner | Trim, Q codes, full-scale code | Ones in the last 256 | Longest run |
-|---|---|---|---|
-| tt_1v80_27c | 41, 40 and 40, 16 | 0.199 | 42 |
-| ss_1v62_0c | 2, 51 and 53, 22 | 0.086 | 94 |
-| ff_1v98_85c | 92, 36 and 36, 8 | 0.172 | 51 |
+The last run was `make lowlevel` on the tree with the low-frequency path (gorq_lfdac),
+2026-12-21: SIGNOFF PASS, the row met at every corner. The run before it, on the tree with
+the DAC's gate-line filters and no path, failed at every corner, because the loop latched
+at DC (design notes, model and dynamic range).
+
+| Corner | Trim, Q codes, full-scale code | Ones in the last 256, with the path | Longest run | Ones and longest run before |
+|---|---|---|---|---|
+| tt_1v80_27c | 40, 40 and 40, 16 | 0.504 | 6 | 0.199, 42 |
+| ss_1v62_0c | 2, 51 and 53, 22 | 0.520 | 6 | 0.086, 94 |
+| ff_1v98_85c | 92, 36 and 36, 8 | 0.477 | 6 | 0.172, 51 |
 
 ## Model sweeps
 
