@@ -11,8 +11,10 @@ cap_mim_m3_1, the network at the R/2 level), each restored to a high Q by its ow
 positive-feedback resistor bank and tuned by a shared 7-bit capacitor trim. A resistive
 feedforward sum drives a StrongARM comparator with an SR latch, retimed by one clock in a
 kit flop. A complementary NRZ current DAC feeds resonator A, and a small direct DAC branch
-into the summing node compensates the full-cycle loop delay. A constant-gm bias feeds
-every block.
+into the summing node compensates the full-cycle loop delay. A low-frequency path drives
+the bit and its three delayed copies into the summing node through resistors, which
+cancels the resonators' gain at DC so that the loop does not latch at low input levels. A
+constant-gm bias feeds every block.
 
 ```
  inp/inn --Rin--+-----------+               +-----------+
@@ -22,27 +24,28 @@ every block.
                       |                        ^ kick B       (sum) --> StrongARM + SR latch --> flop --> out
                       +-------------3R---------------------------^          ^                       |
                                                          DAC0 (loop delay) -+                       |
+                                   low-frequency path (out and 3 delayed taps) +                       |
      DAC1 (NRZ, cascoded, complementary) <------------------------------------------------------------+
 ```
 
 ## Results
 
 The table is the specification table of `signoff run signoff/gorq.toml`, made by
-`bash .ci/run` in a clean clone of commit d47cc2a on 2026-12-21 with an empty HOME (41
-minutes on 8 cores, 169 CPU-minutes; the converts bench took 24 to 25 minutes of
-transient at each corner). Its verdict was SIGNOFF
-OPEN: 25 of 26 rows met, and the one that failed, DR, is on `signoff/pending`. signoff
+`bash .ci/run` in a clean clone of commit 52ba875 on 2026-12-21 with an empty HOME (44
+minutes on 8 cores; the converts bench took 28 to 29 minutes of transient at each corner).
+Its verdict was SIGNOFF OPEN: 26 of 27 rows met, and the one that failed, DR, is on
+`signoff/pending`. signoff
 prints every row's status as met "on the schematic", because the other cells of each bench
 are schematics; the last column says what the resonators were in that run. Every bench
 that holds a resonator simulated both resonators from the drawn one's extraction. The last
-seven rows are the project's own. doc/datasheet.md has the same rows with their margins.
+eight rows are the project's own. doc/datasheet.md has the same rows with their margins.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Resonators simulated as |
 |---|---|---|---|---|---|---|---|---|
-| Recovered -6 dBFS tone magnitude, transistors, typical corner | at least -1, at most 1 | 0.054 | dB | tt_1v80_27c | 0.054 | 0.054 | met | extracted |
-| Recovered -6 dBFS tone magnitude, transistors, every corner | at least -1, at most 1 | 0.103 | dB | ff_1v98_85c | 0.022 | 0.103 | met | extracted |
-| Supply power while converting, schematic | at most 20 | 16.80 | mW | tt_1v80_27c | 16.80 | 16.80 | met | extracted |
-| Model minus transistors, recovered tone magnitude, same stimulus | at least -0.5, at most 0.5 | -0.213 | dB | ff_1v98_85c | -0.213 | 0.189 | met | extracted (model from block runs) |
+| Recovered -6 dBFS tone magnitude, transistors, typical corner | at least -1, at most 1 | 0.037 | dB | tt_1v80_27c | 0.037 | 0.037 | met | extracted |
+| Recovered -6 dBFS tone magnitude, transistors, every corner | at least -1, at most 1 | -0.373 | dB | ss_1v62_0c | -0.373 | 0.249 | met | extracted |
+| Supply power while converting, schematic | at most 20 | 17.05 | mW | tt_1v80_27c | 17.05 | 17.05 | met | extracted |
+| Model minus transistors, recovered tone magnitude, same stimulus | at least -0.5, at most 0.5 | 0.395 | dB | ss_1v62_0c | 0.017 | 0.395 | met | extracted (model from block runs) |
 | Resonator Q after calibration, extracted | at least 100 | 156.6 | | tt_1v80_27c | 156.6 | 218.8 | met | extracted |
 | Right-half-plane poles after calibration, extracted | at most 0 | 0 | | tt_1v80_27c | 0 | 0 | met | extracted |
 | Centre frequency minus 20 MHz after trim, extracted | at least -100, at most 100 | 59.6 | kHz | ss_1v62_0c | -26.7 | 59.6 | met | extracted |
@@ -50,9 +53,9 @@ seven rows are the project's own. doc/datasheet.md has the same rows with their 
 | Opamp differential phase margin in its resonator network, Q bank off, extracted | at least 55 | 58.15 | deg | ff_1v98_85c | 58.15 | 61.92 | met | extracted |
 | Common-mode feedback loop phase margin in the resonator network, Q bank off, extracted | at least 55 | 66.35 | deg | ff_1v98_85c | 66.35 | 75.59 | met | extracted |
 | Bias start-up from a supply ramp, schematic | at most 2 | 0.606 | us | ss_1v62_0c | 0.430 | 0.606 | met | extracted resonators, schematic bias |
-| Peak SNDR in 200 kHz, model | at least 60 | 75.80 | dB | ss_1v62_0c | 75.80 | 79.27 | met | extracted (model from block runs) |
-| Dynamic range in 200 kHz, model, thermal noise estimated from .noise | at least 80 | 75.23 | dB | ss_1v62_0c | 75.23 | 78.74 | missed, pending | extracted (model from block runs) |
-| Dynamic range in 200 kHz, model (stretch) | at least 85 | 75.23 | dB | ss_1v62_0c | 75.23 | 78.74 | missed (stretch) | extracted (model from block runs) |
+| Peak SNDR in 200 kHz, model | at least 60 | 70.82 | dB | ss_1v62_0c | 70.82 | 74.35 | met | extracted (model from block runs) |
+| Dynamic range in 200 kHz, model, thermal noise estimated from .noise | at least 80 | 71.52 | dB | ss_1v62_0c | 71.52 | 74.28 | missed, pending | extracted (model from block runs) |
+| Dynamic range in 200 kHz, model (stretch) | at least 85 | 71.52 | dB | ss_1v62_0c | 71.52 | 74.28 | missed (stretch) | extracted (model from block runs) |
 | Model calibration code minus the schematic Q-per-code sweep's threshold less two | at least -2, at most 2 | -1 | codes | ss_1v62_0c | -1 | 0 | met | extracted (model from block runs) |
 | Self-checking calibration bench around the model, failures | at most 0 | 0 | | one run | 0 | 0 | met | (RTL and model) |
 | Outputs unknown after reset in Icarus | at most 0 | 0 | | one run | 0 | 0 | met | (RTL) |
@@ -66,10 +69,13 @@ seven rows are the project's own. doc/datasheet.md has the same rows with their 
 | 1/Q falls at every Q-code step up to the threshold (1) or not (0), extracted | at least 1 | 1 | | tt_1v80_27c | 1 | 1 | met | extracted |
 | Bit transitions in calibration at Q code 0 with no kick | at most 0 | 0 | | tt_1v80_27c | 0 | 0 | met | extracted |
 | Bit transitions 32 to 60 cycles after a kick at Q code 0 in calibration | at most 0 | 0 | | tt_1v80_27c | 0 | 0 | met | extracted |
+| Share of ones in the last 256 decisions of a -60 dBFS record from rest, model with its thermal noise off | at least 0.4, at most 0.6 | 0.543 | | ss_1v62_0c | 0.496 | 0.543 | met | extracted (model from block runs) |
 
-The three planted faults were caught: the start-up pull-up tied off by the bias start-up
+The four planted faults were caught: the start-up pull-up tied off by the bias start-up
 row, a tenfold kick A by the model's calibration row (the model's code moved three codes
-low at ss), and the calibration result without saturation by the logic bench. The same run
+low at ss), the calibration result without saturation by the logic bench, and the
+low-frequency path's resistors wired to the wrong sides of the sum by the model's
+low-level row (no ones at all at every corner). The same run
 gave SIGNOFF PASS for the drawn resonator alone (`signoff/gorq_resonator.toml`: zero DRC
 errors in KLayout and Magic, an LVS match, the trim-reach rows, and the planted layout
 fault caught by LVS), and SIGNOFF OPEN for the crossed corners (`signoff/gorq_crossed.toml`:

@@ -66,7 +66,7 @@ separate blocks. The logic's outputs drive the core's pins of the same names, an
 | input common mode | vdd/2, driven through 50 Ohm a side or less |
 | full scale | 1 Vpp differential (0 dBFS is a 0.5 V peak sine) |
 | signal band | 20 MHz +- 100 kHz |
-| supply power while converting | 16.8 mW at 1.8 V, 27 C, typical |
+| supply power while converting | 17.05 mW at 1.8 V, 27 C, typical |
 | calibration time | 9,454 clock cycles (118 us) for both searches |
 
 ## Start-up
@@ -95,7 +95,7 @@ three corners.
 ## Performance
 
 Every row below is a row of `signoff/gorq.toml` (the specification's rows and the
-project's own), from `bash .ci/run` in a clean clone of commit d47cc2a on 2026-12-21 with
+project's own), from `bash .ci/run` in a clean clone of commit 52ba875 on 2026-12-21 with
 an empty HOME, unless the row says otherwise. Corners are tt_1v80_27c (typical, 1.8 V,
 27 C), ss_1v62_0c (slow, 1.62 V, 0 C, passives high) and ff_1v98_85c (fast, 1.98 V, 85 C,
 passives low). Margin is the distance from the worst value to the limit. "Extracted"
@@ -105,10 +105,10 @@ from block runs at the same corner (doc/parameters.md).
 
 | Row | Condition | Limit | Worst | Corner | Margin | Source |
 |---|---|---|---|---|---|---|
-| Recovered -6 dBFS tone magnitude, typical | 400 cycles, last 256 demodulated | within 1 dB | +0.05 dB | tt | 0.95 dB | transistors, extracted |
-| Recovered -6 dBFS tone magnitude | as above, every corner | within 1 dB | +0.10 dB | ff | 0.90 dB | transistors, extracted |
-| Supply power while converting | 1.8 V, 27 C, typical | at most 20 mW | 16.8 mW | tt | 3.2 mW | transistors, extracted |
-| Model minus transistors, recovered magnitude | same stimulus, codes and trims | within 0.5 dB | -0.21 dB | ff | 0.29 dB | model against transistors |
+| Recovered -6 dBFS tone magnitude, typical | 400 cycles, last 256 demodulated | within 1 dB | +0.04 dB | tt | 0.96 dB | transistors, extracted |
+| Recovered -6 dBFS tone magnitude | as above, every corner | within 1 dB | -0.37 dB | ss | 0.63 dB | transistors, extracted |
+| Supply power while converting | 1.8 V, 27 C, typical | at most 20 mW | 17.05 mW | tt | 2.95 mW | transistors, extracted |
+| Model minus transistors, recovered magnitude | same stimulus, codes and trims | within 0.5 dB | +0.39 dB | ss | 0.11 dB | model against transistors |
 | Resonator Q after calibration | code two below the threshold | at least 100 | 157 | tt | 57 | extracted |
 | Right-half-plane poles after calibration | as above | 0 | 0 | all | | extracted |
 | Centre frequency after trim | minus 20 MHz | within 100 kHz | +59.6 kHz | ss | 40 kHz | extracted |
@@ -116,9 +116,9 @@ from block runs at the same corner (doc/parameters.md).
 | Opamp phase margin in its network | Q bank off | at least 55 deg | 58.1 deg | ff | 3.1 deg | extracted |
 | CM feedback phase margin in the network | Q bank off | at least 55 deg | 66.4 deg | ff | 11.4 deg | extracted |
 | Bias start-up | supply ramp of 200 ns | at most 2 us | 0.61 us | ss | 1.39 us | schematic bias, extracted resonators |
-| Peak SNDR in 200 kHz | amplitude sweep, 16384 cycles a level | at least 60 dB | 75.8 dB | ss | 15.8 dB | model |
-| DR in 200 kHz | thermal noise estimated from .noise | at least 80 dB | 75.2 dB | ss | missed by 4.8 dB (pending) | model |
-| DR in 200 kHz, stretch | as above | at least 85 dB | 75.2 dB | ss | stretch, not met | model |
+| Peak SNDR in 200 kHz | amplitude sweep, 16384 cycles a level, each record from rest | at least 60 dB | 70.8 dB | ss | 10.8 dB | model |
+| DR in 200 kHz | thermal noise estimated from .noise | at least 80 dB | 71.5 dB | ss | missed by 8.5 dB (pending) | model |
+| DR in 200 kHz, stretch | as above | at least 85 dB | 71.5 dB | ss | stretch, not met | model |
 | Model calibration code minus the sweep's threshold less two | worst of A and B | within 2 codes | -1 | ss | 1 code | model against a schematic-level sweep of the extracted resonators |
 | Calibration logic bench failures | 28 cases on the model | 0 | 0 | one run | | RTL and model |
 | Outputs unknown after reset | Icarus | 0 | 0 | one run | | RTL |
@@ -132,18 +132,22 @@ from block runs at the same corner (doc/parameters.md).
 | 1/Q falls at every step up to the threshold | | 1 | 1 | all | | extracted |
 | Bit transitions in calibration at code 0, no kick | 24 cycles | 0 | 0 | all | | transistors, extracted |
 | Bit transitions 32 to 60 cycles after a kick at code 0 | 28 cycles | 0 | 0 | all | | transistors, extracted |
+| Share of ones at -60 dBFS, model | last 256 of 1024 decisions from rest, thermal noise off | 0.4 to 0.6 | 0.543 | ss | 0.057 | model |
+| Share of ones at -60 dBFS, transistors | last 256 of 320 decisions after the calibration (make lowlevel, doc/records.md) | 0.4 to 0.6 | 0.477 | ff | 0.077 | transistors, extracted; outside CI |
 
-The DR row is not met: 76.4, 75.2 and 78.7 dB at tt, ss and ff, with peak SNDR of 78.1,
-75.8 and 79.3 dB at -5, -4 and -3 dBFS. The block runs read 57 to 59 nV/rtHz of thermal
-noise at the input against the architecture's budget of 44: opamp A 39 to 41, the network
-33 to 34, the DAC 22 to 23 (after its gate-line filters) and the input 11.5 to 11.8. The
-thermal noise is an estimate from `.noise` of each block at the corner (ngspice has no
-periodic noise analysis and its devices are silent in transient), injected into the model
-as white noise at the input. With the thermal noise off the model's DR is 84.9, 75.8 and
-85.4 dB, so at ss both the noise and the resonators' placement in the loop hold it. At
--60 dBFS the transistor circuit holds long runs of zeros (0.09 to 0.20 ones in the last 256
-decisions, `make lowlevel`, doc/records.md), which the model does not show; the design
-notes record the paths tried against it.
+The DR row is not met: 74.3, 71.5 and 72.0 dB at tt, ss and ff, with peak SNDR of 74.4,
+70.8 and 71.5 dB at -6, -5 and -8 dBFS. The model starts every record from rest, as the
+chip starts after its calibration; started empty, as before, the loop without the
+low-frequency path had read 76.4, 75.2 and 78.3 dB, but from rest it latched at DC at low
+levels and its DR at ss fell to about 70 dB. The low-frequency path ends the latch (the
+share of ones at -60 dBFS is 0.48 to 0.52 on transistors and 0.50 to 0.54 in the model)
+and costs the peak's level: its limit cycle near 7 MHz takes A and B to 0.74 V at low
+levels (design notes, model and dynamic range). The block runs read 57 to 59 nV/rtHz of
+thermal noise at the input against the architecture's budget of 44: opamp A 39 to 41, the
+network 33 to 34, the DAC 22 to 23 and the input 11.5 to 11.8. The thermal noise is an
+estimate from `.noise` of each block at the corner (ngspice has no periodic noise analysis
+and its devices are silent in transient), injected into the model as white noise at the
+input. With the thermal noise off the model's DR is 79.2, 71.8 and 73.2 dB.
 
 The crossed corners of `signoff/gorq_crossed.toml` (each short bench at six crossings of
 process, supply, temperature and passives) hold except two pending rows: at ff 1.98 V 85 C
@@ -159,10 +163,10 @@ first code below zero.
 
 ![Q against code](q_code.png)
 
-Output spectrum of the model at tt for a -3 dBFS tone a few bins off fs/4, 65536 cycles,
+Output spectrum of the model at tt for a -6 dBFS tone (the sweep's peak) a few bins off fs/4, 65536 cycles,
 4-term Blackman-Harris window, and SNDR in 200 kHz against the input level (`make
-model_sweep` on the tt parameter file of the CI run above: peak 79.6 dB at -3 dBFS, DR
-78.4 dB in that longer sweep). The tables are in `doc/data/` and `doc/figures.tcl` draws
+model_sweep` on the tt parameter file of the CI run above: peak 75.5 dB at -6 dBFS, DR
+74.4 dB in that longer sweep). The tables are in `doc/data/` and `doc/figures.tcl` draws
 the plots (`make figures`).
 
 ![Spectrum](spectrum.png)

@@ -393,7 +393,12 @@ name the bench and corner that showed them.
   noise is near the 44 nV/rtHz of the plan, and scaling pays only when it comes with
   opamp A's share. With the thermal noise off the DR at ss is 75.8 dB against 85 dB at tt
   and ff, so ss also needs its resonators centred (16384-cycle sweeps of a model copy
-  with leg and sum weights as options, 2026-12-21).
+  with leg and sum weights as options, 2026-12-21). With the low-frequency path built and every record
+  from rest, the same scaling of DAC1, the path and the noise by 1.2 (B's leg and the sum
+  as built) took the peak to -8 to -14 dBFS and the DR from 75.3, 69.2 and 73.1 dB to 74.2,
+  64.8 and 64.6 dB (means of seeds 1 to 3 on the model bench's files): the path's limit
+  cycle already takes A and B to the limit, so the states have no room to grow until that
+  limit cycle is smaller.
 
 - **The model started empty (mended).** The tone and converts records began with both
   resonators at zero, so DAC1's first step rang them up and the loop never met the state

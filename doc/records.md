@@ -87,13 +87,14 @@ at DC (design notes, model and dynamic range).
 ## Model sweeps
 
 `make model_sweep PARAMS=...` on the tt parameter file that the model bench wrote in the
-clean-clone CI run of commit d47cc2a (2026-12-21, the DAC's gate lines filtered and the
-model's DAC1 bit held) ran 35 levels of 65536 cycles each, in about 3 minutes: peak SNDR
-79.6 dB at -3 dBFS, the SNDR line crossing 0 dB at -81.4 dBFS, so DR 78.4 dB, and overload
-from -2.5 dBFS. The CI bench's shorter sweep (16384 cycles a level) gave 78.1 and 76.4 dB
-on the same file. The tables are `doc/data/model_sweep.txt` and
-`doc/data/model_spectrum.txt`. On the file of commit 1bdaed7 the same sweep had given 78.4
-dB at -2 dBFS and DR 77.8 dB with the model's DAC1 switching early. `make qcal_sweep`, the detector sweep that chose the
+clean-clone CI run of commit 52ba875 (2026-12-21, the low-frequency path built and every
+record started from rest) ran 35 levels of 65536 cycles each, in about 3 minutes: peak SNDR
+75.5 dB at -6 dBFS, the SNDR line crossing 0 dB at -80.4 dBFS, so DR 74.4 dB, and overload
+from -4.5 dBFS, where A and B reach the model's limit. The CI bench's shorter sweep (16384
+cycles a level) gave 74.4 and 74.3 dB on the same file. The tables are
+`doc/data/model_sweep.txt` and `doc/data/model_spectrum.txt`. On the file of commit d47cc2a,
+started empty and without the path, the same sweep had given 79.6 dB at -3 dBFS and DR 78.4
+dB. `make qcal_sweep`, the detector sweep that chose the
 logic's watch length and toggle bounds, is recorded in doc/calibration.md.
 
 ## Calibration logic on transistors
