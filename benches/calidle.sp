@@ -1,6 +1,7 @@
 * gorq whole modulator in calibration with no ring: the bit must hold still
 .include spice/gorq_comparator.sp
 .include spice/gorq_lfdac.sp
+.include spice/gorq_sum.sp
 .include spice/gorq_core.sp
 .options klu
 

@@ -88,6 +88,7 @@ puts $chan "gorq transistor calibration, trials $trials on transistors
 .include $env(SIGNOFF_NETLIST)
 .include [file join $root spice gorq_comparator.sp]
 .include [file join $root spice gorq_lfdac.sp]
+.include [file join $root spice gorq_sum.sp]
 .include [file join $root spice gorq_core.sp]
 .options klu
 

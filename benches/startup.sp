@@ -1,6 +1,7 @@
 * gorq bias and modulator start-up from a supply ramp
 .include spice/gorq_comparator.sp
 .include spice/gorq_lfdac.sp
+.include spice/gorq_sum.sp
 .include spice/gorq_core.sp
 
 * SUPPLY

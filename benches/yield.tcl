@@ -23,7 +23,7 @@ if {[catch {
     # TRIM, THEN THE CALIBRATION THRESHOLD
     trim::set_bits vqa 30 6
     resonator::conversion
-    set trim [lindex [trim::retrim $conversion 73] 0]
+    set trim [lindex [trim::retrim [list trim::single $conversion] 73] 0]
     resonator::calibration a $vdd
     set threshold [trim::threshold vqa $calibration 30]
 

@@ -4,7 +4,7 @@
 
 set modulator_dir [file dirname [file normalize [info script]]]
 source [file join $modulator_dir spice.tcl]
-source [file join $modulator_dir trim.tcl]
+source [file join $modulator_dir poles.tcl]
 source [file join $modulator_dir fullscale.tcl]
 unset modulator_dir
 
@@ -42,7 +42,7 @@ proc modulator::write_deck {path root header netlist title level_dbfs cycles} {
     puts $chan $title
     puts $chan ".include $header"
     puts $chan ".include $netlist"
-    foreach level {gorq_comparator gorq_lfdac gorq_core} {
+    foreach level {gorq_comparator gorq_lfdac gorq_sum gorq_core} {
         puts $chan ".include [file join $root spice $level.sp]"
     }
     puts $chan "
@@ -85,13 +85,13 @@ rclk cks clk 50
 vcal cal_s 0 dc {vdd} pwl(0 0 [expr {($cycles + 2) * $period}] 0 [expr {($cycles + 2) * $period + 1e-10}] {vdd})
 rcal cal_s cal 100
 
-* AC INJECTION
+* INJECTION
 * A differential current into each resonator's virtual grounds; the search turns
-* on one pair at a time.
-iinjap 0 xcore.vgap dc 0 ac 1u
-iinjan 0 xcore.vgan dc 0 ac 1u 180
-iinjbp 0 xcore.vgbp dc 0 ac 1u
-iinjbn 0 xcore.vgbn dc 0 ac 1u 180
+* on one pair at a time. The empty pulses can be altered into a kick.
+iinjap 0 xcore.vgap dc 0 ac 1u pulse(0 0 0 100p 100p 12.3n 1)
+iinjan 0 xcore.vgan dc 0 ac 1u 180 pulse(0 0 0 100p 100p 12.3n 1)
+iinjbp 0 xcore.vgbp dc 0 ac 1u pulse(0 0 0 100p 100p 12.3n 1)
+iinjbn 0 xcore.vgbn dc 0 ac 1u 180 pulse(0 0 0 100p 100p 12.3n 1)
 
 * OPERATING POINT GUESS
 * Parked, resonator A also has a state with every output low, and from a cold start the
@@ -109,11 +109,9 @@ xcore vdd vss inp inn clk cal vdet quencha quenchb kicka kickb qa5 qa4 qa3 qa2 q
 
 # MODES
 # Calibration as the chip runs it: A's input parked, B quenched while A is searched,
-# and A quenched, at its result, while B is searched. Left to ring, A is a second
-# high-Q pair near 20 MHz coupled to B through the sum network, and B's pole fit
-# fails. The trim is a static pin set from a sweep in conversion, where A is fitted
-# with B at code 0, because two coupled pairs at one frequency defeat the single-pole
-# fit.
+# and A quenched, at its result, while B is searched. The trim is a static pin set from
+# a sweep in conversion, where both pairs are fitted together with both resonators live
+# at their codes.
 proc modulator::inject {which} {
     foreach source {ap an bp bn} {
         set magnitude [expr {[string index $source 0] eq $which ? 1e-6 : 0.0}]
@@ -152,9 +150,10 @@ proc modulator::calibrate {deck replica vdd} {
     trim::set_bits vf $full_scale_code 5
     set estimate 30
     trim::set_bits vqa $estimate 6
-    trim::set_bits vqb 0 6
+    trim::set_bits vqb $estimate 6
     conversion_mode
-    set trim_code [lindex [trim::retrim [dict get $transfer a] 73] 0]
+    set pairs [list poles::steer [list [dict get $transfer a] [dict get $transfer b]]]
+    set trim_code [lindex [trim::retrim $pairs 73] 0]
     set guess [dict create a $estimate b $estimate]
     set converged 0
     for {set iteration 1} {$iteration <= 6} {incr iteration} {
@@ -167,10 +166,8 @@ proc modulator::calibrate {deck replica vdd} {
             dict set guess $which $threshold($which)
         }
         conversion_mode
-        trim::set_bits vqb 0 6
         set previous $trim_code
-        set trim_code [lindex [trim::retrim [dict get $transfer a] $trim_code] 0]
-        trim::set_bits vqb $chosen(b) 6
+        set trim_code [lindex [trim::retrim $pairs $trim_code] 0]
         if {abs($trim_code - $previous) <= 1} {
             set converged 1
             break

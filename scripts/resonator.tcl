@@ -1,17 +1,20 @@
-source [file join [file dirname [file normalize [info script]]] trim.tcl]
+source [file join [file dirname [file normalize [info script]]] poles.tcl]
 
-namespace eval resonator {}
+namespace eval resonator {
+    variable root [file dirname [file dirname [file normalize [info script]]]]
+}
 
 # DECK
 # Resonator A under test, loaded by resonator B's input resistors and by the sum
 # resistors. Bits are fed through 100 Ohm from sources named v<pin>. Options:
-#   -core 1   load A as gorq_core does: B's input through one more unit, A to the sum
-#             through 3 units and B crossed through 4; B gets its own code pins, its own
-#             injection, and the summing node a current injection
+#   -core 1   load A as gorq_core does: B's input through one more unit and the core's
+#             sum network (gorq_sum); B gets its own code pins, its own injection, and the
+#             summing node a current injection
 #   -klu 1    KLU solver, which refuses .noise. KLU needs a shunt on every node, because
 #             without it the parked resonator's operating point fell to gmin stepping at
 #             most codes, 5 to 10 s each.
 proc resonator::write_deck {path title header netlist args} {
+    variable root
     set options [dict merge {-core 0 -klu 0} $args]
     foreach option [dict keys $options] {
         if {$option ni {-core -klu}} { error "resonator::write_deck: unknown option $option" }
@@ -25,19 +28,18 @@ proc resonator::write_deck {path title header netlist args} {
     if {$core} {
         set codes_b {qb5 qb4 qb3 qb2 qb1 qb0}
         foreach pin $codes_b { append bits "v$pin ${pin}_s 0 dc 0\nr$pin ${pin}_s $pin 100\n" }
-        set chains {outpa sump 3 outna sumn 3 outnb sump 4 outpb sumn 4}
+        set sum "xsum 0 outpa outna outpb outnb sump sumn gorq_sum\n"
     } else {
         set codes_b {qb qb qb qb qb qb}
         append bits "vqb qb_s 0 dc 0\nrqb qb_s qb 100\n"
-        set chains {outpa sump 4 outna sumn 4 outpb sump 4 outnb sumn 4}
-    }
-    set sum {}
-    foreach {from to units} $chains {
-        set node $from
-        for {set i 1} {$i <= $units} {incr i} {
-            set next [expr {$i == $units ? $to : "${from}_s$i"}]
-            append sum "xrs${from}$i $node $next 0 sky130_fd_pr__res_high_po w=2.85 l=16.3\n"
-            set node $next
+        set sum {}
+        foreach {from to} {outpa sump outna sumn outpb sump outnb sumn} {
+            set node $from
+            for {set i 1} {$i <= 4} {incr i} {
+                set next [expr {$i == 4 ? $to : "${from}_s$i"}]
+                append sum "xrs${from}$i $node $next 0 sky130_fd_pr__res_high_po w=2.85 l=16.3\n"
+                set node $next
+            }
         }
     }
 
@@ -75,10 +77,12 @@ iinjn 0 vgna dc 0 ac 0 180"
     set solver [expr {[dict get $options -klu] ? "\n.options klu rshunt=1e12" : ""}]
     set saved [expr {$core ? " v(sump) v(sumn)" : ""}]
 
+    set included [expr {$core ? "\n.include [file join $root spice gorq_sum.sp]" : ""}]
+
     set deck [open $path w]
     puts $deck "$title
 .include $header
-.include $netlist$solver
+.include $netlist$included$solver
 
 * SUPPLY AND BIAS
 vsupply vdd 0 {vdd}
@@ -177,14 +181,20 @@ proc resonator::transfer {which mode} {
 # TRIM SEARCH
 # Trim in conversion at an estimated code, then search each resonator's threshold in
 # calibration as the chip does, A first and then B with A at its result. Each code is set
-# two below its threshold, the trim is searched again on A with B at code 0, and the loop
-# repeats until the trim moves by one LSB at most. B takes part only in a -core 1 deck.
+# two below its threshold, the trim is searched again, and the loop repeats until the trim
+# moves by one LSB at most. In a -core 1 deck the trim steers both pairs together, both
+# resonators live at their codes; otherwise it steers A alone.
 proc resonator::calibrate {vdd resonators {estimate 30} {limit 6}} {
     set core [expr {"b" in $resonators}]
     trim::set_bits vqa $estimate 6
-    if {$core} { trim::set_bits vqb 0 6 }
+    if {$core} {
+        trim::set_bits vqb $estimate 6
+        set measure [list poles::steer {v(outpa,outna)/v(inp,inn) v(outpb,outnb)/v(inp,inn)}]
+    } else {
+        set measure [list trim::single [transfer a conversion]]
+    }
     conversion $core
-    set trim [lindex [trim::retrim [transfer a conversion] 73] 0]
+    set trim [lindex [trim::retrim $measure 73] 0]
     foreach which $resonators { set guess($which) $estimate }
     set converged 0
     for {set iteration 1} {$iteration <= $limit} {incr iteration} {
@@ -196,10 +206,8 @@ proc resonator::calibrate {vdd resonators {estimate 30} {limit 6}} {
             set guess($which) $threshold($which)
         }
         conversion $core
-        if {$core} { trim::set_bits vqb 0 6 }
         set previous $trim
-        set trim [lindex [trim::retrim [transfer a conversion] $trim] 0]
-        if {$core} { trim::set_bits vqb $code(b) 6 }
+        set trim [lindex [trim::retrim $measure $trim] 0]
         if {abs($trim - $previous) <= 1} {
             set converged 1
             break

@@ -287,8 +287,10 @@ proc trim::threshold {prefix expression {guess 32}} {
 # CAPACITOR TRIM
 # f0 goes as 1/C, so the trim code is predicted from the measured f0, and a neighbour
 # is measured only when the same law puts it within a fifth of a step of the best miss.
-# Returns the trim code, its f0 and Q.
-proc trim::retrim {expression start} {
+# measure is a command prefix that takes a centre and a span and returns the frequency to
+# steer by, the miss to minimise and the half-spread of the resonances around the
+# steering frequency. Returns the trim code, its steering frequency and its miss.
+proc trim::retrim {measure start} {
     variable target
     variable trim_bits
     variable fixed_part
@@ -300,9 +302,9 @@ proc trim::retrim {expression start} {
     for {set count 0} {$count < 8} {incr count} {
         if {![dict exists $seen $code]} {
             set_trim $code
-            dict set seen $code [resonance $expression $centre [expr {$count ? 1e6 : 4e6}]]
+            dict set seen $code [{*}$measure $centre [expr {$count ? 1e6 : 4e6}]]
         }
-        lassign [dict get $seen $code] q f
+        set f [lindex [dict get $seen $code] 0]
         set centre $f
         set relative [expr {($fixed_part + $trim_step * $code) * $f / $target}]
         set next [expr {round(($relative - $fixed_part) / $trim_step)}]
@@ -310,67 +312,29 @@ proc trim::retrim {expression start} {
         if {$next == $code} break
         set code $next
     }
-    lassign [dict get $seen $code] q f
-    set miss [expr {abs($f - $target)}]
+    lassign [dict get $seen $code] f miss spread
     foreach neighbour [list [expr {$code - 1}] [expr {$code + 1}]] {
         if {$neighbour < 0 || $neighbour > $top || [dict exists $seen $neighbour]} continue
         set predicted [expr {$f * ($fixed_part + $trim_step * $code) / ($fixed_part + $trim_step * $neighbour)}]
-        if {abs($predicted - $target) > $miss + 0.2 * abs($predicted - $f)} continue
+        if {abs($predicted - $target) + $spread > $miss + 0.2 * abs($predicted - $f)} continue
         set_trim $neighbour
-        dict set seen $neighbour [resonance $expression $f 1e6]
+        dict set seen $neighbour [{*}$measure $f 1e6]
     }
     set best {}
     dict for {candidate measured} $seen {
-        set miss [expr {abs([lindex $measured 1] - $target)}]
+        set miss [lindex $measured 1]
         if {$best eq {} || $miss < [lindex $best 1]} {
             set best [list $candidate $miss]
         }
     }
     set code [lindex $best 0]
     set_trim $code
-    return [concat $code [lreverse [dict get $seen $code]]]
+    return [concat $code [lrange [dict get $seen $code] 0 1]]
 }
 
-# ITERATED SEARCH
-# Each resonator is a pair of its code-source prefix and its transfer expression.
-# Trim at the estimated codes, find each threshold in turn with the others at their
-# current codes, set each code two below, re-trim on the first resonator, and repeat
-# until the trim moves by one LSB at most.
-proc trim::search {resonators {estimate 30} {start 73} {limit 6}} {
-    variable code_bits
-    set codes {}
-    foreach resonator $resonators {
-        lassign $resonator prefix expression
-        set_bits $prefix $estimate $code_bits
-        lappend codes $estimate
-    }
-    set first [lindex $resonators 0 1]
-    set trim [lindex [retrim $first $start] 0]
-    set thresholds {}
-    set iterations 0
-    set converged 0
-    while {$iterations < $limit} {
-        incr iterations
-        set found {}
-        set index 0
-        foreach resonator $resonators {
-            lassign $resonator prefix expression
-            set guess [expr {$thresholds eq {} ? [lindex $codes $index] : [lindex $thresholds $index]}]
-            set threshold [threshold $prefix $expression $guess]
-            lappend found $threshold
-            set code [expr {min(max($threshold - 2, 0), (1 << $code_bits) - 1)}]
-            set_bits $prefix $code $code_bits
-            lset codes $index $code
-            incr index
-        }
-        set thresholds $found
-        set previous $trim
-        set trim [lindex [retrim $first $trim] 0]
-        if {abs($trim - $previous) <= 1} {
-            set converged 1
-            break
-        }
-    }
-    return [dict create trim $trim codes $codes thresholds $thresholds \
-        iterations $iterations converged $converged]
+# One resonance steers the trim by its own f0.
+proc trim::single {expression centre span} {
+    variable target
+    set f [lindex [resonance $expression $centre $span] 1]
+    return [list $f [expr {abs($f - $target)}] 0.0]
 }

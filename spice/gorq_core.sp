@@ -30,21 +30,8 @@ xcbp vgbp obp sky130_fd_pr__cap_mim_m3_1 W=4.4 L=4.4 MF=1 m=1
 xcbn vgbn obn sky130_fd_pr__cap_mim_m3_1 W=4.4 L=4.4 MF=1 m=1
 
 * FEEDFORWARD SUM
-* A through 3 units, B crossed through 4 units: weights 1 and -0.75 of the loop design
-xsap1 oap sap1 vss sky130_fd_pr__res_high_po w=2.85 l=16.3
-xsap2 sap1 sap2 vss sky130_fd_pr__res_high_po w=2.85 l=16.3
-xsap3 sap2 sump vss sky130_fd_pr__res_high_po w=2.85 l=16.3
-xsan1 oan san1 vss sky130_fd_pr__res_high_po w=2.85 l=16.3
-xsan2 san1 san2 vss sky130_fd_pr__res_high_po w=2.85 l=16.3
-xsan3 san2 sumn vss sky130_fd_pr__res_high_po w=2.85 l=16.3
-xsbp1 obn sbp1 vss sky130_fd_pr__res_high_po w=2.85 l=16.3
-xsbp2 sbp1 sbp2 vss sky130_fd_pr__res_high_po w=2.85 l=16.3
-xsbp3 sbp2 sbp3 vss sky130_fd_pr__res_high_po w=2.85 l=16.3
-xsbp4 sbp3 sump vss sky130_fd_pr__res_high_po w=2.85 l=16.3
-xsbn1 obp sbn1 vss sky130_fd_pr__res_high_po w=2.85 l=16.3
-xsbn2 sbn1 sbn2 vss sky130_fd_pr__res_high_po w=2.85 l=16.3
-xsbn3 sbn2 sbn3 vss sky130_fd_pr__res_high_po w=2.85 l=16.3
-xsbn4 sbn3 sumn vss sky130_fd_pr__res_high_po w=2.85 l=16.3
+* A through 3 units and B crossed through 4
+xsum vss oap oan obp obn sump sumn gorq_sum
 
 * QUANTIZER AND RETIMING
 xck1 clk vss vss vdd vdd clkb sky130_fd_sc_hd__inv_2

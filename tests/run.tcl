@@ -131,6 +131,107 @@ check pole.sign [expr {$stable > 0 && $unstable < 0}] "Q of the mirrored pair: $
 check pole.too_few [catch {trim::fit_pole {1 2 3 4} {{1 0} {1 0} {1 0} {1 0}}}] "four samples were accepted"
 check pole.unequal [catch {trim::fit_pole {1 2 3 4 5 6} {{1 0} {1 0} {1 0}}}] "unequal lists were accepted"
 
+# POLE PAIRS FITTED TOGETHER
+# Two resonators in the frequency plane u = (f - centre) / half, the first driven:
+# H1 = (u - b) / D and H2 = k / D with D = (u - a)(u - b) - c, whose roots are the pairs.
+source scripts/poles.tcl
+
+proc coupled {a b c k centre half fstart fstop points} {
+    set frequencies {}
+    set first {}
+    set second {}
+    for {set i 0} {$i < $points} {incr i} {
+        set f [expr {$fstart + ($fstop - $fstart) * $i / ($points - 1.0)}]
+        set u [list [expr {($f - $centre) / $half}] 0.0]
+        set d [trim::csub [trim::cmul [trim::csub $u $a] [trim::csub $u $b]] $c]
+        lappend frequencies $f
+        lappend first [trim::cdiv [trim::csub $u $b] $d]
+        lappend second [trim::cdiv $k $d]
+    }
+    return [list $frequencies [list $first $second]]
+}
+
+# Roots of (u - a)(u - b) - c, as Q and f0
+proc coupled_pairs {a b c centre half} {
+    set sum [list [expr {[lindex $a 0] + [lindex $b 0]}] [expr {[lindex $a 1] + [lindex $b 1]}]]
+    set difference [trim::csub $a $b]
+    set square [list [expr {0.25 * ([lindex $difference 0] ** 2 - [lindex $difference 1] ** 2) + [lindex $c 0]}] \
+        [expr {0.5 * [lindex $difference 0] * [lindex $difference 1] + [lindex $c 1]}]]
+    set size [trim::cabs $square]
+    set root [list [expr {sqrt(($size + [lindex $square 0]) / 2.0)}] \
+        [expr {([lindex $square 1] < 0 ? -1 : 1) * sqrt(($size - [lindex $square 0]) / 2.0)}]]
+    set pairs {}
+    foreach sign {1 -1} {
+        set u [list [expr {[lindex $sum 0] / 2.0 + $sign * [lindex $root 0]}] [expr {[lindex $sum 1] / 2.0 + $sign * [lindex $root 1]}]]
+        set real [expr {$centre + $half * [lindex $u 0]}]
+        set imaginary [expr {$half * [lindex $u 1]}]
+        set f0 [expr {hypot($real, $imaginary)}]
+        lappend pairs [list [expr {$f0 / (2.0 * $imaginary)}] $f0]
+    }
+    return [lsort -real -index 0 $pairs]
+}
+
+# A right-half-plane pair and a damped one 50 kHz apart (Q -61 and 43) from two resonators
+# of Q 300 alone, a pair split in frequency, and two nearly independent pairs
+foreach {case a b c} {
+    split_rhp {0.05 0.0667} {-0.05 0.0667} {-0.155 -0.04}
+    split_frequency {0.0 0.003} {0.0 0.003} {2.0e-4 0.0}
+    independent {0.05 0.002} {-0.06 0.0025} {1e-7 1e-7}
+} {
+    lassign [coupled $a $b $c {0.8 0.2} 20e6 5e5 19.5e6 20.5e6 41] frequencies responses
+    if {[catch {poles::fit $frequencies $responses 2} fit]} {
+        check pairs_$case.fit 0 $fit
+        continue
+    }
+    set expected [coupled_pairs $a $b $c 20e6 5e5]
+    set fitted [dict get $fit pairs]
+    foreach want $expected got $fitted index {1 2} {
+        check pairs_$case.q$index [expr {abs([lindex $got 0] / [lindex $want 0] - 1.0) < 1e-3}] \
+            "got Q [lindex $got 0], expected [lindex $want 0]"
+        check pairs_$case.f0_$index [expr {abs([lindex $got 1] - [lindex $want 1]) < 10.0}] \
+            "got [lindex $got 1] Hz, expected [lindex $want 1]"
+    }
+    lassign [poles::coupling $fit] size angle
+    set wanted [expr {2.0 * 5e5 * sqrt([trim::cabs $c]) / (20e6 + 5e5 * ([lindex $a 0] + [lindex $b 0]) / 2.0)}]
+    check pairs_$case.coupling [expr {abs($size / $wanted - 1.0) < 1e-3}] "got $size, expected $wanted"
+}
+
+# A single-pair fit of the first case finds one stable pair, which is why both are fitted.
+lassign [coupled {0.05 0.0667} {-0.05 0.0667} {-0.155 -0.04} {0.8 0.2} 20e6 5e5 19.5e6 20.5e6 41] frequencies responses
+set inverses [lmap h [lindex $responses 0] { trim::cdiv {1.0 0.0} $h }]
+set single [expr {[catch {trim::fit_pole $frequencies $inverses} one] ? "none" : [lindex $one 0]}]
+set both [lindex [dict get [poles::fit $frequencies $responses 2] pairs] 0 0]
+check pairs.single_misses [expr {$both < 0 && $single ne "none" && $single > 0}] \
+    "the joint fit's lowest Q is $both, a single pair read $single"
+
+# The worst of the pairs, in both orders
+foreach {case pairs} {
+    worst_forward {{250.0 19.95e6} {-80.0 20.03e6}}
+    worst_reverse {{-80.0 20.03e6} {250.0 19.95e6}}
+} {
+    lassign [poles::worst $pairs 20e6] lowest unstable offset
+    check $case.q [expr {$lowest == -80.0}] "got $lowest"
+    check $case.rhp [expr {$unstable == 1}] "got $unstable"
+    check $case.offset [near $offset -50e3 1e-6] "got $offset"
+}
+lassign [poles::worst {{120.0 20.06e6} {300.0 19.99e6}} 20e6] lowest unstable offset
+check worst_positive.offset [near $offset 60e3 1e-6] "got $offset"
+check worst.empty [catch {poles::worst {} 20e6}] "an empty list was judged"
+check worst.garbled [catch {poles::worst {{abc 20e6}} 20e6}] "an unreadable Q was judged"
+
+# Broken inputs
+lassign [coupled {0.05 0.0667} {-0.05 0.0667} {-0.155 -0.04} {0.8 0.2} 20e6 5e5 19.5e6 20.5e6 41] frequencies responses
+check pairs.unequal [catch {poles::fit [lrange $frequencies 0 end-1] $responses 2}] "unequal lists were accepted"
+check pairs.garbled [catch {poles::fit $frequencies [list [lreplace [lindex $responses 0] 3 3 {1.0 x}] [lindex $responses 1]] 2}] \
+    "an unreadable sample was accepted"
+check pairs.too_few [catch {poles::fit [lrange $frequencies 0 3] [list [lrange [lindex $responses 0] 0 3] [lrange [lindex $responses 1] 0 3]] 2}] \
+    "four frequencies were accepted for two pairs"
+set noisy {}
+expr {srand(7)}
+foreach h [lindex $responses 0] { lappend noisy [list [expr {[lindex $h 0] * (1.0 + 0.2 * (rand() - 0.5))}] [lindex $h 1]] }
+set loose [dict get [poles::fit $frequencies [list $noisy [lindex $responses 1]] 2] misfit]
+check pairs.misfit [expr {$loose > $poles::misfit_limit}] "a 10% disturbance left a misfit of $loose"
+
 # LOOP BREAK
 # The two output devices and the Miller capacitor move to the probe net, the sense
 # resistor, the wire load and the input device stay, and the probe is lifted to the top.
