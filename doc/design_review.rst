@@ -6,7 +6,7 @@ Each row is a fault they could show, with its failing case, the fix taken into
 the plan and the test or run that covers it. A second reading of the plan
 added rows S1 to S3, the review of the first landing rows V1 to V10, and the
 review of the third landing and a reading of its dynamic-range plan rows W1 to W7
-and X1 to X5. The
+and X1 to X5, and a reading of both resonators together in conversion row Y1. The
 status column says what has been run so far; a run named there is the one that
 made the figure.
 
@@ -237,3 +237,9 @@ made the figure.
      - DAC budgeted at 25 nV/rtHz, total at 44.
      - DAC noise group at every corner; dr.
      - met for the DAC: 22.8 nV/rtHz at ss, with 20.7 from the DAC1 units themselves (signoff sim model on the filtered tree, 2026-12-21)
+   * - Y1
+     - After calibration the two resonators together had a right-half-plane pair at every corner.
+     - blocks
+     - Neutralizer in gorq_sum against B driving A's outputs; B's extra C1 at 3.7 um.
+     - resonator_q, resonator_rhp, resonator_f0 (both pairs fitted), kick_decay
+     - met (signoff sim, 2026-12-21)

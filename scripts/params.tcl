@@ -824,9 +824,9 @@ proc params::resonator_runs {deck vdd fixed} {
     }
 
     # Q IN CONVERSION
-    # Two codes either side of each chosen code. A is read with B at its code but quenched,
-    # because B's pair at B's code reaches A's outputs through the sum network and no
-    # single-pair fit then settles. B is read from A's outputs with A live at its code.
+    # Two codes either side of each chosen code, each resonator's own pair. A is read with
+    # B at its code but quenched, so that one pair is fitted. B is read from A's outputs to
+    # its own with A live at its code, a ratio whose pole is B's own.
     resonator::conversion 1
     trim::set_bits vqb $code_b 6
     spice::cmd "alter vquenchb dc = $vdd"
@@ -1044,7 +1044,7 @@ proc params::run {path dir header netlist vdd temperature corner {fixed {}}} {
         "resonators extracted, other blocks schematic; currents a side, signed: DAC1 leaving vgap" \
         "and DAC0 entering sump when out = 1, V_det entering sump when vdet = 1, the kicks entering" \
         "vgap and vgbp; times from the clk pin's rising edge at vdd/2" \
-        "res_conv_a with B quenched at code_b, because the sum network couples B's pair into A's" \
+        "res_conv_a with B quenched at code_b, res_conv_b from A's outputs: each resonator's own pair" \
         "a3 from the compression of a tone at A's output, A at code 0 (Q [format %.1f [dict get $resonators compression_q]])" \
         "noise at [format %g $noise_frequency] Hz referred to the input pins through the summing node," \
         "the DAC's with the bias that feeds it;" \

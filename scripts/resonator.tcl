@@ -56,8 +56,8 @@ bsn sn 0 v = {vdd/2} - 0.5 * (v(drive) + v(tone))"
 xrbp outpa bip 0 sky130_fd_pr__res_high_po w=2.85 l=16.3
 xrbn outna bin 0 sky130_fd_pr__res_high_po w=2.85 l=16.3
 * B's extra C1, as in gorq_core
-xcbp vgpb outpb sky130_fd_pr__cap_mim_m3_1 W=4.4 L=4.4 MF=1 m=1
-xcbn vgnb outnb sky130_fd_pr__cap_mim_m3_1 W=4.4 L=4.4 MF=1 m=1
+xcbp vgpb outpb sky130_fd_pr__cap_mim_m3_1 W=3.7 L=3.7 MF=1 m=1
+xcbn vgnb outnb sky130_fd_pr__cap_mim_m3_1 W=3.7 L=3.7 MF=1 m=1
 xb vdd 0 bip bin vgpb vgnb outpb outnb [join $codes_b] t6 t5 t4 t3 t2 t1 t0"
         set injection "iinjp 0 vgpa dc 0 ac 0
 iinjn 0 vgna dc 0 ac 0 180

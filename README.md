@@ -10,7 +10,8 @@ The loop filter is two single-opamp resonators (R = 2 kOhm res_high_po, C = 3.98
 cap_mim_m3_1, the network at the R/2 level), each restored to a high Q by its own 6-bit
 positive-feedback resistor bank and tuned by a shared 7-bit capacitor trim. A resistive
 feedforward sum drives a StrongARM comparator with an SR latch, retimed by one clock in a
-kit flop. A complementary NRZ current DAC feeds resonator A, and a small direct DAC branch
+kit flop. A neutralizer beside the sum keeps B's outputs from driving A's through the
+summing node, which otherwise puts a pair of the loop filter in the right half-plane. A complementary NRZ current DAC feeds resonator A, and a small direct DAC branch
 into the summing node compensates the full-cycle loop delay. A low-frequency path drives
 the bit and its three delayed copies into the summing node through resistors, which
 cancels the resonators' gain at DC so that the loop does not latch at low input levels. A
@@ -174,13 +175,13 @@ datasheet's plots (doc/datasheet.md) from the tables in `doc/data/`.
 | Folder | Contents |
 |---|---|
 | `xschem/` | leaf cells: opamp, Q bank, capacitor trim, StrongARM, SR latch, DAC, bias |
-| `spice/` | resonator, input leg, comparator, low-frequency path and core, above the leaf cells |
+| `spice/` | resonator, input leg, comparator, feedforward sum, low-frequency path and core, above the leaf cells |
 | `layout/` | Magic Tcl scripts of the drawn resonator and its three leaf cells |
 | `model/` | timed real-number model of the core and its testbench (SystemVerilog) |
 | `rtl/` | calibration logic |
 | `flow/` | stock OpenROAD flow script, its configuration and SDC, and the timing script of the routed logic |
 | `benches/` | ngspice decks and Tcl command benches |
-| `scripts/` | Tcl: ngspice session driver, modulator deck and calibration, trim search, full-scale sweep, loop break, fs/4 demodulation, SNDR and the model's sweeps |
+| `scripts/` | Tcl: ngspice session driver, modulator deck and calibration, trim search, pole pairs fitted together, full-scale sweep, loop break, fs/4 demodulation, SNDR and the model's sweeps |
 | `tests/` | tests of the Tcl measurements, inputs in `tests/cases/`, planted faults in `tests/faults/` |
 | `signoff/` | configurations (modulator, drawn resonator, crossed corners), locked limits, pending list |
 | `records/` | configurations of the recorded runs outside CI (mismatch, offset, low level, d_cosim) |

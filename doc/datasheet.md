@@ -8,7 +8,9 @@ which the receiver mixes to baseband by the sequences 1,0,-1,0 and 0,1,0,-1. Ful
 
 The loop filter is two single-opamp active-RC resonators, each with its own 6-bit
 positive-feedback Q bank, and a shared 7-bit capacitor trim. A resistive feedforward sum
-drives a StrongARM comparator with an SR latch, retimed by a kit flop. An NRZ complementary
+drives a StrongARM comparator with an SR latch, retimed by a kit flop. Beside the sum, a
+neutralizer of resistors and a small capacitor from each of B's outputs to A's carries
+the opposite of the current that B drives into A's outputs through the summing node. An NRZ complementary
 current DAC (DAC1) feeds resonator A, and a small branch (DAC0) into the summing node
 compensates the loop delay of one clock. A low-frequency path drives the bit and its three
 delayed copies into the summing node through resistors, (1 + z^-1)(1 + z^-2)/4, which
@@ -89,8 +91,9 @@ After the supply and the clock are up, the part is trimmed and calibrated in thi
    used.
 
 The trim is set before the search because the threshold moves with f0. With the codes
-two below the threshold, each resonator's Q in conversion is about 300 to 550 at the
-three corners.
+two below the threshold and both resonators converting, the loop filter's two pole pairs
+have Q of 240 to 400 at the three corners and lie within 85 kHz of 20 MHz (resonator
+bench).
 
 ## Performance
 

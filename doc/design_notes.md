@@ -101,6 +101,37 @@ name the bench and corner that showed them.
 - **Second pair in B's search.** With A live at its high-Q result while B was searched, A
   rang as a second pair near 20 MHz coupled through the sum network, and B's pole fit found
   no settled resonance at any corner. A is quenched while B is searched.
+- **Coupled pairs in conversion.** With both resonators live at their calibrated codes the
+  loop filter had one pair in the right half-plane at every corner (Q -60, -57 and -65 at
+  tt, ss and ff) and the other at Q 43 to 45, although each resonator alone read Q 260 to
+  410. Every bench had read one resonator with the other quenched or at code 0, and a
+  single-pair fit of the two returns one stable pair. The resonator bench now fits both
+  pairs together on the whole core, and the zero of A's transfer at B's own pole gives the
+  coupling: 0.019 to 0.021 in units of 1/Q (2 sqrt|c| / f0), six times each resonator's own
+  1/Q. The cause is the summing node's high impedance: B's outputs drive A's through its
+  4 + 3 units, vB / 14k into A's output impedance. With ideal buffers in exploration decks
+  at tt the coupling fell to 0.0049 with the sum fed from buffered outputs, which is B's
+  input leg (B's virtual ground is about 1/35 of its output at 20 MHz, and by reciprocity
+  no passive network in the leg removes it), and to 0.0012 with the leg buffered too. The mend is a neutralizer in gorq_sum from B's
+  same-side output to A's output, which carries the opposite current.
+  - First attempt, 7 units (the 4 + 3 in series): Q 212 and 615 at tt, both stable, but
+    the pairs were 95 kHz apart and at ss -150 and -34 kHz from 20 MHz (coupling 0.0050,
+    the low-frequency path's 66.5k on the summing node left 5% of the sum unneutralized).
+  - Second, 7 + 1/3 units and a same-side 21 fF: coupling 0.0015 to 0.0024 and Q of 240
+    to 1420 at every corner. Sweeps of ideal elements on the core (three corners, fixed
+    codes) set both: the capacitor nulls the quadrature part between 20 and 24 fF, and
+    the resistor is kept a little under the exact 7.36 units, because the leg's in-phase
+    part changes sign from ss (+3.5e-6 in c) to ff (-4.4e-6), and a negative c splits the
+    pairs in damping, which at ff's own 1/Q of 0.002 comes near the right half-plane. With
+    the trim steering both pairs, no code held both within 100 kHz at ss: +48 and +103 kHz
+    at trim 1, -56 and -110 at trim 2, because the trim's step there is 165 kHz, B's own
+    f0 sat 28 kHz below A's and the coupling split them by another 24 kHz each way.
+  - Third, B's extra C1 from one trim LSB (4.4 um) to about 0.7 (3.7 um), which lifts B
+    by 20 to 45 kHz and drops B's code by one: pairs at -21 and +32 kHz (tt), -85 and -35
+    (ss), -52 and -19 (ff), Q 320, 306 and 240 at the lowest, no right-half-plane pair, and
+    each ring after its kick 0.72 to 0.76 of its size 1.75 us earlier (resonator bench,
+    signoff sim, three corners, 2026-12-21; before the mend 3.2 to 4.0). 3.4 um gave -83 kHz
+    at ss and 37 kHz at tt.
 - **Unit widths and plates.** Every res_high_po unit is now 2.85 um wide and 16.3 um long
   (2.000 kOhm at tt in ngspice, as the old 3 um unit), and every capacitor is built from unit MIMs
   of at most 30 um: the capacitor array from 12.72 um units (15 and 30 fixed units for C1 and

@@ -21,21 +21,25 @@ Each run is one ngspice session on one thread.
 | noise | the resonator deck without KLU, in conversion at the chosen codes | the other noise groups |
 
 The resonator deck with `-core 1` loads A as `gorq_core` does: B's input leg one unit
-longer than A's, A to the summing node through 3 units and B crossed through 4. The
-resonator bench still uses the single-resonator deck of its rows (both sums through 4
-units, B not crossed and fed through 2 units).
+longer than A's, B's extra C1, and the core's sum network `gorq_sum` with its
+neutralizer. Its summing node lacks the comparator and the low-frequency path, which the
+neutralizer is sized for, so the small coupling left in the core is not the deck's; no
+figure below depends on it. The resonator bench runs the whole core, and the yield bench
+the single-resonator deck of its row.
 
 ## How each figure is taken
 
 - **Q per code.** Each Q and f0 is the single-pair fit of 1/H of `scripts/trim.tcl`. The
   trim search is the chip's: A in calibration with B quenched at code 0, then B with A
-  quenched at its result, and the trim again in conversion, until the trim moves by one
-  LSB at most. Both tables are then swept over all 64 codes at the final trim, and each
+  quenched at its result, and the trim again in conversion on both pairs fitted together
+  (`scripts/poles.tcl`), until the trim moves by one LSB at most. Both tables are then swept over all 64 codes at the final trim, and each
   threshold is the lowest code with a right-half-plane pair in its table.
-- **Q in conversion.** A is read with B at code_b but quenched. With B live, B's pair
-  reaches A's outputs through the sum network, and no single-pair fit settles at B's code.
-  The coupling is not small: at tt, A's Q at code 41 read 1147 with B live at code 0
-  against 379 with B quenched. B is read from A's outputs to its own, with A live.
+- **Q in conversion.** Each resonator's own pair, which the model's resonators stand for.
+  A is read with B at code_b but quenched, so that one pair is fitted. B is read from A's
+  outputs to its own, with A live: that ratio's pole is B's own pole whatever couples
+  the two. With the neutralizer the two resonators together differ from their own pairs
+  by a coupling of 0.0015 to 0.0024 in units of 1/Q (resonator bench), which the model
+  leaves out.
 - **a3 and swing.** A at code 0 (Q near 15, so its ring settles in about 0.2 us), with B
   quenched, is driven at its damped frequency in levels whose linear outputs would be
   0.05 to 1.5 V. Each level lasts 1.5 time constants, and its settled amplitude is the fit
