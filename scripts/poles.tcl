@@ -295,35 +295,6 @@ proc poles::coupling {fit} {
 }
 
 # MEASUREMENT
-# One linear AC sweep of several expressions; returns the frequencies and one list of
-# complex samples for each expression.
-proc poles::sweep {expressions fstart fstop points} {
-    spice::cmd "ac lin $points $fstart $fstop"
-    spice::cmd "set numdgt=12"
-    set responses {}
-    set frequencies {}
-    foreach expression $expressions {
-        spice::cmd "let poles_transfer = $expression"
-        set lines [spice::cmd "print real(poles_transfer) imag(poles_transfer)"]
-        set frequencies {}
-        set samples {}
-        foreach line $lines {
-            if {[regexp {^\s*\d+\s+(\S+)\s+(\S+)\s+(\S+)\s*$} $line -> f re im]
-                && [string is double -strict $f] && [string is double -strict $re] && [string is double -strict $im]} {
-                lappend frequencies $f
-                lappend samples [list $re $im]
-            }
-        }
-        if {[llength $frequencies] != $points} {
-            error "AC sweep of $expression over $fstart to $fstop Hz gave [llength $frequencies] of $points points"
-        }
-        lappend responses $samples
-    }
-    spice::cmd "unset numdgt"
-    spice::cmd "destroy all"
-    return [list $frequencies $responses]
-}
-
 # Both pairs of the loop filter from the transfers to A's and B's outputs. The sweep moves
 # onto the pairs while one lies outside it, and narrows to 1 MHz where a wide sweep's fit
 # is loose. A fit that stays loose is an error.
@@ -333,7 +304,7 @@ proc poles::measure {expressions {centre 20e6} {span 1e6}} {
     for {set attempt 0} {$attempt < 6} {incr attempt} {
         set fstart [expr {$centre - $span / 2.0}]
         set fstop [expr {$centre + $span / 2.0}]
-        lassign [sweep $expressions $fstart $fstop $points] frequencies responses
+        lassign [trim::ac_samples $expressions $fstart $fstop $points] frequencies responses
         set fit [fit $frequencies $responses 2]
         set f0s [lmap pair [dict get $fit pairs] { lindex $pair 1 }]
         set middle [expr {([lindex $f0s 0] + [lindex $f0s 1]) / 2.0}]

@@ -148,27 +148,39 @@ proc trim::fit_pole {frequencies inverses} {
 # Every AC run repeats the operating point, which costs far more than the points
 # on the whole modulator, so a measurement is one sweep whenever the centre is near.
 proc trim::sweep_once {expression fstart fstop points} {
+    lassign [ac_samples [list "1/($expression)"] $fstart $fstop $points] frequencies responses
+    return [list $frequencies [lindex $responses 0]]
+}
+
+# One linear AC sweep of several expressions; returns the frequencies and one list of
+# complex samples for each expression.
+proc trim::ac_samples {expressions fstart fstop points} {
     variable sweeps
     incr sweeps
     spice::cmd "ac lin $points $fstart $fstop"
-    spice::cmd "let trim_inverse = 1/($expression)"
     spice::cmd "set numdgt=12"
-    set lines [spice::cmd "print real(trim_inverse) imag(trim_inverse)"]
+    set responses {}
+    set frequencies {}
+    foreach expression $expressions {
+        spice::cmd "let trim_transfer = $expression"
+        set lines [spice::cmd "print real(trim_transfer) imag(trim_transfer)"]
+        set frequencies {}
+        set samples {}
+        foreach line $lines {
+            if {[regexp {^\s*\d+\s+(\S+)\s+(\S+)\s+(\S+)\s*$} $line -> f re im]
+                && [string is double -strict $f] && [string is double -strict $re] && [string is double -strict $im]} {
+                lappend frequencies $f
+                lappend samples [list $re $im]
+            }
+        }
+        if {[llength $frequencies] != $points} {
+            error "AC sweep of $expression over $fstart to $fstop Hz gave [llength $frequencies] of $points points"
+        }
+        lappend responses $samples
+    }
     spice::cmd "unset numdgt"
     spice::cmd "destroy all"
-    set frequencies {}
-    set inverses {}
-    foreach line $lines {
-        if {[regexp {^\s*\d+\s+(\S+)\s+(\S+)\s+(\S+)\s*$} $line -> f re im]
-            && [string is double -strict $f] && [string is double -strict $re] && [string is double -strict $im]} {
-            lappend frequencies $f
-            lappend inverses [list $re $im]
-        }
-    }
-    if {[llength $frequencies] != $points} {
-        error "AC sweep over $fstart to $fstop Hz gave [llength $frequencies] of $points points"
-    }
-    return [list $frequencies $inverses]
+    return [list $frequencies $responses]
 }
 
 # Signed Q and f0 of the pair near centre. The sweep spans span around centre. It
