@@ -242,4 +242,4 @@ made the figure.
      - blocks
      - Neutralizer in gorq_sum against B driving A's outputs; B's extra C1 at 3.7 um.
      - resonator_q, resonator_rhp, resonator_f0 (both pairs fitted), kick_decay
-     - met (signoff sim, 2026-12-21)
+     - met (CI of 2f4bfea)

@@ -32,32 +32,32 @@ constant-gm bias feeds every block.
 ## Results
 
 The table is the specification table of `signoff run signoff/gorq.toml`, made by
-`bash .ci/run` in a clean clone of commit 52ba875 on 2026-12-21 with an empty HOME (44
-minutes on 8 cores; the converts bench took 28 to 29 minutes of transient at each corner).
-Its verdict was SIGNOFF OPEN: 26 of 27 rows met, and the one that failed, DR, is on
-`signoff/pending`. signoff
+`bash .ci/run` in a clean clone of commit 2f4bfea on 2026-12-21 with an empty HOME (46
+minutes on 8 cores, 223 CPU-minutes; the converts bench took 30 minutes of transient at
+each corner). Its verdict was SIGNOFF OPEN: 27 of 28 rows met, and the one that failed,
+DR, is on `signoff/pending`. signoff
 prints every row's status as met "on the schematic", because the other cells of each bench
 are schematics; the last column says what the resonators were in that run. Every bench
 that holds a resonator simulated both resonators from the drawn one's extraction. The last
-eight rows are the project's own. doc/datasheet.md has the same rows with their margins.
+nine rows are the project's own. doc/datasheet.md has the same rows with their margins.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Resonators simulated as |
 |---|---|---|---|---|---|---|---|---|
-| Recovered -6 dBFS tone magnitude, transistors, typical corner | at least -1, at most 1 | 0.037 | dB | tt_1v80_27c | 0.037 | 0.037 | met | extracted |
-| Recovered -6 dBFS tone magnitude, transistors, every corner | at least -1, at most 1 | -0.373 | dB | ss_1v62_0c | -0.373 | 0.249 | met | extracted |
-| Supply power while converting, schematic | at most 20 | 17.05 | mW | tt_1v80_27c | 17.05 | 17.05 | met | extracted |
-| Model minus transistors, recovered tone magnitude, same stimulus | at least -0.5, at most 0.5 | 0.395 | dB | ss_1v62_0c | 0.017 | 0.395 | met | extracted (model from block runs) |
-| Resonator Q after calibration, extracted | at least 100 | 156.6 | | tt_1v80_27c | 156.6 | 218.8 | met | extracted |
-| Right-half-plane poles after calibration, extracted | at most 0 | 0 | | tt_1v80_27c | 0 | 0 | met | extracted |
-| Centre frequency minus 20 MHz after trim, extracted | at least -100, at most 100 | 59.6 | kHz | ss_1v62_0c | -26.7 | 59.6 | met | extracted |
+| Recovered -6 dBFS tone magnitude, transistors, typical corner | at least -1, at most 1 | 0.054 | dB | tt_1v80_27c | 0.054 | 0.054 | met | extracted |
+| Recovered -6 dBFS tone magnitude, transistors, every corner | at least -1, at most 1 | -0.287 | dB | ff_1v98_85c | -0.287 | 0.054 | met | extracted |
+| Supply power while converting, schematic | at most 20 | 16.99 | mW | tt_1v80_27c | 16.99 | 16.99 | met | extracted |
+| Model minus transistors, recovered tone magnitude, same stimulus | at least -0.5, at most 0.5 | 0.356 | dB | ff_1v98_85c | -0.197 | 0.356 | met | extracted (model from block runs) |
+| Resonator Q after calibration, extracted: lowest Q of the loop filter's pole pairs near 20 MHz in conversion, both resonators live at their calibrated codes | at least 100 | 240.0 | | ff_1v98_85c | 240.0 | 320.0 | met | extracted |
+| Right-half-plane poles after calibration, extracted: pole pairs of the loop filter in conversion, both resonators live at their calibrated codes | at most 0 | 0 | | tt_1v80_27c | 0 | 0 | met | extracted |
+| Centre frequency minus 20 MHz after trim, extracted: each pole pair of the loop filter in conversion, both resonators live at their calibrated codes | at least -100, at most 100 | -85.0 | kHz | ss_1v62_0c | -85.0 | 31.8 | met | extracted |
 | Share of mismatch samples in which a code gives Q of 100 or more with no right-half-plane pole | at least 0.95 | 1 | | ss_1v62_0c, mean of 40 samples | 1 | 1 | met | extracted |
 | Opamp differential phase margin in its resonator network, Q bank off, extracted | at least 55 | 58.15 | deg | ff_1v98_85c | 58.15 | 61.92 | met | extracted |
 | Common-mode feedback loop phase margin in the resonator network, Q bank off, extracted | at least 55 | 66.35 | deg | ff_1v98_85c | 66.35 | 75.59 | met | extracted |
 | Bias start-up from a supply ramp, schematic | at most 2 | 0.606 | us | ss_1v62_0c | 0.430 | 0.606 | met | extracted resonators, schematic bias |
-| Peak SNDR in 200 kHz, model | at least 60 | 70.82 | dB | ss_1v62_0c | 70.82 | 74.35 | met | extracted (model from block runs) |
-| Dynamic range in 200 kHz, model, thermal noise estimated from .noise | at least 80 | 71.52 | dB | ss_1v62_0c | 71.52 | 74.28 | missed, pending | extracted (model from block runs) |
-| Dynamic range in 200 kHz, model (stretch) | at least 85 | 71.52 | dB | ss_1v62_0c | 71.52 | 74.28 | missed (stretch) | extracted (model from block runs) |
-| Model calibration code minus the schematic Q-per-code sweep's threshold less two | at least -2, at most 2 | -1 | codes | ss_1v62_0c | -1 | 0 | met | extracted (model from block runs) |
+| Peak SNDR in 200 kHz, model | at least 60 | 70.89 | dB | ff_1v98_85c | 70.89 | 74.58 | met | extracted (model from block runs) |
+| Dynamic range in 200 kHz, model, thermal noise estimated from .noise | at least 80 | 67.74 | dB | ff_1v98_85c | 67.74 | 73.71 | missed, pending | extracted (model from block runs) |
+| Dynamic range in 200 kHz, model (stretch) | at least 85 | 67.74 | dB | ff_1v98_85c | 67.74 | 73.71 | missed (stretch) | extracted (model from block runs) |
+| Model calibration code minus the schematic Q-per-code sweep's threshold less two | at least -2, at most 2 | -1 | codes | tt_1v80_27c | -1 | 0 | met | extracted (model from block runs) |
 | Self-checking calibration bench around the model, failures | at most 0 | 0 | | one run | 0 | 0 | met | (RTL and model) |
 | Outputs unknown after reset in Icarus | at most 0 | 0 | | one run | 0 | 0 | met | (RTL) |
 | Routing and DRC violations of the calibration logic in the stock flow | at most 0 | 0 | | one run | 0 | 0 | met | (routed logic) |
@@ -66,15 +66,16 @@ eight rows are the project's own. doc/datasheet.md has the same rows with their 
 | Resonator outputs within 20 mV of the common mode after a supply ramp in calibration, extracted resonators | at most 2 | 0.493 | us | ss_1v62_0c | 0.419 | 0.493 | met | extracted resonators, schematic bias |
 | Codes between the chosen full-scale trim code and the nearer end of its range, schematic | at least 2 | 8 | codes | ff_1v98_85c | 8 | 15 | met | (none in the bench) |
 | Comparator and SR latch decision for a 1 mV input, from the clock edge, schematic | at most 3 | 1.652 | ns | ss_1v62_0c | 0.900 | 1.652 | met | (none in the bench) |
-| Largest change of 1/Q between adjacent Q codes up to the threshold, extracted | at most 0.0025 | 0.00235 | | ff_1v98_85c | 0.00221 | 0.00235 | met | extracted |
+| Largest change of 1/Q between adjacent Q codes up to the threshold, extracted | at most 0.0025 | 0.00235 | | ff_1v98_85c | 0.00199 | 0.00235 | met | extracted |
 | 1/Q falls at every Q-code step up to the threshold (1) or not (0), extracted | at least 1 | 1 | | tt_1v80_27c | 1 | 1 | met | extracted |
+| Ring of each resonator at the end of a 2 us record after a one-cycle kick into it, over its ring at 0.25 us, both at their calibrated codes, clock held, larger of A and B, extracted | at most 1 | 0.758 | | tt_1v80_27c | 0.739 | 0.758 | met | extracted |
 | Bit transitions in calibration at Q code 0 with no kick | at most 0 | 0 | | tt_1v80_27c | 0 | 0 | met | extracted |
 | Bit transitions 32 to 60 cycles after a kick at Q code 0 in calibration | at most 0 | 0 | | tt_1v80_27c | 0 | 0 | met | extracted |
-| Share of ones in the last 256 decisions of a -60 dBFS record from rest, model with its thermal noise off | at least 0.4, at most 0.6 | 0.543 | | ss_1v62_0c | 0.496 | 0.543 | met | extracted (model from block runs) |
+| Share of ones in the last 256 decisions of a -60 dBFS record from rest, model with its thermal noise off | at least 0.4, at most 0.6 | 0.531 | | ff_1v98_85c | 0.504 | 0.531 | met | extracted (model from block runs) |
 
 The four planted faults were caught: the start-up pull-up tied off by the bias start-up
 row, a tenfold kick A by the model's calibration row (the model's code moved three codes
-low at ss), the calibration result without saturation by the logic bench, and the
+low at two corners), the calibration result without saturation by the logic bench, and the
 low-frequency path's resistors wired to the wrong sides of the sum by the model's
 low-level row (no ones at all at every corner). The same run
 gave SIGNOFF PASS for the drawn resonator alone (`signoff/gorq_resonator.toml`: zero DRC
@@ -85,10 +86,13 @@ and the capacitor trim runs out at ff 1.98 V 85 C with high passives, both pendi
 
 The converts bench calibrates the transistor circuit as the start-up calibration will:
 it sets the full-scale trim from a DC run of DAC1 through a replica input path, trims the
-capacitors in conversion, searches each resonator's Q code in calibration (A with B
+capacitors in conversion on both pole pairs of the loop filter, searches each resonator's Q code in calibration (A with B
 quenched, then B with A quenched at its result), sets each code two below its oscillation
 threshold, re-trims until the trim holds, and then converts 400 cycles of a phase-locked
--6 dBFS 20 MHz tone. The last 256 bits are demodulated by `scripts/demod.tcl`.
+-6 dBFS 20 MHz tone. The last 256 bits are demodulated by `scripts/demod.tcl`. The
+resonator bench calibrates the same way and then fits both pole pairs of the loop filter
+together in conversion, both resonators live at their codes (`scripts/poles.tcl`), and
+kicks each resonator for one cycle with the clock held to see its ring decay.
 
 ## Layout
 

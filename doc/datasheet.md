@@ -98,7 +98,7 @@ bench).
 ## Performance
 
 Every row below is a row of `signoff/gorq.toml` (the specification's rows and the
-project's own), from `bash .ci/run` in a clean clone of commit 52ba875 on 2026-12-21 with
+project's own), from `bash .ci/run` in a clean clone of commit 2f4bfea on 2026-12-21 with
 an empty HOME, unless the row says otherwise. Corners are tt_1v80_27c (typical, 1.8 V,
 27 C), ss_1v62_0c (slow, 1.62 V, 0 C, passives high) and ff_1v98_85c (fast, 1.98 V, 85 C,
 passives low). Margin is the distance from the worst value to the limit. "Extracted"
@@ -108,21 +108,21 @@ from block runs at the same corner (doc/parameters.md).
 
 | Row | Condition | Limit | Worst | Corner | Margin | Source |
 |---|---|---|---|---|---|---|
-| Recovered -6 dBFS tone magnitude, typical | 400 cycles, last 256 demodulated | within 1 dB | +0.04 dB | tt | 0.96 dB | transistors, extracted |
-| Recovered -6 dBFS tone magnitude | as above, every corner | within 1 dB | -0.37 dB | ss | 0.63 dB | transistors, extracted |
-| Supply power while converting | 1.8 V, 27 C, typical | at most 20 mW | 17.05 mW | tt | 2.95 mW | transistors, extracted |
-| Model minus transistors, recovered magnitude | same stimulus, codes and trims | within 0.5 dB | +0.39 dB | ss | 0.11 dB | model against transistors |
-| Resonator Q after calibration | code two below the threshold | at least 100 | 157 | tt | 57 | extracted |
-| Right-half-plane poles after calibration | as above | 0 | 0 | all | | extracted |
-| Centre frequency after trim | minus 20 MHz | within 100 kHz | +59.6 kHz | ss | 40 kHz | extracted |
+| Recovered -6 dBFS tone magnitude, typical | 400 cycles, last 256 demodulated | within 1 dB | +0.05 dB | tt | 0.95 dB | transistors, extracted |
+| Recovered -6 dBFS tone magnitude | as above, every corner | within 1 dB | -0.29 dB | ff | 0.71 dB | transistors, extracted |
+| Supply power while converting | 1.8 V, 27 C, typical | at most 20 mW | 16.99 mW | tt | 3.01 mW | transistors, extracted |
+| Model minus transistors, recovered magnitude | same stimulus, codes and trims | within 0.5 dB | +0.36 dB | ff | 0.14 dB | model against transistors |
+| Resonator Q after calibration | lowest of the loop filter's two pairs, fitted together in conversion, both resonators at their codes | at least 100 | 240 | ff | 140 | extracted |
+| Right-half-plane poles after calibration | as above, both pairs | 0 | 0 | all | | extracted |
+| Centre frequency after trim | each pair minus 20 MHz, as above | within 100 kHz | -85.0 kHz | ss | 15 kHz | extracted |
 | Samples with a stable code of Q 100 or more | 40 mismatch samples, ss | at least 0.95 | 1 (40 of 40) | ss | | extracted |
 | Opamp phase margin in its network | Q bank off | at least 55 deg | 58.1 deg | ff | 3.1 deg | extracted |
 | CM feedback phase margin in the network | Q bank off | at least 55 deg | 66.4 deg | ff | 11.4 deg | extracted |
 | Bias start-up | supply ramp of 200 ns | at most 2 us | 0.61 us | ss | 1.39 us | schematic bias, extracted resonators |
-| Peak SNDR in 200 kHz | amplitude sweep, 16384 cycles a level, each record from rest | at least 60 dB | 70.8 dB | ss | 10.8 dB | model |
-| DR in 200 kHz | thermal noise estimated from .noise | at least 80 dB | 71.5 dB | ss | missed by 8.5 dB (pending) | model |
-| DR in 200 kHz, stretch | as above | at least 85 dB | 71.5 dB | ss | stretch, not met | model |
-| Model calibration code minus the sweep's threshold less two | worst of A and B | within 2 codes | -1 | ss | 1 code | model against a schematic-level sweep of the extracted resonators |
+| Peak SNDR in 200 kHz | amplitude sweep, 16384 cycles a level, each record from rest | at least 60 dB | 70.9 dB | ff | 10.9 dB | model |
+| DR in 200 kHz | thermal noise estimated from .noise | at least 80 dB | 67.7 dB | ff | missed by 12.3 dB (pending) | model |
+| DR in 200 kHz, stretch | as above | at least 85 dB | 67.7 dB | ff | stretch, not met | model |
+| Model calibration code minus the sweep's threshold less two | worst of A and B | within 2 codes | -1 | tt, ff | 1 code | model against a schematic-level sweep of the extracted resonators |
 | Calibration logic bench failures | 28 cases on the model | 0 | 0 | one run | | RTL and model |
 | Outputs unknown after reset | Icarus | 0 | 0 | one run | | RTL |
 | Routing and DRC violations of the logic | stock flow, sky130hd | 0 | 0 | one run | | layout |
@@ -133,28 +133,30 @@ from block runs at the same corner (doc/parameters.md).
 | Comparator and SR latch decision | 1 mV, from the clock edge | at most 3 ns | 1.65 ns | ss | 1.35 ns | schematic |
 | Largest 1/Q step up to the threshold | adjacent Q codes | at most 0.0025 | 0.00235 | ff | 0.00015 | extracted |
 | 1/Q falls at every step up to the threshold | | 1 | 1 | all | | extracted |
+| Ring after a one-cycle kick, end of a 2 us record over its start | each resonator kicked in turn, clock held, both at their codes | at most 1 | 0.758 | tt | 0.242 | extracted |
 | Bit transitions in calibration at code 0, no kick | 24 cycles | 0 | 0 | all | | transistors, extracted |
 | Bit transitions 32 to 60 cycles after a kick at code 0 | 28 cycles | 0 | 0 | all | | transistors, extracted |
-| Share of ones at -60 dBFS, model | last 256 of 1024 decisions from rest, thermal noise off | 0.4 to 0.6 | 0.543 | ss | 0.057 | model |
-| Share of ones at -60 dBFS, transistors | last 256 of 320 decisions after the calibration (make lowlevel, doc/records.md) | 0.4 to 0.6 | 0.477 | ff | 0.077 | transistors, extracted; outside CI |
+| Share of ones at -60 dBFS, model | last 256 of 1024 decisions from rest, thermal noise off | 0.4 to 0.6 | 0.531 | ff | 0.069 | model |
+| Share of ones at -60 dBFS, transistors | last 256 of 320 decisions after the calibration (make lowlevel on commit 2f4bfea, doc/records.md) | 0.4 to 0.6 | 0.531 | tt, ff | 0.069 | transistors, extracted; outside CI |
 
-The DR row is not met: 74.3, 71.5 and 72.0 dB at tt, ss and ff, with peak SNDR of 74.4,
-70.8 and 71.5 dB at -6, -5 and -8 dBFS. The model starts every record from rest, as the
-chip starts after its calibration; started empty, as before, the loop without the
-low-frequency path had read 76.4, 75.2 and 78.3 dB, but from rest it latched at DC at low
-levels and its DR at ss fell to about 70 dB. The low-frequency path ends the latch (the
-share of ones at -60 dBFS is 0.48 to 0.52 on transistors and 0.50 to 0.54 in the model)
-and costs the peak's level: its limit cycle near 7 MHz takes A and B to 0.74 V at low
-levels (design notes, model and dynamic range). The block runs read 57 to 59 nV/rtHz of
-thermal noise at the input against the architecture's budget of 44: opamp A 39 to 41, the
-network 33 to 34, the DAC 22 to 23 and the input 11.5 to 11.8. The thermal noise is an
-estimate from `.noise` of each block at the corner (ngspice has no periodic noise analysis
-and its devices are silent in transient), injected into the model as white noise at the
-input. With the thermal noise off the model's DR is 79.2, 71.8 and 73.2 dB.
+The DR row is not met: 73.7, 70.7 and 67.7 dB at tt, ss and ff, with peak SNDR of 74.6,
+72.9 and 70.9 dB at -8, -6 and -10 dBFS. One sweep per corner moves by several dB with the
+noise seed: over seeds 1 to 3 the means are 75.1, 69.7 and 70.8 dB, against 75.3, 69.2
+and 73.1 dB on the same bench before the neutralizer (design notes, resonator). The model
+starts every record from rest, as the chip starts after its calibration. The
+low-frequency path ends the loop's latch at DC (the share of ones at -60 dBFS is near one
+half on transistors and in the model) and costs the peak's level: its limit cycle near
+7 MHz takes A and B to 0.74 V at low levels (design notes, model and dynamic range). The
+block runs read 57 to 60 nV/rtHz of thermal noise at the input against the
+architecture's budget of 44: opamp A 39 to 41, the network 33 to 35, the DAC 22 to 23 and
+the input 11.4 to 11.9. The thermal noise is an estimate from `.noise` of each block at the
+corner (ngspice has no periodic noise analysis and its devices are silent in transient),
+injected into the model as white noise at the input. With the thermal noise off the
+model's DR is 78.8, 68.9 and 74.8 dB.
 
 The crossed corners of `signoff/gorq_crossed.toml` (each short bench at six crossings of
 process, supply, temperature and passives) hold except two pending rows: at ff 1.98 V 85 C
-with high passives the capacitor trim runs out (f0 687 kHz low at code 0), and at ff
+with high passives the capacitor trim runs out (both pairs 630 to 675 kHz low at code 0), and at ff
 1.62 V 85 C with low passives 1/Q rises by 0.38e-3 at the carry into Q code 32. The drawn
 resonator alone (`signoff/gorq_resonator.toml`) passes DRC, LVS and its trim-reach rows.
 
@@ -166,10 +168,10 @@ first code below zero.
 
 ![Q against code](q_code.png)
 
-Output spectrum of the model at tt for a -6 dBFS tone (the sweep's peak) a few bins off fs/4, 65536 cycles,
+Output spectrum of the model at tt for a -7 dBFS tone (the sweep's peak) a few bins off fs/4, 65536 cycles,
 4-term Blackman-Harris window, and SNDR in 200 kHz against the input level (`make
-model_sweep` on the tt parameter file of the CI run above: peak 75.5 dB at -6 dBFS, DR
-74.4 dB in that longer sweep). The tables are in `doc/data/` and `doc/figures.tcl` draws
+model_sweep` on the tt parameter file of the CI run above: peak 74.2 dB at -7 dBFS, DR
+73.7 dB in that longer sweep). The tables are in `doc/data/` and `doc/figures.tcl` draws
 the plots (`make figures`).
 
 ![Spectrum](spectrum.png)

@@ -132,6 +132,17 @@ name the bench and corner that showed them.
     each ring after its kick 0.72 to 0.76 of its size 1.75 us earlier (resonator bench,
     signoff sim, three corners, 2026-12-21; before the mend 3.2 to 4.0). 3.4 um gave -83 kHz
     at ss and 37 kHz at tt.
+  - Every row met before stays met (CI of 2f4bfea): converts -0.29 to +0.05 dB, the
+    agreement -0.20 to +0.36 dB, power 16.99 mW. The model's DR moved from 74.3, 71.5 and
+    72.0 dB to 73.7, 70.7 and 67.7 dB at tt, ss and ff; over seeds 1 to 3 the means moved
+    from 75.3, 69.2 and 73.1 to 75.1, 69.7 and 70.8 dB. At ff the model bench's own search
+    sets A one code higher than before, which puts A near 80 kHz below 20 MHz in its file.
+  - Over six mismatch samples at ss (`signoff sim signoff/gorq.toml resonator --samples 6`,
+    2026-12-21) the lowest Q was 196, no pair was in the right half-plane, the coupling
+    stayed within 0.0017 to 0.0027 and every ring decayed (0.65 to 0.91), but one sample's
+    farther pair sat 101.7 kHz below 20 MHz. At ss the trim's step is 165 kHz, so with two
+    pairs 40 to 60 kHz apart the f0 row keeps about 15 kHz of margin and no more; the
+    per-resonator fine trim of the architecture's dynamic-range plan would widen it.
 - **Unit widths and plates.** Every res_high_po unit is now 2.85 um wide and 16.3 um long
   (2.000 kOhm at tt in ngspice, as the old 3 um unit), and every capacitor is built from unit MIMs
   of at most 30 um: the capacitor array from 12.72 um units (15 and 30 fixed units for C1 and

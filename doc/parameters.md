@@ -75,46 +75,45 @@ the single-resonator deck of its row.
 
 ## Results
 
-The model bench at each corner, `signoff sim signoff/gorq.toml model --corner NAME`, on the
-tree with the low-frequency path (gorq_lfdac) and every model record started from rest
-(2026-12-21). The DR of the earlier tree, started empty and without the path, is in the
-second row of DR figures for comparison (CI of 2de2f8b).
+The model bench at each corner in `bash .ci/run` on a clean clone of commit 2f4bfea
+(2026-12-21), the tree with the neutralizer beside the sum and B's extra C1 at 3.7 um. The
+DR of the tree before the neutralizer is in the second row of DR figures for comparison
+(CI of 52ba875).
 
 | Figure | tt_1v80_27c | ss_1v62_0c | ff_1v98_85c |
 |---|---|---|---|
 | trim_code | 40 | 2 | 92 |
 | full_scale_code | 16 | 22 | 8 |
-| threshold_a, threshold_b | 42, 43 | 54, 55 | 38, 38 |
-| opamp_gain_db | 46.7 | 46.7 | 45.3 |
-| opamp_gbw_hz | 349 MHz | 288 MHz | 407 MHz |
-| res_a3_per_v2 | -0.039 | -0.011 | -0.059 |
-| swing_v | 1.16 V | 1.15 V | 1.03 V |
-| cmp_delay_s | 0.95 ns | 1.74 ns | 0.66 ns |
-| flop_clk_q_s | 0.52 ns | 0.83 ns | 0.42 ns |
+| threshold_a, threshold_b | 43, 43 | 54, 55 | 39, 38 |
+| opamp_gain_db | 46.5 | 46.7 | 45.2 |
+| opamp_gbw_hz | 346 MHz | 288 MHz | 403 MHz |
+| res_a3_per_v2 | -0.040 | -0.011 | -0.061 |
+| swing_v | 1.15 V | 1.14 V | 1.02 V |
+| cmp_delay_s | 0.96 ns | 1.75 ns | 0.66 ns |
+| flop_clk_q_s | 0.54 ns | 0.85 ns | 0.44 ns |
 | dac1_delay_s | 0.76 ns | 1.24 ns | 0.59 ns |
 | dac1_current_a | 67.2 uA | 57.8 uA | 77.3 uA |
 | dac0_current_a | -1.66 uA | -1.21 uA | -2.55 uA |
 | lfdac_current_a | -13.4 uA | -11.1 uA | -16.2 uA |
 | vdet_current_a | -6.63 uA | -4.84 uA | -10.2 uA |
 | kick_a_current_a, kick_b_current_a | 25.9, 34.6 uA | 18.8, 25.1 uA | 39.9, 53.3 uA |
-| noise input, network, opamp, DAC (nV/rtHz) | 11.5, 32.9, 39.0, 22.7 | 11.8, 34.2, 40.8, 22.8 | 11.8, 34.0, 40.7, 21.7 |
-| noise_total_v_rthz | 57.0 nV/rtHz | 59.1 nV/rtHz | 58.5 nV/rtHz |
-| sndr_peak_db, at | 74.4 dB, -6 dBFS | 70.8 dB, -5 dBFS | 71.5 dB, -8 dBFS |
-| peaks of A and B there | 0.84, 0.92 V | 0.91, 0.91 V | 0.81, 0.82 V |
-| dr_db | 74.3 | 71.5 | 72.0 |
-| dr_db before: empty start, no path (CI of 2de2f8b) | 76.4 | 75.2 | 78.3 |
-| noise_rise_db, thermal noise on and off | 6.4, 9.7 | 3.4, 33.3 | 5.7, 8.6 |
-| dr_db with the thermal noise off | 79.2 | 71.8 | 73.2 |
-| low_level_ones at -60 dBFS from rest, thermal noise on and off | 0.516, 0.512 | 0.578, 0.543 | 0.508, 0.496 |
-| low_level_longest_run, on and off | 6, 6 | 6, 6 | 6, 6 |
-| cal_code_offset | 0 | -1 | 0 |
-| bench time | 4.5 min | 4.3 min | 4.5 min |
+| noise input, network, opamp, DAC (nV/rtHz) | 11.4, 32.6, 38.7, 22.7 | 11.9, 34.5, 41.2, 22.8 | 11.8, 34.1, 40.9, 21.7 |
+| noise_total_v_rthz | 56.6 nV/rtHz | 59.6 nV/rtHz | 58.7 nV/rtHz |
+| sndr_peak_db, at | 74.6 dB, -8 dBFS | 72.9 dB, -6 dBFS | 70.9 dB, -10 dBFS |
+| peaks of A and B there | 0.89, 0.91 V | 0.88, 0.90 V | 0.81, 0.81 V |
+| dr_db | 73.7 | 70.7 | 67.7 |
+| dr_db before the neutralizer (CI of 52ba875) | 74.3 | 71.5 | 72.0 |
+| dr_db, mean of seeds 1 to 3 (scripts/model.tcl sweep on the same files) | 75.1 | 69.7 | 70.8 |
+| the same before the neutralizer | 75.3 | 69.2 | 73.1 |
+| noise_rise_db, thermal noise on and off | 2.0, 11.6 | 5.3, 6.2 | 7.2, 7.6 |
+| dr_db with the thermal noise off | 78.8 | 68.9 | 74.8 |
+| low_level_ones at -60 dBFS from rest, thermal noise on and off | 0.578, 0.504 | 0.602, 0.523 | 0.523, 0.531 |
+| low_level_longest_run, on and off | 5, 6 | 6, 6 | 6, 6 |
+| cal_code_offset | -1 | 0 | -1 |
 
-dac1_fs4_ratio lies within 0.03% of 1 at every corner. With the thermal noise off at ss the
-loop passes nothing of a -80 to -100 dBFS tone (signal -117 to -141 dBFS, in-band noise
--110 to -135 dBFS): the path's limit cycle holds a dead zone there, which the thermal noise
-breaks, and the noise rise of 33.3 dB is measured from that -110 dBFS. From -70 to -20 dBFS
-the in-band noise stays between -76.7 and -82.2 dBFS.
+dac1_fs4_ratio lies within 0.03% of 1 at every corner. The seed means come from the
+model's sweep run by hand with `+seed=1` to 3 on the bench's parameter files, because one
+sweep moves by up to 7 dB with the seed at ss.
 
 The converts bench at tt_1v80_27c (`signoff sim signoff/gorq.toml converts --corner
 tt_1v80_27c` on commit 3a8519f, before B's extra C1 and the smaller kicks, 35.6 minutes)
@@ -126,5 +125,5 @@ took 3.3 minutes of it. The recovered phase was 131.2 degrees against the model'
   now gives 22 to 23 nV/rtHz. Of its 22.8 at ss, 20.7 comes from DAC1's own units and 6.7
   from their cascodes; gorq_bias gives 0.4. The opamp (39 to 41) and the network (33 to 34)
   are now the largest groups.
-- B's threshold at ss_1v62_0c is code 55, eight codes from the top of the range, with one
-  trim LSB of extra C1 on B.
+- B's threshold at ss_1v62_0c is code 55, eight codes from the top of the range, with
+  about 0.7 trim LSB of extra C1 on B.

@@ -73,28 +73,31 @@ Its row asks for a share of ones between 0.4 and 0.6 in the last 256 decisions. 
 takes about 23 CPU-minutes a corner, most of it the transient, so it stays outside CI,
 where the model bench's row model_low_level stands in for it with its planted fault.
 
-The last run was `make lowlevel` on the tree with the low-frequency path (gorq_lfdac),
-2026-12-21: SIGNOFF PASS, the row met at every corner. The run before it, on the tree with
-the DAC's gate-line filters and no path, failed at every corner, because the loop latched
-at DC (design notes, model and dynamic range).
+The last run was `make lowlevel` on the tree of commit 2f4bfea (the sum's neutralizer and
+B's extra C1 at 3.7 um), 2026-12-21: SIGNOFF PASS, the row met at every corner, each
+transient about 20 minutes. The run before it, on the tree with the low-frequency path
+(gorq_lfdac) and no neutralizer, also met the row, and the one before that, with the DAC's
+gate-line filters and no path, failed at every corner, because the loop latched at DC
+(design notes, model and dynamic range).
 
-| Corner | Trim, Q codes, full-scale code | Ones in the last 256, with the path | Longest run | Ones and longest run before |
-|---|---|---|---|---|
-| tt_1v80_27c | 40, 40 and 40, 16 | 0.504 | 6 | 0.199, 42 |
-| ss_1v62_0c | 2, 51 and 53, 22 | 0.520 | 6 | 0.086, 94 |
-| ff_1v98_85c | 92, 36 and 36, 8 | 0.477 | 6 | 0.172, 51 |
+| Corner | Trim, Q codes, full-scale code | Ones in the last 256 | Longest run | Ones and longest run before the neutralizer | Before the path |
+|---|---|---|---|---|---|
+| tt_1v80_27c | 40, 41 and 40, 16 | 0.531 | 7 | 0.504, 6 | 0.199, 42 |
+| ss_1v62_0c | 2, 52 and 52, 22 | 0.523 | 6 | 0.520, 6 | 0.086, 94 |
+| ff_1v98_85c | 92, 36 and 35, 8 | 0.531 | 6 | 0.477, 6 | 0.172, 51 |
 
 ## Model sweeps
 
 `make model_sweep PARAMS=...` on the tt parameter file that the model bench wrote in the
-clean-clone CI run of commit 52ba875 (2026-12-21, the low-frequency path built and every
-record started from rest) ran 35 levels of 65536 cycles each, in about 3 minutes: peak SNDR
-75.5 dB at -6 dBFS, the SNDR line crossing 0 dB at -80.4 dBFS, so DR 74.4 dB, and overload
-from -4.5 dBFS, where A and B reach the model's limit. The CI bench's shorter sweep (16384
-cycles a level) gave 74.4 and 74.3 dB on the same file. The tables are
-`doc/data/model_sweep.txt` and `doc/data/model_spectrum.txt`. On the file of commit d47cc2a,
-started empty and without the path, the same sweep had given 79.6 dB at -3 dBFS and DR 78.4
-dB. `make qcal_sweep`, the detector sweep that chose the
+clean-clone CI run of commit 2f4bfea (2026-12-21, the sum's neutralizer and B's extra C1 at
+3.7 um built) ran 35 levels of 65536 cycles each, in about 4 minutes: peak SNDR 74.2 dB at
+-7 dBFS, the SNDR line crossing 0 dB at -80.7 dBFS, so DR 73.7 dB, and overload from
+-5 dBFS, where B reaches the model's limit. The CI bench's shorter sweep (16384 cycles a
+level) gave 73.7 dB on the same file. The tables are `doc/data/model_sweep.txt` and
+`doc/data/model_spectrum.txt`. On the file of commit 52ba875, before the neutralizer, the
+same sweep had given 75.5 dB at -6 dBFS and DR 74.4 dB, and on the file of commit d47cc2a,
+started empty and without the low-frequency path, 79.6 dB at -3 dBFS and DR 78.4 dB.
+`make qcal_sweep`, the detector sweep that chose the
 logic's watch length and toggle bounds, is recorded in doc/calibration.md.
 
 ## Calibration logic on transistors
