@@ -89,6 +89,7 @@ puts $chan "gorq transistor calibration, trials $trials on transistors
 .include [file join $root spice gorq_comparator.sp]
 .include [file join $root spice gorq_lfdac.sp]
 .include [file join $root spice gorq_sum.sp]
+.include [file join $root spice gorq_resonator_b.sp]
 .include [file join $root spice gorq_core.sp]
 .options klu
 

@@ -2,6 +2,7 @@
 .include spice/gorq_comparator.sp
 .include spice/gorq_lfdac.sp
 .include spice/gorq_sum.sp
+.include spice/gorq_resonator_b.sp
 .include spice/gorq_core.sp
 
 * SUPPLY

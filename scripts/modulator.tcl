@@ -42,7 +42,7 @@ proc modulator::write_deck {path root header netlist title level_dbfs cycles} {
     puts $chan $title
     puts $chan ".include $header"
     puts $chan ".include $netlist"
-    foreach level {gorq_comparator gorq_lfdac gorq_sum gorq_core} {
+    foreach level {gorq_comparator gorq_lfdac gorq_sum gorq_resonator_b gorq_core} {
         puts $chan ".include [file join $root spice $level.sp]"
     }
     puts $chan "

@@ -7,8 +7,8 @@ namespace eval resonator {
 # DECK
 # Resonator A under test, loaded by resonator B's input resistors and by the sum
 # resistors. Bits are fed through 100 Ohm from sources named v<pin>. Options:
-#   -core 1   load A as gorq_core does: B's input through one more unit and the core's
-#             sum network (gorq_sum); B gets its own code pins, its own injection, and the
+#   -core 1   load A as gorq_core does: B as the core loads it (gorq_resonator_b) and the
+#             core's sum network (gorq_sum); B gets its own code pins, its own injection, and the
 #             summing node a current injection
 #   -klu 1    KLU solver, which refuses .noise. KLU needs a shunt on every node, because
 #             without it the parked resonator's operating point fell to gmin stepping at
@@ -52,13 +52,9 @@ vfrequency frequency 0 dc 20e6
 btone tone 0 v = v(envelope) * sin(6.283185307179586 * v(frequency) * time)
 bsp sp 0 v = {vdd/2} + 0.5 * (v(drive) + v(tone))
 bsn sn 0 v = {vdd/2} - 0.5 * (v(drive) + v(tone))"
-        set next_stage "* B's input leg is one unit longer than A's, as in gorq_core
-xrbp outpa bip 0 sky130_fd_pr__res_high_po w=2.85 l=16.3
-xrbn outna bin 0 sky130_fd_pr__res_high_po w=2.85 l=16.3
-* B's extra C1, as in gorq_core
-xcbp vgpb outpb sky130_fd_pr__cap_mim_m3_1 W=3.7 L=3.7 MF=1 m=1
-xcbn vgnb outnb sky130_fd_pr__cap_mim_m3_1 W=3.7 L=3.7 MF=1 m=1
-xb vdd 0 bip bin vgpb vgnb outpb outnb [join $codes_b] t6 t5 t4 t3 t2 t1 t0"
+        set next_stage "* B with its longer input leg and extra C1, as in gorq_core
+xb vdd 0 outpa outna vgpb vgnb outpb outnb [join $codes_b] t6 t5 t4 t3 t2 t1 t0"
+        set b_cell gorq_resonator_b
         set injection "iinjp 0 vgpa dc 0 ac 0
 iinjn 0 vgna dc 0 ac 0 180
 iinjbp 0 vgpb dc 0 ac 0
@@ -71,13 +67,19 @@ isumn 0 sumn dc 0 ac 0 180"
 vsp sp 0 dc {vdd/2} ac 0.5
 vsn sn 0 dc {vdd/2} ac 0.5 180"
         set next_stage "xb vdd 0 outpa outna vgpb vgnb outpb outnb [join $codes_b] t6 t5 t4 t3 t2 t1 t0"
+        set b_cell gorq_resonator
         set injection "iinjp 0 vgpa dc 0 ac 0
 iinjn 0 vgna dc 0 ac 0 180"
     }
     set solver [expr {[dict get $options -klu] ? "\n.options klu rshunt=1e12" : ""}]
     set saved [expr {$core ? " v(sump) v(sumn)" : ""}]
 
-    set included [expr {$core ? "\n.include [file join $root spice gorq_sum.sp]" : ""}]
+    set included {}
+    if {$core} {
+        foreach level {gorq_resonator_b gorq_sum} {
+            append included "\n.include [file join $root spice $level.sp]"
+        }
+    }
 
     set deck [open $path w]
     puts $deck "$title
@@ -101,7 +103,7 @@ vquenchb quenchb 0 dc 0
 xa vdd 0 inp inn vgpa vgna outpa outna qa5 qa4 qa3 qa2 qa1 qa0 t6 t5 t4 t3 t2 t1 t0
 + parka quencha vcm ibias gorq_resonator
 $next_stage
-+ parkb quenchb vcm ibias gorq_resonator
++ parkb quenchb vcm ibias $b_cell
 
 * SUM RESISTORS AND THE SUMMING NODE
 ${sum}csump sump 0 50f

@@ -13,22 +13,12 @@ xra vdd vss inp inn vgap vgan oap oan qa5 qa4 qa3 qa2 qa1 qa0 t6 t5 t4 t3 t2 t1 
 + cal quencha vcm ibias gorq_resonator
 
 * RESONATOR B
-* One more unit in series makes B's input 3R, which keeps B's peak swing near A's
-xrbp oap bip vss sky130_fd_pr__res_high_po w=2.85 l=16.3
-xrbn oan bin vss sky130_fd_pr__res_high_po w=2.85 l=16.3
 * B's input is never parked. While A is searched, B is quenched instead, which holds
 * its virtual grounds and leaves A loaded as in conversion. Parked, B unloaded A and
 * put A's calibration threshold 3 to 5 codes below its conversion threshold. A is
 * quenched in turn while B is searched.
-xrb vdd vss bip bin vgbp vgbn obp obn qb5 qb4 qb3 qb2 qb1 qb0 t6 t5 t4 t3 t2 t1 t0
-+ vss quenchb vcm ibias gorq_resonator
-* On the shared trim B rang 90 to 170 kHz above A (doc/records.md), which moves one
-* noise-transfer zero toward the band edge. About 0.7 trim LSB more of C1 on each side
-* lowers B directly, and the first-order term it leaves raises B's threshold, whose Q bank
-* pulls B down further. A whole LSB put B 28 kHz below A at ss, and with the two pairs
-* fitted together no trim code held both within 100 kHz of 20 MHz there.
-xcbp vgbp obp sky130_fd_pr__cap_mim_m3_1 W=3.7 L=3.7 MF=1 m=1
-xcbn vgbn obn sky130_fd_pr__cap_mim_m3_1 W=3.7 L=3.7 MF=1 m=1
+xrb vdd vss oap oan vgbp vgbn obp obn qb5 qb4 qb3 qb2 qb1 qb0 t6 t5 t4 t3 t2 t1 t0
++ vss quenchb vcm ibias gorq_resonator_b
 
 * FEEDFORWARD SUM
 * A through 3 units and B crossed through 4, with a neutralizer that keeps B's outputs

@@ -179,7 +179,7 @@ datasheet's plots (doc/datasheet.md) from the tables in `doc/data/`.
 | Folder | Contents |
 |---|---|
 | `xschem/` | leaf cells: opamp, Q bank, capacitor trim, StrongARM, SR latch, DAC, bias |
-| `spice/` | resonator, input leg, comparator, feedforward sum, low-frequency path and core, above the leaf cells |
+| `spice/` | resonator, resonator B as the core loads it, input leg, comparator, feedforward sum, low-frequency path and core, above the leaf cells |
 | `layout/` | Magic Tcl scripts of the drawn resonator and its three leaf cells |
 | `model/` | timed real-number model of the core and its testbench (SystemVerilog) |
 | `rtl/` | calibration logic |
