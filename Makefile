@@ -110,7 +110,7 @@ comparator: netlists
 # CROSSED CORNERS
 # Every short bench once at each crossing of process, supply, temperature and passives.
 # The results are recorded in doc/design_notes.md.
-CROSSINGS := ss_1v98_0c_high,ff_1v62_85c_low,ss_1v62_0c_low,ff_1v98_85c_high,ff_1v62_0c_high,ss_1v98_85c_low
+CROSSINGS := ss_1v98_0c_high,ff_1v62_85c_low,ss_1v62_0c_low,ff_1v98_85c_high,ff_1v62_0c_high,ss_1v98_85c_low,ss_1v62_85c_high,ss_1v98_85c_high,tt_1v62_85c
 
 crossed: netlists layout
 	signoff sim signoff/gorq_crossed.toml loopgain startup comparator resonator fullscale \

@@ -82,7 +82,9 @@ gave SIGNOFF PASS for the drawn resonator alone (`signoff/gorq_resonator.toml`: 
 errors in KLayout and Magic, an LVS match, the trim-reach rows, and the planted layout
 fault caught by LVS), and SIGNOFF OPEN for the crossed corners (`signoff/gorq_crossed.toml`:
 3 of 5 rows met; 1/Q rises at the carry into Q code 32 at ff 1.62 V 85 C with low passives,
-and the capacitor trim runs out at ff 1.98 V 85 C with high passives, both pending).
+and the capacitor trim runs out at ff 1.98 V 85 C with high passives, both pending). Since
+then rows at three more crossings show f0 after trim failing at ss 1.62 and 1.98 V 85 C with
+high passives and at tt 1.62 V 85 C (pending, with figures, in `signoff/pending`).
 
 The converts bench calibrates the transistor circuit as the start-up calibration will:
 it sets the full-scale trim from a DC run of DAC1 through a replica input path, trims the
@@ -136,7 +138,7 @@ the model.
 simulated extraction into `build/`. `make check` runs the measurement scripts' tests
 (`tests/run.tcl`) and then `signoff run` on every configuration in `signoff/` at once,
 printing each log as its run ends. `make crossed` runs every short bench at
-six crossings of process, supply, temperature and passives; `make mismatch` and
+nine crossings of process, supply, temperature and passives; `make mismatch` and
 `make offset` record both resonators' calibration and the comparator's offset over
 mismatch; `make lowlevel` runs the whole modulator at -60 dBFS at the three corners and
 prints the share of ones in its last 256 decisions; `make cosim CORNER=... COSIM_JOBS=...` runs the calibration logic against the
