@@ -19,7 +19,7 @@ set window 256
 
 # DECKS AND CALIBRATION
 set calibration [modulator::open_bench $root converts "gorq converts bench" -6.0 $cycles]
-foreach name {full_scale_code full_scale_error_db full_scale_margin trim_iterations code_a code_b
+foreach name {full_scale_code full_scale_error_db full_scale_margin trim_codes_tried code_a code_b
     threshold_a threshold_b trim} {
     modulator::report $name [dict get $calibration $name]
 }

@@ -160,7 +160,7 @@ puts "q_own_a = [format %.2f $own_q_a]"
 puts "f0_own_a_offset_khz = [format %.1f [expr {($own_f0_a - 20e6) / 1e3}]]"
 puts "q_own_b = [format %.2f $own_q_b]"
 puts "f0_own_b_offset_khz = [format %.1f [expr {($own_f0_b - 20e6) / 1e3}]]"
-foreach name {code_a code_b threshold_a threshold_b trim trim_iterations full_scale_code} {
+foreach name {code_a code_b threshold_a threshold_b trim trim_codes_tried full_scale_code} {
     puts "$name = [dict get $calibration $name]"
 }
 puts "search_sweeps = $search_sweeps"

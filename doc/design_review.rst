@@ -6,7 +6,7 @@ Each row is a fault they could show, with its failing case, the fix taken into
 the plan and the test or run that covers it. A second reading of the plan
 added rows S1 to S3, the review of the first landing rows V1 to V10, and the
 review of the third landing and a reading of its dynamic-range plan rows W1 to W7
-and X1 to X5, and a reading of both resonators together in conversion row Y1. The
+and X1 to X5, a reading of both resonators together in conversion row Y1, and a reading of the trim at 85 C row Y2. The
 status column says what has been run so far; a run named there is the one that
 made the figure.
 
@@ -243,3 +243,9 @@ made the figure.
      - Neutralizer in gorq_sum against B driving A's outputs; B's extra C1 at 3.7 um.
      - resonator_q, resonator_rhp, resonator_f0 (both pairs fitted), kick_decay
      - met (CI of 2f4bfea)
+   * - Y2
+     - At 85 C the trim ran out on slow transistors; one step across a carry moved both pairs 300 kHz.
+     - blocks
+     - Trim bits grouped over their switches; smaller fixed units; each trim code calibrated first.
+     - Crossed resonator rows, three crossings.
+     - met (signoff sim, 2026-12-22)

@@ -74,17 +74,66 @@ set lineX [dict create]
 set topX [dict create]
 
 # UNIT CELLS
-# Codes: F1/F2 fixed C1/C2, T1.k/T2.k trim bit k, then the side. Left columns mirror the
-# right ones with p and n exchanged.
+# Codes: F1/F2 fixed C1/C2, T1.k/T2.k trim bit k, then the side; each column lists its rows
+# from the bottom. Each trim bit's units are kept together in one to three columns, above
+# the bit's switches, so that a switched plate's wire is its own channel track and a short
+# bus segment: on a full-width bus the wire of every bit added a fixed amount, which made
+# C1, C2 and their ratio jump at every carry (1/Q by 0.009 and f0 by 75 kHz extra at the carry
+# into trim code 32). p and n alternate along a column. The fixed units fill the other
+# columns; the mixed columns -3, -4 and 6 take only F1 or only F2, and no column holds
+# more than two trim bits, which keeps every channel to eight tracks.
 
-set columns {
-    1 {T2.5p T2.5n T2.6n T2.5p T2.5n T2.3p T2.6n T2.3n T2.5n T2.5p T2.6n T2.5n T2.5p}
-    2 {F2p F2n F2p F1n F2p T1.4p F2n T1.4n F2p F1n F2p F2n F2p}
-    3 {T2.6p T2.6n T2.6p T2.6n T2.6p T2.6n T2.6p T2.6n T2.6p T2.6n T2.6p T2.6n T2.6p}
-    4 {F1p F1n F1p F1n F1p F1n F1p F1n F1p F1n F1p F1n F1p}
-    5 {F2p F2n T2.4p F2n F2p T2.4n T2.2p T2.4n F2p F2n T2.4p F2n F2p}
-    6 {F2n F2p F2n F2p F2n F2p F2n F2p F2n F2p F2n F2p F2n}
-    7 {T1.6p T1.6n T1.5p T1.6n T1.6p T1.5n T1.3p T1.5n T1.6p T1.6n T1.5p T1.6n T1.6p}
+proc alternate {group count {first p}} {
+    set second [expr {$first eq "p" ? "n" : "p"}]
+    set codes {}
+    for {set i 0} {$i < $count} {incr i} { lappend codes $group[expr {$i % 2 ? $second : $first}] }
+    return $codes
+}
+
+set columns [dict create]
+dict set columns -1 [lrepeat 13 F]
+dict set columns -2 [alternate T1.6 13]
+dict set columns -3 [concat [alternate T1.5 8] [alternate T1.6 3 n] [alternate F1 2]]
+dict set columns -4 [concat [alternate T1.3 2] [alternate T1.4 4] [alternate F1 7]]
+foreach j {-5 -6 -7 1 7} { dict set columns $j [lrepeat 13 F] }
+dict set columns 2 [alternate T2.6 13]
+dict set columns 3 [alternate T2.6 13 n]
+dict set columns 4 [concat [alternate T2.5 7] [alternate T2.6 6]]
+dict set columns 5 [concat [alternate T2.3 4] [alternate T2.5 9 n]]
+dict set columns 6 [concat [alternate T2.2 2] [alternate T2.4 8] [alternate F2 3 n]]
+
+# The plain fixed slots, column by column from the axis outward, each taking the code
+# furthest behind its share, so that every column holds C1 and C2, p and n in proportion.
+set fixedTargets {F1p 10 F1n 11 F2p 29 F2n 28}
+set plainColumns {1 -1 7 -5 -6 -7}
+set slots [expr {13 * [llength $plainColumns]}]
+set given [dict create F1p 0 F1n 0 F2p 0 F2n 0]
+set k 0
+foreach j $plainColumns {
+    set codes {}
+    foreach code [dict get $columns $j] {
+        incr k
+        set best {}
+        dict for {c target} $fixedTargets {
+            set lag [expr {$target * double($k) / $slots - [dict get $given $c]}]
+            if {$best eq {} || $lag > $bestLag} { set best $c; set bestLag $lag }
+        }
+        dict incr given $best
+        lappend codes $best
+    }
+    dict set columns $j $codes
+}
+
+# Every unit of each side once
+set count [dict create]
+dict for {j codes} $columns { foreach code $codes { dict incr count $code } }
+foreach {code expected} {F1p 15 F1n 15 F2p 30 F2n 30 T1.3p 1 T1.4p 2 T1.5p 4 T1.6p 8
+                         T2.2p 1 T2.3p 2 T2.4p 4 T2.5p 8 T2.6p 16} {
+    foreach c [list $code [string map {p n} $code]] {
+        if {![dict exists $count $c] || [dict get $count $c] != $expected} {
+            error "array holds [expr {[dict exists $count $c] ? [dict get $count $c] : 0}] of $c, not $expected"
+        }
+    }
 }
 
 proc flip {code} { string map {p n n p} $code }
@@ -101,24 +150,55 @@ proc plate_nets {code} {
     }
 }
 
-# The p tracks of a channel are packed from its inner end and the n tracks from its outer end.
-# x sits at the far end of its group, and out, the stiffest node, faces the other side.
-set trackOrder {xp c2p2 c2p3 c2p4 c2p5 c2p6 vgp c1p3 c1p4 c1p5 c1p6 outp}
-set trackOrder [concat $trackOrder [lreverse [string map {p n} $trackOrder]]]
-proc by_order {a b} { global trackOrder; expr {[lsearch $trackOrder $a] - [lsearch $trackOrder $b]} }
+# A channel's tracks, p half inward and n half outward. Each switched plate's track lies
+# between its capacitor's other plate net (out for C1, x for C2) and vg, so that its wire adds
+# the same to C1 or C2 whether the bit is on or off, and no two bits' plates and no p and n
+# plates are neighbours. A net may have more than one track; the first is the one wired.
+proc channel_order {nets {shield 1}} {
+    set order {}
+    foreach side {p n} {
+        set switched [lsort -decreasing [lsearch -all -inline -regexp $nets "^c\[12\]${side}\[0-6\]\$"]]
+        set half {}
+        set i 0
+        foreach net $switched {
+            set other [expr {[string index $net 1] == 1 ? "out$side" : "x$side"}]
+            set separator [expr {$i % 2 ? "vg$side" : $other}]
+            lappend half $net
+            if {$shield || ($separator in $nets && $separator ni $half)} { lappend half $separator }
+            incr i
+        }
+        foreach net [list out$side x$side vg$side] {
+            if {$net in $nets && $net ni $half} { lappend half $net }
+        }
+        if {$shield && [lindex $half end] ne "vg$side"} { lappend half vg$side }
+        if {$side eq "n"} { set half [lreverse $half] }
+        lappend order {*}$half
+    }
+    foreach net $nets {
+        if {$net ni $order} { error "unknown net $net in a channel" }
+    }
+    return $order
+}
 
 # Magic's extraction does not let capm shield met4 from met3, so a full met4 cover adds about
 # 4% of false top-to-bottom capacitance. A 20% contact stripe keeps that near 1%.
 set contactCover 20
 set unit [make_def cap_mim_m3_1 mim_unit w $capSide l $capSide ccov $contactCover]
 
-proc place_unit {j row} {
+# The fixed units are smaller than the trim units, which moves the trim's range up: at
+# 12.72 um code 0 left both pairs 570 to 620 kHz low at the slow 85 C crossing with high
+# passives, while the fast 0 C crossing with low passives used code 108 of 127.
+set fixedSide 12.11
+set fixedUnit [make_def cap_mim_m3_1 mim_fixed w $fixedSide l $fixedSide ccov $contactCover]
+
+proc place_unit {j row {def {}}} {
     global unit mimShift
+    if {$def eq {}} { set def $unit }
     set x [xcol $j]
     if {$j > 0} {
-        place $unit cap_${j}_$row [expr {$x - $mimShift}] [yrow $row] h
+        place $def cap_${j}_$row [expr {$x - $mimShift}] [yrow $row] h
     } else {
-        place $unit cap_m[expr {-$j}]_$row [expr {$x + $mimShift}] [yrow $row]
+        place $def cap_m[expr {-$j}]_$row [expr {$x + $mimShift}] [yrow $row]
     }
 }
 
@@ -134,43 +214,48 @@ proc stubs {centre edge dir yTop yBot xTop xBot} {
 }
 
 set tracks {}
-foreach {j codes} $columns {
+dict for {j codes} $columns {
+    set dir [expr {$j > 0 ? 1 : -1}]
     set nets {}
     foreach code $codes { lappend nets {*}[plate_nets $code] }
-    set nets [lsort -unique $nets]
-    set nets [lsort -command by_order $nets]
+    set nets [channel_order [lsort -unique $nets]]
     set count [llength $nets]
     set lo [expr {$capHalf + 1.54}]
     set hi [expr {$pitchX - $capHalf - 2.3}]
-    set step [expr {min(0.75, ($hi - $lo) / ($count - 1))}]
-    set width [expr {$step - 0.3}]
-    set pCount [llength [lsearch -all -glob $nets *p*]]
-    foreach dir {1 -1} {
-        set jj [expr {$j * $dir}]
-        set xc [xcol $jj]
-        set offset [dict create]
-        set top [dict create]
-        set i 0
-        foreach net $nets {
-            set name [expr {$dir > 0 ? $net : [flip $net]}]
-            set local [expr {$i < $pCount ? $lo + $i * $step : $hi - ($count - 1 - $i) * $step}]
-            dict set offset $name [expr {$xc + $dir * $local}]
-            dict set top $name 0
-            incr i
+    set step [expr {($hi - $lo) / ($count - 1)}]
+    set width [expr {min($step - 0.3, 0.45)}]
+    set xc [xcol $j]
+    set offset [dict create]
+    set top [dict create]
+    set shields {}
+    set i 0
+    foreach net $nets {
+        set x [expr {$xc + $dir * ($lo + $i * $step)}]
+        if {[dict exists $offset $net]} { lappend shields [list $net $x] } else { dict set offset $net $x }
+        dict set top $net 0
+        incr i
+    }
+    set row 1
+    foreach code $codes {
+        lassign [plate_nets $code] topNet bottomNet
+        if {[string index $code 0] eq "F"} {
+            place_unit $j $row $fixedUnit
+            set half [expr {$fixedSide / 2.0}]
+        } else {
+            place_unit $j $row
+            set half $capHalf
         }
-        set row 1
-        foreach code $codes {
-            if {$dir < 0} { set code [flip $code] }
-            lassign [plate_nets $code] topNet bottomNet
-            place_unit $jj $row
-            set y [yrow $row]
-            stubs $xc [expr {$xc + $dir * $capHalf}] $dir [expr {$y + 3.0}] [expr {$y - 3.0}] \
-                [dict get $offset $topNet] [dict get $offset $bottomNet]
-            dict set top $topNet [expr {max([dict get $top $topNet], $y + 3.2)}]
-            dict set top $bottomNet [expr {max([dict get $top $bottomNet], $y - 2.8)}]
-            incr row
-        }
-        dict for {net x} $offset { lappend tracks [list $net $x [dict get $top $net] $width] }
+        set y [yrow $row]
+        stubs $xc [expr {$xc + $dir * $half}] $dir [expr {$y + 3.0}] [expr {$y - 3.0}] \
+            [dict get $offset $topNet] [dict get $offset $bottomNet]
+        dict set top $topNet [expr {max([dict get $top $topNet], $y + 3.2)}]
+        dict set top $bottomNet [expr {max([dict get $top $bottomNet], $y - 2.8)}]
+        incr row
+    }
+    dict for {net x} $offset { lappend tracks [list $net $x [dict get $top $net] $width] }
+    foreach shield $shields {
+        lassign $shield net x
+        lappend tracks [list $net $x [expr {max([dict get $top $net], [yrow [expr {[llength $codes]}]])}] $width]
     }
 }
 
@@ -218,50 +303,54 @@ foreach j {-8 8} {
 }
 
 # SMALL TRIM CAPACITORS
-# Bits 0 to 2 of C1 and 0 to 1 of C2 sit outside the ring, one column per side, with their
-# own channel on the outer side.
-set smallCaps {{1 0 4.4} {1 1 6.28} {1 2 8.95} {2 0 6.28} {2 1 8.95}}
+# Bits 0 to 2 of C1 sit outside the ring on the left and bits 0 to 1 of C2 on the right, p
+# and n alternating, each column with its own channel on the outer side and its switches at
+# that end of the switch row.
 set smallDefs [dict create]
 foreach size {4.4 6.28 8.95} {
     dict set smallDefs $size [make_def cap_mim_m3_1 mim_[string map {. p} $size] w $size l $size ccov $contactCover]
 }
-set smallNets {outp c1p2 c1p1 c1p0 c2p0 c2p1 xp}
-foreach dir {-1 1} {
-    set side [expr {$dir < 0 ? "p" : "n"}]
+set smallColumns {
+    -1 {{1 0 4.4} {1 1 6.28} {1 2 8.95}}
+    1 {{2 0 6.28} {2 1 8.95}}
+}
+foreach {dir entries} $smallColumns {
     set xc [xcol [expr {9 * $dir}]]
+    set nets {}
+    foreach entry $entries {
+        lassign $entry plate bit
+        foreach side {p n} {
+            lappend nets {*}[plate_nets [expr {$plate == 1 ? "T1" : "T2"}].$bit$side]
+        }
+    }
     set offset [dict create]
     set top [dict create]
     set i 0
-    foreach net $smallNets {
-        set name [expr {$dir < 0 ? $net : [flip $net]}]
-        dict set offset $name [expr {$xc + $dir * (4.475 + 1.54 + $i * 0.65)}]
-        dict set top $name 0
+    foreach net [channel_order [lsort -unique $nets] 0] {
+        dict set offset $net [expr {$xc + $dir * (4.475 + 1.54 + $i * 0.56)}]
+        dict set top $net 0
         incr i
     }
     set row 1
-    foreach entry $smallCaps {
+    foreach entry $entries {
         lassign $entry plate bit size
-        if {$plate == 1} {
-            set topNet c1$side$bit
-            set bottomNet out$side
-        } else {
-            set topNet x$side
-            set bottomNet c2$side$bit
+        foreach side {p n} {
+            lassign [plate_nets [expr {$plate == 1 ? "T1" : "T2"}].$bit$side] topNet bottomNet
+            set y [yrow $row]
+            set reach [expr {min(3.0, $size / 2.0 - 1.0)}]
+            if {$dir < 0} {
+                place [dict get $smallDefs $size] small_${side}_$row [expr {$xc + $mimShift}] $y
+            } else {
+                place [dict get $smallDefs $size] small_${side}_$row [expr {$xc - $mimShift}] $y h
+            }
+            stubs $xc [expr {$xc + $dir * $size / 2.0}] $dir [expr {$y + $reach}] [expr {$y - $reach}] \
+                [dict get $offset $topNet] [dict get $offset $bottomNet]
+            dict set top $topNet [expr {max([dict get $top $topNet], $y + $reach + 0.2)}]
+            dict set top $bottomNet [expr {max([dict get $top $bottomNet], $y - $reach + 0.2)}]
+            incr row
         }
-        set y [yrow $row]
-        set reach [expr {min(3.0, $size / 2.0 - 1.0)}]
-        if {$dir < 0} {
-            place [dict get $smallDefs $size] small_${side}_$row [expr {$xc + $mimShift}] $y
-        } else {
-            place [dict get $smallDefs $size] small_${side}_$row [expr {$xc - $mimShift}] $y h
-        }
-        stubs $xc [expr {$xc + $dir * $size / 2.0}] $dir [expr {$y + $reach}] [expr {$y - $reach}] \
-            [dict get $offset $topNet] [dict get $offset $bottomNet]
-        dict set top $topNet [expr {max([dict get $top $topNet], $y + $reach + 0.2)}]
-        dict set top $bottomNet [expr {max([dict get $top $bottomNet], $y - $reach + 0.2)}]
-        incr row
     }
-    dict for {net x} $offset { lappend tracks [list $net $x [dict get $top $net] 0.35] }
+    dict for {net x} $offset { lappend tracks [list $net $x [dict get $top $net] 0.3] }
 }
 
 # CHANNEL TRACKS
@@ -283,6 +372,16 @@ for {set j 1} {$j <= 7} {incr j} {
     lappend keepOut [list $a $b] [list [expr {-$b}] [expr {-$a}]]
 }
 foreach x $ringTies { lappend keepOut [list [expr {$x - 1.0}] [expr {$x + 1.0}]] }
+
+# The ring ties run down through the switch row, so a gate must not straddle one.
+proc clear_of_ties {x1 x2} {
+    global ringTies
+    foreach tie $ringTies {
+        set tie [expr {abs($tie)}]
+        if {$x2 > $tie - 1.5 && $x1 < $tie + 1.5} { return 0 }
+    }
+    return 1
+}
 
 proc clear_of_tracks {args} {
     global keepOut
@@ -342,24 +441,38 @@ proc transmission_gate {plate bit side xc dir} {
     return [list [expr {$xc - $reach - 0.15}] [expr {$xc + $reach + 0.15}] $pbottom]
 }
 
-# p side on the left, n side mirrored on the right; columns step outward past the channels
+# C1's gates on the left under C1's trim columns, C2's on the right under C2's, each bit's p
+# and n gates together, stepping outward past the channels from the bit drivers; the small
+# bits' gates start at smallGates, under their own columns at the ends of the row.
 set driverPitch 4.4
 set inner [expr {6.5 * $driverPitch + 1.49 + 0.15 + 0.8}]
-foreach dir {-1 1} {
-    set side [expr {$dir < 0 ? "p" : "n"}]
+set smallGates 150.0
+set gateOrder {
+    -1 {{1 6} {1 5} {1 4} {1 3} small {1 2} {1 1} {1 0}}
+    1 {{2 6} {2 5} {2 3} {2 4} {2 2} small {2 1} {2 0}}
+}
+foreach {dir order} $gateOrder {
     set cursor $inner
-    foreach entry $gates {
+    foreach entry $order {
+        if {$entry eq "small"} {
+            set cursor [expr {max($cursor, $smallGates)}]
+            continue
+        }
         lassign $entry plate bit
         lassign [dict get $gateDefs $plate$bit] defN defP wn nfn wp nfp
         set half [expr {max([nfet_half $nfn], [pfet_half $nfp 0.64])}]
-        set local [expr {$cursor + $half + 0.85}]
-        for {set tries 0} {$tries < 400} {incr tries} {
-            if {[clear_of_tracks [expr {$local - $half - 0.7}] [expr {$local + $half + 0.7}]]} { break }
-            set local [expr {$local + 0.2}]
+        foreach side {p n} {
+            set local [expr {$cursor + $half + 0.85}]
+            for {set tries 0} {$tries < 400} {incr tries} {
+                set x1 [expr {$local - $half - 0.7}]
+                set x2 [expr {$local + $half + 0.7}]
+                if {[clear_of_tracks $x1 $x2] && [clear_of_ties $x1 $x2]} { break }
+                set local [expr {$local + 0.2}]
+            }
+            lassign [transmission_gate $plate $bit $side [expr {$dir * $local}] $dir] left right bottom
+            set pfetBottom [expr {min($pfetBottom, $bottom)}]
+            set cursor [expr {$local + $half + 0.85 + 0.6}]
         }
-        lassign [transmission_gate $plate $bit $side [expr {$dir * $local}] $dir] left right bottom
-        set pfetBottom [expr {min($pfetBottom, $bottom)}]
-        set cursor [expr {$local + $half + 0.85 + 0.6}]
     }
     lset pfetSpan [expr {$dir < 0 ? 0 : 1}] [expr {$dir * ($cursor + 1.0)}]
 }

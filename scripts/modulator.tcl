@@ -14,6 +14,7 @@ namespace eval modulator {
     variable tone_phase 35.0
     variable transfer [dict create a "v(xcore.oap,xcore.oan)" b "v(xcore.obp,xcore.obn)"]
     variable prefix [dict create a vqa b vqb]
+    variable guess [dict create a 30 b 30]  ;# threshold guesses, the last ones found
 }
 
 proc modulator::report {name value} {
@@ -134,13 +135,35 @@ proc modulator::conversion_mode {} {
 }
 
 # CALIBRATION
-# The full-scale trim from its replica deck, then, in one ngspice session on the deck:
-# trim at an estimated code, search A and B in turn, set both two below, re-trim, and
-# repeat until the trim holds. The session stays open for the conversion. Returns the
-# codes, thresholds and iterations.
-proc modulator::calibrate {deck replica vdd} {
+# The full-scale trim from its replica deck, then, in one ngspice session on the deck, the
+# capacitor trim searched on both pole pairs in conversion, each trim code tried calibrated
+# first as the chip calibrates at its static trim: A searched with B quenched at code 0, then
+# B with A quenched at its result, each set two below its threshold. The session stays open
+# for the conversion. Returns the codes, thresholds and trim.
+proc modulator::search_codes {vdd} {
     variable transfer
     variable prefix
+    variable guess
+    trim::set_bits [dict get $prefix b] 0 6
+    set result [dict create codes {}]
+    foreach which {a b} {
+        calibration_mode $which $vdd
+        set threshold [trim::threshold [dict get $prefix $which] [dict get $transfer $which] \
+            [dict get $guess $which]]
+        set code [expr {min(max($threshold - 2, 0), 63)}]
+        trim::set_bits [dict get $prefix $which] $code 6
+        dict set guess $which $threshold
+        dict set result threshold_$which $threshold
+        dict set result code_$which $code
+        dict set result codes [dict get $prefix $which] $code
+    }
+    conversion_mode
+    return $result
+}
+
+proc modulator::calibrate {deck replica vdd} {
+    variable transfer
+    variable guess
     trim::configure -vdd $vdd
     lassign [fullscale::search $replica $vdd] full_scale_code full_scale_error_db full_scale_margin
     set result [dict create full_scale_code $full_scale_code \
@@ -148,39 +171,11 @@ proc modulator::calibrate {deck replica vdd} {
 
     spice::start $deck
     trim::set_bits vf $full_scale_code 5
-    set estimate 30
-    trim::set_bits vqa $estimate 6
-    trim::set_bits vqb $estimate 6
-    conversion_mode
+    set guess [dict create a 30 b 30]
     set pairs [list poles::steer [list [dict get $transfer a] [dict get $transfer b]]]
-    set trim_code [lindex [trim::retrim $pairs 73] 0]
-    set guess [dict create a $estimate b $estimate]
-    set converged 0
-    for {set iteration 1} {$iteration <= 6} {incr iteration} {
-        foreach which {a b} {
-            calibration_mode $which $vdd
-            set threshold($which) [trim::threshold [dict get $prefix $which] [dict get $transfer $which] \
-                [dict get $guess $which]]
-            set chosen($which) [expr {max($threshold($which) - 2, 0)}]
-            trim::set_bits [dict get $prefix $which] [expr {min($chosen($which), 63)}] 6
-            dict set guess $which $threshold($which)
-        }
-        conversion_mode
-        set previous $trim_code
-        set trim_code [lindex [trim::retrim $pairs $trim_code] 0]
-        if {abs($trim_code - $previous) <= 1} {
-            set converged 1
-            break
-        }
-    }
-    dict set result trim_iterations [expr {min($iteration, 6)}]
-    if {!$converged} { error "the trim search did not settle within its iteration count" }
-    dict set result code_a $chosen(a)
-    dict set result code_b $chosen(b)
-    dict set result threshold_a $threshold(a)
-    dict set result threshold_b $threshold(b)
-    dict set result trim $trim_code
-    return $result
+    set search [trim::calibrated_search [list modulator::search_codes $vdd] $pairs 73]
+    dict unset search codes
+    return [dict merge $result $search]
 }
 
 # BENCH OPENING

@@ -798,9 +798,8 @@ proc params::resonator_runs {deck vdd fixed} {
         trim::set_trim $trim
     } else {
         set search [resonator::calibrate $vdd {a b}]
-        if {![dict get $search converged]} { error "the trim search did not settle in [dict get $search iterations] iterations" }
         set trim [dict get $search trim]
-        dict set result search_iterations [dict get $search iterations]
+        dict set result trim_codes_tried [dict get $search trim_codes_tried]
     }
     dict set result trim_code $trim
 
@@ -973,7 +972,7 @@ proc params::run {path dir header netlist vdd temperature corner {fixed {}}} {
         res_a3_per_v2 swing_v} {
         dict set values $key [dict get $resonators $key]
     }
-    foreach key {search_iterations compression_q} {
+    foreach key {trim_codes_tried compression_q} {
         if {[dict exists $resonators $key]} { dict set figures $key [dict get $resonators $key] }
     }
     set trim [dict get $values trim_code]

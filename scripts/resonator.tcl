@@ -181,45 +181,39 @@ proc resonator::transfer {which mode} {
 }
 
 # TRIM SEARCH
-# Trim in conversion at an estimated code, then search each resonator's threshold in
-# calibration as the chip does, A first and then B with A at its result. Each code is set
-# two below its threshold, the trim is searched again, and the loop repeats until the trim
-# moves by one LSB at most. In a -core 1 deck the trim steers both pairs together, both
-# resonators live at their codes; otherwise it steers A alone.
-proc resonator::calibrate {vdd resonators {estimate 30} {limit 6}} {
+# Each trim code tried is calibrated first, as the chip searches at its static trim: each
+# resonator's threshold in calibration, A first (B at code 0) and then B with A at its
+# result, each code two below its threshold; then the trim's measure in conversion. In a
+# -core 1 deck the trim steers both pairs together, both resonators live at their codes;
+# otherwise it steers A alone.
+proc resonator::search_codes {vdd resonators} {
+    variable guess
     set core [expr {"b" in $resonators}]
-    trim::set_bits vqa $estimate 6
-    if {$core} {
-        trim::set_bits vqb $estimate 6
+    if {$core} { trim::set_bits vqb 0 6 }
+    set result [dict create codes {}]
+    foreach which $resonators {
+        calibration $which $vdd $core
+        set threshold [trim::threshold vq$which [transfer $which calibration] [dict get $guess $which]]
+        set code [expr {min(max($threshold - 2, 0), 63)}]
+        trim::set_bits vq$which $code 6
+        dict set guess $which $threshold
+        dict set result threshold_$which $threshold
+        dict set result code_$which $code
+        dict set result codes vq$which $code
+    }
+    conversion $core
+    return $result
+}
+
+proc resonator::calibrate {vdd resonators {estimate 30}} {
+    variable guess [dict create a $estimate b $estimate]
+    if {"b" in $resonators} {
         set measure [list poles::steer {v(outpa,outna)/v(inp,inn) v(outpb,outnb)/v(inp,inn)}]
     } else {
         set measure [list trim::single [transfer a conversion]]
     }
-    conversion $core
-    set trim [lindex [trim::retrim $measure 73] 0]
-    foreach which $resonators { set guess($which) $estimate }
-    set converged 0
-    for {set iteration 1} {$iteration <= $limit} {incr iteration} {
-        foreach which $resonators {
-            calibration $which $vdd $core
-            set threshold($which) [trim::threshold vq$which [transfer $which calibration] $guess($which)]
-            set code($which) [expr {min(max($threshold($which) - 2, 0), 63)}]
-            trim::set_bits vq$which $code($which) 6
-            set guess($which) $threshold($which)
-        }
-        conversion $core
-        set previous $trim
-        set trim [lindex [trim::retrim $measure $trim] 0]
-        if {abs($trim - $previous) <= 1} {
-            set converged 1
-            break
-        }
-    }
-    set result [dict create trim $trim iterations [expr {min($iteration, $limit)}] converged $converged]
-    foreach which $resonators {
-        dict set result code_$which $code($which)
-        dict set result threshold_$which $threshold($which)
-    }
+    set result [trim::calibrated_search [list resonator::search_codes $vdd $resonators] $measure 73]
+    dict unset result codes
     return $result
 }
 

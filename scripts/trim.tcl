@@ -7,11 +7,13 @@ namespace eval trim {
     variable target 20e6
     variable trim_bits 7
     variable trim_prefix vt
-    variable fixed_part 0.62     ;# trimmed C over nominal at trim code 0
+    variable fixed_part 0.57     ;# trimmed C over nominal at trim code 0
     variable trim_step 0.0052    ;# one trim LSB over nominal C
     variable code_bits 6
     variable inverse_step 2.1e-3 ;# expected fall of 1/Q a code, only a first guess
     variable points 11           ;# AC points a sweep
+    variable current {}          ;# trim code last set
+    variable calibrations {}     ;# calibration per trim code tried in calibrated_search
 }
 
 proc trim::configure {args} {
@@ -44,7 +46,9 @@ proc trim::set_bits {prefix value width} {
 proc trim::set_trim {value} {
     variable trim_prefix
     variable trim_bits
+    variable current
     set_bits $trim_prefix $value $trim_bits
+    set current $value
 }
 
 # COMPLEX ARITHMETIC
@@ -349,4 +353,31 @@ proc trim::single {expression centre span} {
     variable target
     set f [lindex [resonance $expression $centre $span] 1]
     return [list $f [expr {abs($f - $target)}] 0.0]
+}
+
+# CALIBRATED TRIM SEARCH
+# The capacitor trim is a static pin and the chip searches its Q codes at start-up at that
+# trim, so every trim code tried is calibrated first and measured after. A Q threshold moves
+# with the trim (five codes across one carry has been seen), and codes searched at one trim
+# can sit above the threshold at the next. calibrate is a command prefix that runs the
+# searches at the present trim, leaves the deck in conversion and returns a dictionary whose
+# key codes holds each code's source prefix and value; measure is as for retrim. Returns the
+# chosen trim's calibration with the keys trim and trim_codes_tried added, the deck at that
+# trim and its codes.
+proc trim::calibrated_measure {calibrate measure centre span} {
+    variable current
+    variable calibrations
+    dict set calibrations $current [{*}$calibrate]
+    return [{*}$measure $centre $span]
+}
+
+proc trim::calibrated_search {calibrate measure start} {
+    variable calibrations [dict create]
+    variable code_bits
+    set code [lindex [retrim [list trim::calibrated_measure $calibrate $measure] $start] 0]
+    set result [dict get $calibrations $code]
+    dict for {prefix value} [dict get $result codes] { set_bits $prefix $value $code_bits }
+    dict set result trim $code
+    dict set result trim_codes_tried [dict size $calibrations]
+    return $result
 }

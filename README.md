@@ -82,9 +82,9 @@ gave SIGNOFF PASS for the drawn resonator alone (`signoff/gorq_resonator.toml`: 
 errors in KLayout and Magic, an LVS match, the trim-reach rows, and the planted layout
 fault caught by LVS), and SIGNOFF OPEN for the crossed corners (`signoff/gorq_crossed.toml`:
 3 of 5 rows met; 1/Q rises at the carry into Q code 32 at ff 1.62 V 85 C with low passives,
-and the capacitor trim runs out at ff 1.98 V 85 C with high passives, both pending). Since
-then rows at three more crossings show f0 after trim failing at ss 1.62 and 1.98 V 85 C with
-high passives and at tt 1.62 V 85 C (pending, with figures, in `signoff/pending`).
+and the capacitor trim runs out at ff 1.98 V 85 C with high passives, both pending). The
+redrawn capacitor array since then meets f0, Q and the right-half-plane rows at every
+crossing of 1.62 and 1.98 V with 0 and 85 C (`signoff sim`, 2026-12-22, `doc/design_notes.md`).
 
 The converts bench calibrates the transistor circuit as the start-up calibration will:
 it sets the full-scale trim from a DC run of DAC1 through a replica input path, trims the
@@ -99,8 +99,8 @@ kicks each resonator for one cycle with the clock held to see its ring decay.
 ## Layout
 
 One resonator is drawn: `layout/gorq_resonator.tcl` places the drawn opamp
-(`layout/gorq_opamp.tcl`), the common-centroid capacitor array with its trim
-(`layout/gorq_ctrim.tcl`) and the Q bank (`layout/gorq_qbank.tcl`), and draws the
+(`layout/gorq_opamp.tcl`), the capacitor array (`layout/gorq_ctrim.tcl`: fixed units
+interleaved by side and by C1 and C2, each trim bit's units together over its own switches) and the Q bank (`layout/gorq_qbank.tcl`), and draws the
 network resistors, the input, park and quench switches and their drivers itself. Each
 script places devices from Magic's generators and wires them on fixed tracks. The
 resonator measures 457 x 683 um. Every bench that uses a resonator (converts, resonator,

@@ -155,15 +155,13 @@ injected into the model as white noise at the input. With the thermal noise off 
 model's DR is 78.8, 68.9 and 74.8 dB.
 
 The crossed corners of `signoff/gorq_crossed.toml` (short benches at nine crossings of
-process, supply, temperature and passives) do not all hold. f0 after trim fails at three
-crossings (signoff sim resonator, 2026-12-22): at ss 85 C with high passives the trim runs
-out at code 0 with both pairs 698 to 747 kHz low at 1.62 V and 481 to 529 kHz low at 1.98 V,
-and at tt 1.62 V 85 C, where one trim step across the carry from 31 to 32 moves both
-calibrated pairs by about 300 kHz, the pairs sit +71 and +114 kHz off. At that last crossing
-the bench also reads Q -218 with right-half-plane poles, because its trim loop kept the codes
-searched at the neighbouring trim. At ff 1.98 V 85 C with high passives the trim runs out
-too (both pairs 630 to 675 kHz low at code 0), and at ff 1.62 V 85 C with low passives 1/Q
-rises by 0.38e-3 at the carry into Q code 32. The drawn
+process, supply, temperature and passives) hold. After calibration both pole pairs lie
+within 100 kHz of 20 MHz at every crossing of 1.62 and 1.98 V with 0 and 85 C on typical,
+slow and fast transistors with their own passives and at four crossings with the other
+passives, with Q of 211 to 615 and no right-half-plane pole; the trim uses codes 7 to 120
+(resonator bench at each crossing, 2026-12-22, table in `doc/design_notes.md`). At ss 1.62 V 0 C
+with high passives a trim step is 110 to 160 kHz after calibration and the two pairs are
+about 50 kHz apart; the f0 row keeps 17 to 58 kHz of margin at the slow crossings with high passives. The drawn
 resonator alone (`signoff/gorq_resonator.toml`) passes DRC, LVS and its trim-reach rows.
 
 ## Curves

@@ -220,6 +220,40 @@ name the bench and corner that showed them.
   added about 4% of false capacitance to every unit; the contact cover is 20%, which leaves
   about 0.8%. Interleaved p and n channel tracks coupled xp to xn by 242 fF; packing each
   side's tracks from opposite ends of a channel cut it to 15 fF or less.
+- **Trim carries and reach at 85 C.** At tt 1.62 V 85 C one trim step across the carry from
+  31 to 32 moved both calibrated pairs by about 300 kHz, so no code held both within
+  100 kHz, and at ss 85 C with high passives code 0 still left both pairs 480 to 750 kHz low
+  (signoff sim resonator on `signoff/gorq_crossed.toml`, 2026-12-22). Cause of the step: each
+  trim bit's switched plate reached its switch over a full-width bus and channel tracks,
+  30 to 40 fF a bit wherever the bit sat and up to 51 fF between the plates of bits 5 and
+  6, so C1, C2 and the ratio C1 R1 / C2 R2 jumped at every carry. At Q code 0 A's 1/Q rose by
+  0.0088 and f0 fell 75 kHz more than a plain step at the carry into 32 (sweeps of A in
+  calibration, extracted, tt 1.62 V 85 C). 100 fF added moved 1/Q by +0.0133 on C1, -0.0068
+  on C2, +0.0064 from the R2-C2 midpoint to ground and by less than 0.0005 on out or vg; a
+  reduction of the extracted capacitances to C1, C2 and the midpoint's load at each code gave
+  the same jumps, and the C1 plates' wiring alone took the carry jump to 0.0026. The bench
+  made it worse: its trim loop stopped one code from where it had searched the Q codes, whose
+  thresholds were five codes higher, and read Q -218 with right-half-plane poles. Cause of
+  the reach: at 85 C the Q search settles high (codes 53 and 54 on slow transistors) and the
+  Q bank pulls f0 down about 23 kHz a code. Mend: each trim bit's units sit together in one
+  to three columns over its switches (C1's bits on the left, C2's on the right), so a
+  switched plate's wire is its own channel track and a short bus segment; each switched
+  track runs between its capacitor's other plate net and vg, so that its wire adds the same
+  to C1 or C2 with the bit on or off, and no two bits' plates and no p and n plates of C2 are
+  neighbours. Wiring between plates of different bits fell to 48 fF in all, and the jump in
+  1/Q at the carries into 16 and 32 to under 0.001 (0.0024 at 64). The fixed units are 12.11
+  um (302 fF) instead of 12.72 um, which moves the range up by about 11 codes, and every
+  trim code tried is calibrated before it is measured, as the chip searches at its static
+  trim (`trim::calibrated_search`). Attempts, each read at the crossings: the clustered
+  array with the old fixed part (tt 1.62 V 85 C at -69 and -26 kHz, ss 1.62 V 85 C with
+  high passives still -622 and -571 at code 0); fixed units of 12.12 um (every crossing met
+  but ss 1.62 V 0 C, +54 and +105 kHz at code 13 and -107 and -60 at code 14); 12.11 um
+  (every crossing met, table under Crossed corners). Margin: on slow transistors a trim step
+  after calibration is 110 to 160 kHz, since a Q code more or less at a threshold adds 23 kHz,
+  and the two pairs are about 50 kHz apart, so a code lands within 100 kHz only where a step
+  and the spread stay under 200 kHz; 12.11 um was chosen for where the slow crossings land.
+  The per-resonator fine trim of the architecture's dynamic-range plan would widen this; it
+  is not built.
 - **Opamp.** Tcl integer division put gate bars 0.5 um off and shorted outp to outn; via1
   needs a metal1 landing wider than the generator's 0.23 um stripes; metal2 wider than 3 um
   needs 0.28 um spacing; unrelated metal3 keeps 1.34 um from a MIM (Magic's capm.11).
@@ -558,17 +592,42 @@ Extracted resonator (the comparator, bias and DAC are schematics in both):
 
 - The full-scale trim was mended at the two crossings that had run it out of range (see the
   DAC notes); both stand as rows of `signoff/gorq_crossed.toml`.
-- The capacitor trim runs out at ff 1.98 V 85 C with high passives on the extracted
-  resonator: at code 0 the centre frequency is still 687 kHz low, against -64 kHz on the
-  schematic, where that crossing already sat at the end of the range. The crossings use
-  codes 0 to 101 of 127, and the Q bank itself pulls f0 down by about 23 kHz a Q code, about
-  1.2 MHz at the threshold. A trim step is 0.0052 C over the trimmed total of 0.62 C to
-  1.28 C plus parasitics, about 170 kHz at code 0 and 80 kHz at code 127, because f0 goes as
-  1/C. An earlier version of this note took 30 kHz a code and so asked for 23 more codes;
-  about five LSBs less of fixed capacitance cover the 687 kHz. The trim needs a wider range
-  or the Q bank a smaller pull on f0. This stands as the row resonator_f0_fast_hot_high of
-  `signoff/gorq_crossed.toml` and on `signoff/pending`; it is not mended yet.
-- 1/Q still rises at the carry into Q code 32 at ff 1.62 V 85 C with low passives (largest
-  step 2.42e-3, under 1/400), as on the schematic, and is listed on `signoff/pending`. At
-  ss 1.62 V 0 C with low passives it now falls at every step.
+- In that run the capacitor trim ran out at ff 1.98 V 85 C with high passives (687 kHz low
+  at code 0), and 1/Q rose at the carry into Q code 32 at ff 1.62 V 85 C with low passives
+  (largest step 2.42e-3). The redrawn array of the layout notes (trim carries and reach at
+  85 C) holds f0 there: -42.2 and +3.0 kHz at code 8 (table below). At ff 1.62 V 85 C with low
+  passives the threshold is now code 30, so the Q sweep up to it no longer reaches the carry
+  into 32 and that row reads monotonic; the rise at 32 itself was not read again.
 - Every other figure met its row's limit at every crossing.
+
+The resonator bench (calibrated trim search, both pairs fitted together, extracted) at every
+crossing of 1.62 and 1.98 V with 0 and 85 C on each process with its own passives, then at
+the four crossings with the other passives, after the redrawn array with 12.11 um fixed
+units (`signoff sim` of `benches/resonator.tcl without-kick` on the tree of the commit that
+drew it, 2026-12-22, a scratch configuration with these corners; the nominal corner from
+`signoff sim signoff/gorq.toml resonator`):
+
+| Crossing | trim code | thresholds A/B | pairs (kHz) | lowest Q | right-half-plane poles |
+|---|---|---|---|---|---|
+| tt 1.8 V 27 C | 54 | 31/31 | -54.1, -18.1 | 284 | 0 |
+| tt 1.62 V 0 C | 54 | 36/35 | +12.6, +58.5 | 272 | 0 |
+| tt 1.62 V 85 C | 45 | 38/37 | +12.1, +65.3 | 246 | 0 |
+| tt 1.98 V 0 C | 58 | 28/28 | -68.7, -33.5 | 286 | 0 |
+| tt 1.98 V 85 C | 48 | 33/33 | -5.6, +32.4 | 615 | 0 |
+| ss 1.62 V 0 C, passives high | 14 | 46/47 | -82.8, -35.5 | 355 | 0 |
+| ss 1.62 V 85 C, passives high | 7 | 45/46 | -55.9, -7.8 | 313 | 0 |
+| ss 1.98 V 0 C, passives high | 16 | 38/39 | -9.7, +42.5 | 231 | 0 |
+| ss 1.98 V 85 C, passives high | 9 | 42/42 | -7.4, +42.2 | 271 | 0 |
+| ff 1.62 V 0 C, passives low | 116 | 25/24 | +8.4, +50.3 | 322 | 0 |
+| ff 1.62 V 85 C, passives low | 103 | 30/29 | -5.7, +44.0 | 231 | 0 |
+| ff 1.98 V 0 C, passives low | 120 | 20/19 | -33.7, +4.6 | 454 | 0 |
+| ff 1.98 V 85 C, passives low | 107 | 25/24 | -10.6, +26.5 | 324 | 0 |
+| ss 1.62 V 0 C, passives low | 115 | 35/34 | -15.9, +39.8 | 211 | 0 |
+| ss 1.98 V 85 C, passives low | 109 | 25/24 | -22.5, +19.4 | 322 | 0 |
+| ff 1.62 V 0 C, passives high | 14 | 39/39 | -81.1, -36.7 | 241 | 0 |
+| ff 1.98 V 85 C, passives high | 8 | 43/43 | -42.2, +3.0 | 301 | 0 |
+
+The trim uses codes 7 to 120 of 127 over these crossings. Before the redraw the same bench
+read -746.5 and -698.1 kHz at code 0 at ss 1.62 V 85 C and -528.6 and -481.4 kHz at ss 1.98 V
+85 C, both with high passives (codes searched at code 0), and at tt 1.62 V 85 C the calibrated
+search on the old array gave -115.3 and -73.3 kHz at code 32.
