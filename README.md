@@ -87,10 +87,11 @@ redrawn capacitor array since then meets f0, Q and the right-half-plane rows at 
 crossing of 1.62 and 1.98 V with 0 and 85 C (`signoff sim`, 2026-12-22, `doc/design_notes.md`).
 
 The converts bench calibrates the transistor circuit as the start-up calibration will:
-it sets the full-scale trim from a DC run of DAC1 through a replica input path, trims the
-capacitors in conversion on both pole pairs of the loop filter, searches each resonator's Q code in calibration (A with B
-quenched, then B with A quenched at its result), sets each code two below its oscillation
-threshold, re-trims until the trim holds, and then converts 400 cycles of a phase-locked
+it sets the full-scale trim from a DC run of DAC1 through a replica input path, then
+searches the capacitor trim on both pole pairs of the loop filter in conversion, and at each
+trim code it tries first searches each resonator's Q code in calibration (A with B quenched
+at code 0, then B with A quenched at its result) and sets each code two below its
+oscillation threshold, as the chip calibrates at its static trim; it then converts 400 cycles of a phase-locked
 -6 dBFS 20 MHz tone. The last 256 bits are demodulated by `scripts/demod.tcl`. The
 resonator bench calibrates the same way and then fits both pole pairs of the loop filter
 together in conversion, both resonators live at their codes (`scripts/poles.tcl`), and

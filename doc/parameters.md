@@ -30,9 +30,9 @@ the single-resonator deck of its row.
 ## How each figure is taken
 
 - **Q per code.** Each Q and f0 is the single-pair fit of 1/H of `scripts/trim.tcl`. The
-  trim search is the chip's: A in calibration with B quenched at code 0, then B with A
-  quenched at its result, and the trim again in conversion on both pairs fitted together
-  (`scripts/poles.tcl`), until the trim moves by one LSB at most. Both tables are then swept over all 64 codes at the final trim, and each
+  trim search measures both pairs fitted together in conversion (`scripts/poles.tcl`) at
+  each trim code it tries, after the chip's search at that code: A in calibration with B
+  quenched at code 0, then B with A quenched at its result (`trim::calibrated_search`). Both tables are then swept over all 64 codes at the final trim, and each
   threshold is the lowest code with a right-half-plane pair in its table.
 - **Q in conversion.** Each resonator's own pair, which the model's resonators stand for.
   A is read with B at code_b but quenched, so that one pair is fitted. B is read from A's
