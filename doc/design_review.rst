@@ -248,4 +248,4 @@ made the figure.
      - blocks
      - Trim bits grouped over their switches; smaller fixed units; each trim code calibrated first.
      - Crossed resonator rows, three crossings.
-     - met (signoff sim, 2026-12-22)
+     - met (CI of 970cb57)

@@ -32,10 +32,9 @@ constant-gm bias feeds every block.
 ## Results
 
 The table is the specification table of `signoff run signoff/gorq.toml`, made by
-`bash .ci/run` in a clean clone of commit 2f4bfea on 2026-12-21 with an empty HOME (46
-minutes on 8 cores, 223 CPU-minutes; the converts bench took 30 minutes of transient at
-each corner). Its verdict was SIGNOFF OPEN: 27 of 28 rows met, and the one that failed,
-DR, is on `signoff/pending`. signoff
+`bash .ci/run` in a clean clone of commit 970cb57 on 2026-12-22 with an empty HOME (under
+29 minutes on 8 cores). Its specification check was OPEN: 27 of 28 rows met, and the one
+that failed, DR, is on `signoff/pending`. signoff
 prints every row's status as met "on the schematic", because the other cells of each bench
 are schematics; the last column says what the resonators were in that run. Every bench
 that holds a resonator simulated both resonators from the drawn one's extraction. The last
@@ -44,47 +43,49 @@ nine rows are the project's own. doc/datasheet.md has the same rows with their m
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Resonators simulated as |
 |---|---|---|---|---|---|---|---|---|
 | Recovered -6 dBFS tone magnitude, transistors, typical corner | at least -1, at most 1 | 0.054 | dB | tt_1v80_27c | 0.054 | 0.054 | met | extracted |
-| Recovered -6 dBFS tone magnitude, transistors, every corner | at least -1, at most 1 | -0.287 | dB | ff_1v98_85c | -0.287 | 0.054 | met | extracted |
-| Supply power while converting, schematic | at most 20 | 16.99 | mW | tt_1v80_27c | 16.99 | 16.99 | met | extracted |
-| Model minus transistors, recovered tone magnitude, same stimulus | at least -0.5, at most 0.5 | 0.356 | dB | ff_1v98_85c | -0.197 | 0.356 | met | extracted (model from block runs) |
-| Resonator Q after calibration, extracted: lowest Q of the loop filter's pole pairs near 20 MHz in conversion, both resonators live at their calibrated codes | at least 100 | 240.0 | | ff_1v98_85c | 240.0 | 320.0 | met | extracted |
+| Recovered -6 dBFS tone magnitude, transistors, every corner | at least -1, at most 1 | -0.110 | dB | ff_1v98_85c | -0.110 | 0.054 | met | extracted |
+| Supply power while converting, schematic | at most 20 | 17.01 | mW | tt_1v80_27c | 17.01 | 17.01 | met | extracted |
+| Model minus transistors, recovered tone magnitude, same stimulus | at least -0.5, at most 0.5 | 0.197 | dB | ss_1v62_0c | -0.017 | 0.197 | met | extracted (model from block runs) |
+| Resonator Q after calibration, extracted: lowest Q of the loop filter's pole pairs near 20 MHz in conversion, both resonators live at their calibrated codes | at least 100 | 283.8 | | tt_1v80_27c | 283.8 | 354.6 | met | extracted |
 | Right-half-plane poles after calibration, extracted: pole pairs of the loop filter in conversion, both resonators live at their calibrated codes | at most 0 | 0 | | tt_1v80_27c | 0 | 0 | met | extracted |
-| Centre frequency minus 20 MHz after trim, extracted: each pole pair of the loop filter in conversion, both resonators live at their calibrated codes | at least -100, at most 100 | -85.0 | kHz | ss_1v62_0c | -85.0 | 31.8 | met | extracted |
+| Centre frequency minus 20 MHz after trim, extracted: each pole pair of the loop filter in conversion, both resonators live at their calibrated codes | at least -100, at most 100 | -82.80 | kHz | ss_1v62_0c | -82.80 | 26.50 | met | extracted |
 | Share of mismatch samples in which a code gives Q of 100 or more with no right-half-plane pole | at least 0.95 | 1 | | ss_1v62_0c, mean of 40 samples | 1 | 1 | met | extracted |
-| Opamp differential phase margin in its resonator network, Q bank off, extracted | at least 55 | 58.15 | deg | ff_1v98_85c | 58.15 | 61.92 | met | extracted |
-| Common-mode feedback loop phase margin in the resonator network, Q bank off, extracted | at least 55 | 66.35 | deg | ff_1v98_85c | 66.35 | 75.59 | met | extracted |
+| Opamp differential phase margin in its resonator network, Q bank off, extracted | at least 55 | 59.63 | deg | ff_1v98_85c | 59.63 | 62.95 | met | extracted |
+| Common-mode feedback loop phase margin in the resonator network, Q bank off, extracted | at least 55 | 66.36 | deg | ff_1v98_85c | 66.36 | 75.61 | met | extracted |
 | Bias start-up from a supply ramp, schematic | at most 2 | 0.606 | us | ss_1v62_0c | 0.430 | 0.606 | met | extracted resonators, schematic bias |
-| Peak SNDR in 200 kHz, model | at least 60 | 70.89 | dB | ff_1v98_85c | 70.89 | 74.58 | met | extracted (model from block runs) |
-| Dynamic range in 200 kHz, model, thermal noise estimated from .noise | at least 80 | 67.74 | dB | ff_1v98_85c | 67.74 | 73.71 | missed, pending | extracted (model from block runs) |
-| Dynamic range in 200 kHz, model (stretch) | at least 85 | 67.74 | dB | ff_1v98_85c | 67.74 | 73.71 | missed (stretch) | extracted (model from block runs) |
-| Model calibration code minus the schematic Q-per-code sweep's threshold less two | at least -2, at most 2 | -1 | codes | tt_1v80_27c | -1 | 0 | met | extracted (model from block runs) |
+| Peak SNDR in 200 kHz, model | at least 60 | 71.51 | dB | ss_1v62_0c | 71.51 | 74.47 | met | extracted (model from block runs) |
+| Dynamic range in 200 kHz, model, thermal noise estimated from .noise | at least 80 | 69.61 | dB | ss_1v62_0c | 69.61 | 73.58 | missed, pending | extracted (model from block runs) |
+| Dynamic range in 200 kHz, model (stretch) | at least 85 | 69.61 | dB | ss_1v62_0c | 69.61 | 73.58 | missed (stretch) | extracted (model from block runs) |
+| Model calibration code minus the schematic Q-per-code sweep's threshold less two | at least -2, at most 2 | -1 | codes | ss_1v62_0c | -1 | 0 | met | extracted (model from block runs) |
 | Self-checking calibration bench around the model, failures | at most 0 | 0 | | one run | 0 | 0 | met | (RTL and model) |
 | Outputs unknown after reset in Icarus | at most 0 | 0 | | one run | 0 | 0 | met | (RTL) |
 | Routing and DRC violations of the calibration logic in the stock flow | at most 0 | 0 | | one run | 0 | 0 | met | (routed logic) |
 | Worst setup or hold slack at the slow library corner, 5% derate | at least 0 | 0.635 | ns | one run | 0.635 | 0.635 | met | (routed logic) |
 | Worst setup or hold slack at the fast library corner, 5% derate | at least 0 | 0.128 | ns | one run | 0.128 | 0.128 | met | (routed logic) |
-| Resonator outputs within 20 mV of the common mode after a supply ramp in calibration, extracted resonators | at most 2 | 0.493 | us | ss_1v62_0c | 0.419 | 0.493 | met | extracted resonators, schematic bias |
+| Resonator outputs within 20 mV of the common mode after a supply ramp in calibration, extracted resonators | at most 2 | 0.493 | us | ss_1v62_0c | 0.415 | 0.493 | met | extracted resonators, schematic bias |
 | Codes between the chosen full-scale trim code and the nearer end of its range, schematic | at least 2 | 8 | codes | ff_1v98_85c | 8 | 15 | met | (none in the bench) |
 | Comparator and SR latch decision for a 1 mV input, from the clock edge, schematic | at most 3 | 1.652 | ns | ss_1v62_0c | 0.900 | 1.652 | met | (none in the bench) |
-| Largest change of 1/Q between adjacent Q codes up to the threshold, extracted | at most 0.0025 | 0.00235 | | ff_1v98_85c | 0.00199 | 0.00235 | met | extracted |
+| Largest change of 1/Q between adjacent Q codes up to the threshold, extracted | at most 0.0025 | 0.00233 | | tt_1v80_27c | 0.00194 | 0.00233 | met | extracted |
 | 1/Q falls at every Q-code step up to the threshold (1) or not (0), extracted | at least 1 | 1 | | tt_1v80_27c | 1 | 1 | met | extracted |
-| Ring of each resonator at the end of a 2 us record after a one-cycle kick into it, over its ring at 0.25 us, both at their calibrated codes, clock held, larger of A and B, extracted | at most 1 | 0.758 | | tt_1v80_27c | 0.739 | 0.758 | met | extracted |
-| Bit transitions in calibration at Q code 0 with no kick | at most 0 | 0 | | tt_1v80_27c | 0 | 0 | met | extracted |
-| Bit transitions 32 to 60 cycles after a kick at Q code 0 in calibration | at most 0 | 0 | | tt_1v80_27c | 0 | 0 | met | extracted |
-| Share of ones in the last 256 decisions of a -60 dBFS record from rest, model with its thermal noise off | at least 0.4, at most 0.6 | 0.531 | | ff_1v98_85c | 0.504 | 0.531 | met | extracted (model from block runs) |
+| Ring of each resonator at the end of a 2 us record after a one-cycle kick into it, over its ring at 0.25 us, both at their calibrated codes, clock held, larger of A and B, extracted | at most 1 | 0.811 | | ss_1v62_0c | 0.731 | 0.811 | met | extracted |
+| Bit transitions of the whole modulator in calibration at Q code 0 with no kick, 24 cycles, extracted resonators | at most 0 | 0 | | tt_1v80_27c | 0 | 0 | met | extracted |
+| Bit transitions 32 to 60 cycles after a kick at Q code 0 in calibration, 28 cycles, extracted resonators | at most 0 | 0 | | tt_1v80_27c | 0 | 0 | met | extracted |
+| Share of ones in the last 256 decisions of a -60 dBFS record from rest, model with its thermal noise off | at least 0.4, at most 0.6 | 0.480 | | tt_1v80_27c | 0.480 | 0.512 | met | extracted (model from block runs) |
 
-The four planted faults were caught: the start-up pull-up tied off by the bias start-up
-row, a tenfold kick A by the model's calibration row (the model's code moved three codes
-low at two corners), the calibration result without saturation by the logic bench, and the
-low-frequency path's resistors wired to the wrong sides of the sum by the model's
-low-level row (no ones at all at every corner). The same run
-gave SIGNOFF PASS for the drawn resonator alone (`signoff/gorq_resonator.toml`: zero DRC
-errors in KLayout and Magic, an LVS match, the trim-reach rows, and the planted layout
-fault caught by LVS), and SIGNOFF OPEN for the crossed corners (`signoff/gorq_crossed.toml`:
-3 of 5 rows met; 1/Q rises at the carry into Q code 32 at ff 1.62 V 85 C with low passives,
-and the capacitor trim runs out at ff 1.98 V 85 C with high passives, both pending). The
-redrawn capacitor array since then meets f0, Q and the right-half-plane rows at every
-crossing of 1.62 and 1.98 V with 0 and 85 C (`signoff sim`, 2026-12-22, `doc/design_notes.md`).
+Three of the four planted faults were caught in that run: the start-up pull-up tied off by
+the bias start-up row, the calibration result without saturation by the logic bench, and the
+low-frequency path's resistors wired to the wrong sides of the sum by the model's low-level
+row. The fourth, a tenfold kick A, moved the model's calibration code two codes low at each
+corner, inside the calibration row's limit of two (three codes at two corners before the
+capacitor array was redrawn); so that run's verdict for `signoff/gorq.toml` was SIGNOFF
+FAIL on its faults check; the case is unchanged and has since been listed on
+`signoff/pending` as a miss. The same run gave SIGNOFF PASS for the drawn resonator alone
+(`signoff/gorq_resonator.toml`: zero DRC errors in KLayout and Magic, an LVS match, the
+trim-reach rows, and the planted layout fault caught by LVS) and for the crossed corners
+(`signoff/gorq_crossed.toml`: 12 of 12 rows, among them f0, Q and right-half-plane poles after
+trim at ss 1.62 and 1.98 V 85 C with high passives and at tt 1.62 V 85 C, f0 at ff 1.98 V 85 C
+with high passives, and 1/Q falling at every Q-code step up to the threshold at ff 1.62 V
+85 C with low passives, where the threshold is now code 30).
 
 The converts bench calibrates the transistor circuit as the start-up calibration will:
 it sets the full-scale trim from a DC run of DAC1 through a replica input path, then

@@ -92,13 +92,13 @@ After the supply and the clock are up, the part is trimmed and calibrated in thi
 
 The trim is set before the search because the threshold moves with f0. With the codes
 two below the threshold and both resonators converting, the loop filter's two pole pairs
-have Q of 240 to 400 at the three corners and lie within 85 kHz of 20 MHz (resonator
-bench).
+have Q of 284 to 355 at the three corners and lie within 83 kHz of 20 MHz (resonator
+bench), and within 100 kHz at every crossing of the crossed corners below.
 
 ## Performance
 
 Every row below is a row of `signoff/gorq.toml` (the specification's rows and the
-project's own), from `bash .ci/run` in a clean clone of commit 2f4bfea on 2026-12-21 with
+project's own), from `bash .ci/run` in a clean clone of commit 970cb57 on 2026-12-22 with
 an empty HOME, unless the row says otherwise. Corners are tt_1v80_27c (typical, 1.8 V,
 27 C), ss_1v62_0c (slow, 1.62 V, 0 C, passives high) and ff_1v98_85c (fast, 1.98 V, 85 C,
 passives low). Margin is the distance from the worst value to the limit. "Extracted"
@@ -109,20 +109,20 @@ from block runs at the same corner (doc/parameters.md).
 | Row | Condition | Limit | Worst | Corner | Margin | Source |
 |---|---|---|---|---|---|---|
 | Recovered -6 dBFS tone magnitude, typical | 400 cycles, last 256 demodulated | within 1 dB | +0.05 dB | tt | 0.95 dB | transistors, extracted |
-| Recovered -6 dBFS tone magnitude | as above, every corner | within 1 dB | -0.29 dB | ff | 0.71 dB | transistors, extracted |
-| Supply power while converting | 1.8 V, 27 C, typical | at most 20 mW | 16.99 mW | tt | 3.01 mW | transistors, extracted |
-| Model minus transistors, recovered magnitude | same stimulus, codes and trims | within 0.5 dB | +0.36 dB | ff | 0.14 dB | model against transistors |
-| Resonator Q after calibration | lowest of the loop filter's two pairs, fitted together in conversion, both resonators at their codes | at least 100 | 240 | ff | 140 | extracted |
+| Recovered -6 dBFS tone magnitude | as above, every corner | within 1 dB | -0.11 dB | ff | 0.89 dB | transistors, extracted |
+| Supply power while converting | 1.8 V, 27 C, typical | at most 20 mW | 17.01 mW | tt | 2.99 mW | transistors, extracted |
+| Model minus transistors, recovered magnitude | same stimulus, codes and trims | within 0.5 dB | +0.20 dB | ss | 0.30 dB | model against transistors |
+| Resonator Q after calibration | lowest of the loop filter's two pairs, fitted together in conversion, both resonators at their codes | at least 100 | 284 | tt | 184 | extracted |
 | Right-half-plane poles after calibration | as above, both pairs | 0 | 0 | all | | extracted |
-| Centre frequency after trim | each pair minus 20 MHz, as above | within 100 kHz | -85.0 kHz | ss | 15 kHz | extracted |
+| Centre frequency after trim | each pair minus 20 MHz, as above | within 100 kHz | -82.8 kHz | ss | 17.2 kHz | extracted |
 | Samples with a stable code of Q 100 or more | 40 mismatch samples, ss | at least 0.95 | 1 (40 of 40) | ss | | extracted |
-| Opamp phase margin in its network | Q bank off | at least 55 deg | 58.1 deg | ff | 3.1 deg | extracted |
+| Opamp phase margin in its network | Q bank off | at least 55 deg | 59.6 deg | ff | 4.6 deg | extracted |
 | CM feedback phase margin in the network | Q bank off | at least 55 deg | 66.4 deg | ff | 11.4 deg | extracted |
 | Bias start-up | supply ramp of 200 ns | at most 2 us | 0.61 us | ss | 1.39 us | schematic bias, extracted resonators |
-| Peak SNDR in 200 kHz | amplitude sweep, 16384 cycles a level, each record from rest | at least 60 dB | 70.9 dB | ff | 10.9 dB | model |
-| DR in 200 kHz | thermal noise estimated from .noise | at least 80 dB | 67.7 dB | ff | missed by 12.3 dB (pending) | model |
-| DR in 200 kHz, stretch | as above | at least 85 dB | 67.7 dB | ff | stretch, not met | model |
-| Model calibration code minus the sweep's threshold less two | worst of A and B | within 2 codes | -1 | tt, ff | 1 code | model against a schematic-level sweep of the extracted resonators |
+| Peak SNDR in 200 kHz | amplitude sweep, 16384 cycles a level, each record from rest | at least 60 dB | 71.5 dB | ss | 11.5 dB | model |
+| DR in 200 kHz | thermal noise estimated from .noise | at least 80 dB | 69.6 dB | ss | missed by 10.4 dB (pending) | model |
+| DR in 200 kHz, stretch | as above | at least 85 dB | 69.6 dB | ss | stretch, not met | model |
+| Model calibration code minus the sweep's threshold less two | worst of A and B | within 2 codes | -1 | ss | 1 code | model against a schematic-level sweep of the extracted resonators |
 | Calibration logic bench failures | 28 cases on the model | 0 | 0 | one run | | RTL and model |
 | Outputs unknown after reset | Icarus | 0 | 0 | one run | | RTL |
 | Routing and DRC violations of the logic | stock flow, sky130hd | 0 | 0 | one run | | layout |
@@ -131,28 +131,30 @@ from block runs at the same corner (doc/parameters.md).
 | Resonator outputs settled after a supply ramp in calibration | within 20 mV of the common mode | at most 2 us | 0.49 us | ss | 1.51 us | schematic bias, extracted resonators |
 | Full-scale trim codes to the nearer end | chosen code | at least 2 | 8 | ff | 6 codes | schematic |
 | Comparator and SR latch decision | 1 mV, from the clock edge | at most 3 ns | 1.65 ns | ss | 1.35 ns | schematic |
-| Largest 1/Q step up to the threshold | adjacent Q codes | at most 0.0025 | 0.00235 | ff | 0.00015 | extracted |
+| Largest 1/Q step up to the threshold | adjacent Q codes | at most 0.0025 | 0.00233 | tt | 0.00017 | extracted |
 | 1/Q falls at every step up to the threshold | | 1 | 1 | all | | extracted |
-| Ring after a one-cycle kick, end of a 2 us record over its start | each resonator kicked in turn, clock held, both at their codes | at most 1 | 0.758 | tt | 0.242 | extracted |
+| Ring after a one-cycle kick, end of a 2 us record over its start | each resonator kicked in turn, clock held, both at their codes | at most 1 | 0.811 | ss | 0.189 | extracted |
 | Bit transitions in calibration at code 0, no kick | 24 cycles | 0 | 0 | all | | transistors, extracted |
 | Bit transitions 32 to 60 cycles after a kick at code 0 | 28 cycles | 0 | 0 | all | | transistors, extracted |
-| Share of ones at -60 dBFS, model | last 256 of 1024 decisions from rest, thermal noise off | 0.4 to 0.6 | 0.531 | ff | 0.069 | model |
+| Share of ones at -60 dBFS, model | last 256 of 1024 decisions from rest, thermal noise off | 0.4 to 0.6 | 0.480 | tt | 0.080 | model |
 | Share of ones at -60 dBFS, transistors | last 256 of 320 decisions after the calibration (make lowlevel on commit 2f4bfea, doc/records.md) | 0.4 to 0.6 | 0.531 | tt, ff | 0.069 | transistors, extracted; outside CI |
 
-The DR row is not met: 73.7, 70.7 and 67.7 dB at tt, ss and ff, with peak SNDR of 74.6,
-72.9 and 70.9 dB at -8, -6 and -10 dBFS. One sweep per corner moves by several dB with the
-noise seed: over seeds 1 to 3 the means are 75.1, 69.7 and 70.8 dB, against 75.3, 69.2
-and 73.1 dB on the same bench before the neutralizer (design notes, resonator). The model
+The DR row is not met: 73.6, 69.6 and 70.3 dB at tt, ss and ff, with peak SNDR of 74.5,
+71.5 and 72.9 dB at -6, -8 and -10 dBFS (73.7, 70.7 and 67.7 dB before the capacitor array
+was redrawn, CI of 2f4bfea). One sweep per corner moves by several dB with the noise seed:
+on the tree before the redrawn array the means over seeds 1 to 3 were 75.1, 69.7 and
+70.8 dB, against 75.3, 69.2 and 73.1 dB before the neutralizer (design notes, resonator);
+they were not run again on the redrawn array. The model
 starts every record from rest, as the chip starts after its calibration. The
 low-frequency path ends the loop's latch at DC (the share of ones at -60 dBFS is near one
 half on transistors and in the model) and costs the peak's level: its limit cycle near
 7 MHz takes A and B to 0.74 V at low levels (design notes, model and dynamic range). The
-block runs read 57 to 60 nV/rtHz of thermal noise at the input against the
-architecture's budget of 44: opamp A 39 to 41, the network 33 to 35, the DAC 22 to 23 and
+block runs read 58 to 61 nV/rtHz of thermal noise at the input against the
+architecture's budget of 44: opamp A 40 to 42, the network 33 to 35, the DAC 22 to 23 and
 the input 11.4 to 11.9. The thermal noise is an estimate from `.noise` of each block at the
 corner (ngspice has no periodic noise analysis and its devices are silent in transient),
 injected into the model as white noise at the input. With the thermal noise off the
-model's DR is 78.8, 68.9 and 74.8 dB.
+model's DR is 76.7, 73.6 and 74.0 dB.
 
 The crossed corners of `signoff/gorq_crossed.toml` (short benches at nine crossings of
 process, supply, temperature and passives) hold. After calibration both pole pairs lie

@@ -253,7 +253,10 @@ name the bench and corner that showed them.
   and the two pairs are about 50 kHz apart, so a code lands within 100 kHz only where a step
   and the spread stay under 200 kHz; 12.11 um was chosen for where the slow crossings land.
   The per-resonator fine trim of the architecture's dynamic-range plan would widen this; it
-  is not built.
+  is not built. With the thresholds now at codes 31, 46 and 25, where a Q code moves 1/Q by
+  up to 0.0023, the planted tenfold kick A moves the model's calibration code two codes low
+  at every corner, inside the calibration row's limit, and is no longer caught (CI of
+  970cb57); it is listed on `signoff/pending`.
 - **Opamp.** Tcl integer division put gate bars 0.5 um off and shorted outp to outn; via1
   needs a metal1 landing wider than the generator's 0.23 um stripes; metal2 wider than 3 um
   needs 0.28 um spacing; unrelated metal3 keeps 1.34 um from a MIM (Magic's capm.11).
