@@ -148,14 +148,8 @@ proc modulator::search_codes {vdd} {
     set result [dict create codes {}]
     foreach which {a b} {
         calibration_mode $which $vdd
-        set threshold [trim::threshold [dict get $prefix $which] [dict get $transfer $which] \
-            [dict get $guess $which]]
-        set code [expr {min(max($threshold - 2, 0), 63)}]
-        trim::set_bits [dict get $prefix $which] $code 6
-        dict set guess $which $threshold
-        dict set result threshold_$which $threshold
-        dict set result code_$which $code
-        dict set result codes [dict get $prefix $which] $code
+        dict set guess $which [trim::search_code result $which [dict get $prefix $which] \
+            [dict get $transfer $which] [dict get $guess $which]]
     }
     conversion_mode
     return $result

@@ -193,13 +193,8 @@ proc resonator::search_codes {vdd resonators} {
     set result [dict create codes {}]
     foreach which $resonators {
         calibration $which $vdd $core
-        set threshold [trim::threshold vq$which [transfer $which calibration] [dict get $guess $which]]
-        set code [expr {min(max($threshold - 2, 0), 63)}]
-        trim::set_bits vq$which $code 6
-        dict set guess $which $threshold
-        dict set result threshold_$which $threshold
-        dict set result code_$which $code
-        dict set result codes vq$which $code
+        dict set guess $which [trim::search_code result $which vq$which \
+            [transfer $which calibration] [dict get $guess $which]]
     }
     conversion $core
     return $result

@@ -364,6 +364,21 @@ proc trim::single {expression centre span} {
 # key codes holds each code's source prefix and value; measure is as for retrim. Returns the
 # chosen trim's calibration with the keys trim and trim_codes_tried added, the deck at that
 # trim and its codes.
+# One resonator's Q search at the present trim: the threshold, then the code two below it,
+# which is set. Adds threshold_NAME, code_NAME and the code under codes to the dictionary
+# named by resultVar, and returns the threshold.
+proc trim::search_code {resultVar name prefix expression guess} {
+    variable code_bits
+    upvar 1 $resultVar result
+    set found [threshold $prefix $expression $guess]
+    set code [expr {min(max($found - 2, 0), (1 << $code_bits) - 1)}]
+    set_bits $prefix $code $code_bits
+    dict set result threshold_$name $found
+    dict set result code_$name $code
+    dict set result codes $prefix $code
+    return $found
+}
+
 proc trim::calibrated_measure {calibrate measure centre span} {
     variable current
     variable calibrations
