@@ -163,7 +163,10 @@ slow and fast transistors with their own passives and at four crossings with the
 passives, with Q of 211 to 615 and no right-half-plane pole; the trim uses codes 7 to 120
 (resonator bench at each crossing, 2026-12-22, table in `doc/design_notes.md`). At ss 1.62 V 0 C
 with high passives a trim step is 110 to 160 kHz after calibration and the two pairs are
-about 50 kHz apart; the f0 row keeps 17 to 58 kHz of margin at the slow crossings with high passives. The drawn
+about 50 kHz apart; the f0 row keeps 17 to 58 kHz of margin at the slow crossings with high passives. Over
+mismatch the pairs spread further: in six samples at ss 1.62 V 0 C three missed the f0 row
+(worst -119.0 kHz) while Q and stability held (doc/records.md); the shared trim does not
+centre both resonators over mismatch at the slow corner. The drawn
 resonator alone (`signoff/gorq_resonator.toml`) passes DRC, LVS and its trim-reach rows.
 
 ## Curves

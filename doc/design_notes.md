@@ -252,6 +252,8 @@ name the bench and corner that showed them.
   after calibration is 110 to 160 kHz, since a Q code more or less at a threshold adds 23 kHz,
   and the two pairs are about 50 kHz apart, so a code lands within 100 kHz only where a step
   and the spread stay under 200 kHz; 12.11 um was chosen for where the slow crossings land.
+  Over mismatch that margin is gone: six samples at ss 1.62 V 0 C spread the pairs 47 to
+  113 kHz apart and three missed 100 kHz (doc/records.md).
   The per-resonator fine trim of the architecture's dynamic-range plan would widen this; it
   is not built. With the thresholds now at codes 31, 46 and 25, where a Q code moves 1/Q by
   up to 0.0023, the planted tenfold kick A moves the model's calibration code two codes low

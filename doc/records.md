@@ -64,6 +64,30 @@ These samples predate B's extra C1 (one trim LSB, commit f11bcb0), which the mod
 shows landing B within 35 kHz of A at the three locked corners; the mismatch run has not
 been repeated on it.
 
+## Loop filter over mismatch after the redrawn array
+
+`signoff sim signoff/gorq.toml resonator --corner ss_1v62_0c --samples 6 -j 6` on the tree
+of commit 1f07350 (2026-12-22, redrawn capacitor array, calibrated trim search): each sample
+is calibrated and trimmed as the chip would be, then both pole pairs are fitted together in
+conversion.
+
+| Sample | trim code | pairs (kHz) | lowest Q | right-half-plane poles | kick_decay |
+|---|---|---|---|---|---|
+| nominal | 14 | -82.8, -35.5 | 355 | 0 | 0.811 |
+| 1 | 14 | -35.5, +12.1 | 336 | 0 | 0.818 |
+| 2 | 13 | +4.3, +79.3 | 368 | 0 | 0.934 |
+| 3 | 14 | -105.1, -52.2 | 312 | 0 | 0.718 |
+| 4 | 13 | +28.8, +120.6 | 347 | 0 | 0.743 |
+| 5 | 14 | -17.0, +36.3 | 377 | 0 | 0.785 |
+| 6 | 14 | -119.0, -5.7 | 377 | 0 | 0.823 |
+
+Q and stability hold in every sample, but f0 after trim misses 100 kHz in three of six:
+mismatch spreads the two pairs 47 to 113 kHz apart, and a trim step at this corner is
+about 110 to 160 kHz after calibration, so where the spread and a step exceed 200 kHz no
+code holds both pairs. The shared 7-bit trim alone cannot centre both resonators over
+mismatch at the slow corner; the per-resonator fine trim of the architecture's
+dynamic-range plan is the remedy, and it is not built.
+
 ## Modulator at a low level
 
 `make lowlevel` runs the whole modulator on transistors (both resonators extracted) at the
