@@ -328,6 +328,11 @@ proc trim::retrim {measure start} {
         if {$next == $code} break
         set code $next
     }
+    # Eight predictions that each led to a code not yet measured have not settled; a
+    # prediction back onto a measured code has, and the best measured code is taken.
+    if {$count == 8 && ![dict exists $seen $next]} {
+        error "the trim search did not settle in 8 predictions (last code $code, next $next)"
+    }
     lassign [dict get $seen $code] f miss spread
     foreach neighbour [list [expr {$code - 1}] [expr {$code + 1}]] {
         if {$neighbour < 0 || $neighbour > $top || [dict exists $seen $neighbour]} continue
